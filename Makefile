@@ -1,0 +1,70 @@
+# aarripple-ldo build
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+CELL_SOURCES := $(wildcard cells/src/*.py)
+CELLS := $(patsubst cells/src/%.py,%,$(CELL_SOURCES))
+SCHEMATICS := $(patsubst %,cells/%.sch,$(CELLS))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+
+.DELETE_ON_ERROR:
+.PHONY: plots all setup schematics netlist check-schematics typical test signoff clean
+
+all: netlist sequencer-cosim
+
+# schematics are typed out from their descriptions and committed
+schematics: $(SCHEMATICS)
+
+cells/%.sch: cells/src/%.py tools/schgen.py
+	$(PYTHON) tools/schgen.py $< $@
+
+check-schematics:
+	@mkdir -p build
+	@for cell in $(CELLS); do \
+	  $(PYTHON) tools/schgen.py cells/src/$$cell.py build/$$cell.sch.check || exit 1; \
+	  cmp -s build/$$cell.sch.check cells/$$cell.sch || { echo "cells/$$cell.sch differs from cells/src/$$cell.py: run make schematics"; exit 1; }; \
+	done
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch | build/netlist $(XSCHEM_HOME)/.xschem
+	cd build/netlist && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice $(CURDIR)/$<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/netlist $(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
+
+# the regulator at typical, every regulator bench
+REGULATOR_BENCHES := line_load dropout load_step loop psrr iq startup well selftest
+
+typical: setup all
+	signoff sim signoff/ldo.toml $(REGULATOR_BENCHES) --corner tt
+
+test: setup all check-schematics cosim-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	signoff run signoff/ldo.toml
+
+clean:
+	rm -rf build
+
+-include mk/*.mk
+
+# datasheet curves at typical, from the benches' own data files
+PLOT_RUNS := build/signoff/ldo.sim.plots/spec
+
+plots: setup all
+	signoff sim signoff/ldo.toml line_load psrr load_step --corner tt --samples 0 --out build/signoff/ldo.sim.plots
+	mkdir -p doc/plots
+	$(PYTHON) -m ldo_tools.plot line $(PLOT_RUNS)/line_load/tt/line_full.txt doc/plots/vout_vs_vin.png
+	$(PYTHON) -m ldo_tools.plot psrr $(PLOT_RUNS)/psrr/tt_vdd_2.5/psrr_ac.txt doc/plots/psrr.png
+	$(PYTHON) -m ldo_tools.plot step $(PLOT_RUNS)/load_step/tt_esr_0.01/load_step.txt doc/plots/load_step.png

@@ -1,0 +1,1 @@
+"""Measurements and post-processing for the aarripple-ldo testbenches."""
