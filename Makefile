@@ -12,7 +12,7 @@ SCHEMATICS := $(patsubst %,cells/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
-.PHONY: plots all setup schematics netlist check-schematics typical test signoff clean
+.PHONY: datasheet plots all setup schematics netlist check-schematics typical test signoff clean
 
 all: netlist sequencer-cosim
 
@@ -62,9 +62,14 @@ clean:
 # datasheet curves at typical, from the benches' own data files
 PLOT_RUNS := build/signoff/ldo.sim.plots/spec
 
+# A missed row makes signoff sim exit 1; the plots need only its data files,
+# and each plot fails on its own if a file is missing.
 plots: setup all
-	signoff sim signoff/ldo.toml line_load psrr load_step --corner tt --samples 0 --out build/signoff/ldo.sim.plots
+	-signoff sim signoff/ldo.toml line_load psrr load_step --corner tt --samples 0 --out build/signoff/ldo.sim.plots
 	mkdir -p doc/plots
 	$(PYTHON) -m ldo_tools.plot line $(PLOT_RUNS)/line_load/tt/line_full.txt doc/plots/vout_vs_vin.png
 	$(PYTHON) -m ldo_tools.plot psrr $(PLOT_RUNS)/psrr/tt_vdd_2.5/psrr_ac.txt doc/plots/psrr.png
 	$(PYTHON) -m ldo_tools.plot step $(PLOT_RUNS)/load_step/tt_esr_0.01/load_step.txt doc/plots/load_step.png
+
+datasheet:
+	$(PYTHON) tools/datasheet.py

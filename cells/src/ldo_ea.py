@@ -1,4 +1,4 @@
-from schgen import mos, rhigh, wire
+from schgen import mos, rppd, wire
 
 PORTS = [("VIN", "inout"), ("VREF", "in"), ("FB", "in"), ("GATE", "out"), ("NB", "in"), ("VSS", "inout")]
 
@@ -15,7 +15,7 @@ DEVICES = [
     mos("MPB2", PMOS, "DN", "DB", "VIN", "VIN", 8, 2, ng=4, note="B = 2 into the turn-round"),
     mos("MND", NMOS, "DN", "DN", "VSS", "VSS", 80, 1, ng=8, note="turn-round diode at 4 uA, the density of M2 at 4 uA; long for output resistance"),
     mos("MN2", NMOS, "V1", "DN", "VSS", "VSS", 80, 1, ng=8, note="1:1 with MND"),
-    rhigh("R1", "V1", "DN", 0.5, 300, note="about 890 kOhm: sets gain near 80 and the V1 pole near 2 MHz"),
+    rppd("R1", "V1", "DN", 0.5, 1900, note="about 960 kOhm: sets the gain and the V1 pole near 2 MHz; rppd for its flat temperature coefficient"),
     # stage two and helper
     mos("M2", NMOS, "GATE", "V1", "VSS", "VSS", 40, 0.5, ng=4, note="0.1 to 10 uA into the pass mirror, near weak inversion throughout"),
     mos("MPH", PMOS, "SH", "DA", "VIN", "VIN", 2, 2, note="1 uA standing current holds SH up"),

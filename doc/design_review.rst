@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review later added
+two cases (R10, R11). Each finding below has the case that fails, its severity,
+the fix in the design, the run that covers it and its figure today. Today's
+figures come from ``signoff run signoff/ldo.toml`` on the schematic (worst over
+the corners the row runs at) unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 25 15 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - today
+   * - R1
+     - Stage one with a PMOS mirror to VIN balances near VIN - Vsg, holds FB
+       about 36 mV high and lets supply ripple into the loop.
+     - blocks vout_high, dropout, psrr_100k, selftest
+     - Current-mirror OTA turned round by an NMOS mirror to VSS, whose diode
+       runs at the density of stage two. R1 ties the output to that diode, so
+       no current flows in R1 at balance.
+     - psrr (``stage_one_100k_db``, row ea_supply_rejection), line_load
+     - -34.4 dB at fast (limit -30). Output 1.1938 to 1.2102 V over the range
+       at all corners, 1.1876 to 1.2102 V over 30 mismatch samples at tt.
+   * - R2
+     - Stage one cannot swing low enough to throttle stage two to 0.1 uA at
+       fast, 3.3 V, 0.1 mA.
+     - blocks vout_high at fast
+     - The OTA output sits at the Vgs of the turn-round diode and swings
+       below it through R1. Stage two is wide (40/0.5) and near weak inversion.
+     - line_load at fast; no separate operating-point bench yet
+     - vout_high_corners 1.2102 V at fast (limit 1.224). The per-device
+       saturation margin bench is not built (``ea_headroom`` in the pending list).
+   * - R3
+     - Pass device sized at VSG = 1.5 V gives 301 to 313 mV of dropout at ss.
+     - blocks dropout
+     - 1.5 mm in 150 fingers of 10 um, sized at VIN = 1.43 V with the gate at
+       0.1 V.
+     - dropout at every corner and both temperature ends
+     - 128.2 mV at slow, 125 C (limit 300)
+   * - R4
+     - Stage two cannot pull the gate to 0.1 V in dropout.
+     - blocks dropout
+     - Stage two is wide enough to pull the gate down once V1 leaves its
+       range. A helper NMOS, with its source lifted one Vgs, adds pull-down
+       only then.
+     - dropout (``gate_v``, row dropout_gate); loop
+     - gate at 35 mV at fast, 125 C (own limit 0.1 V)
+   * - R5
+     - Load regulation of a mirror-output loop at 150 to 300 kHz crossover is
+       11 to 34 mV.
+     - blocks vout rows at fast
+     - Crossover 0.6 to 0.8 MHz at 10 mA (tt), more stage-one gain, R1 in rppd.
+     - line_load (``load_reg_mv``, row load_regulation); loop
+     - 14.0 mV at fast, 8.5 mV at tt (own limit 6, open). Phase margin
+       58.4 degrees at worst.
+   * - R6
+     - Well tied to VIN with RC = 2 us lags a 100 us ramp by up to 66 mV.
+     - blocks well_forward_startup
+     - RW of 140 kOhm (under 0.5 us with the well), AC injection through a
+       coupling capacitor, zero at DC.
+     - startup at every corner, both loads; psrr tone
+     - tone 3.6 mV at slow. Startup 58.5 mV at tt, open (see R10).
+   * - R7
+     - On the ramp down the drain forward-biases into a VIN-tied well.
+     - breaks the well rule unseen
+     - Comparator-driven selector to VOUT, VIN tie switched off when VOUT
+       leads; figure is max(VIN, VOUT) - NW.
+     - startup ramp down
+     - under 1 mV while VOUT is above 0.8 V; 334 mV at slow, 10 mA, at the
+       end of the ramp (open)
+   * - R8
+     - Sink leg mirrored 4900:1 from 1 uA has 3 to 20 us edges and starves the
+       amplifier's bias.
+     - blocks selftest rows
+     - Sink with its own 20 uA reference, legs switched in their sources,
+       gates biased throughout test mode.
+     - sink at every corner
+     - edge 281 ns (limit 500), settled in 0.33 us, NB dip 0.001 %
+   * - R9
+     - A DVDD-driven switch cannot pass a bias level at 1.08 V, -40 C, so the
+       sink never turns on and the self-test passes blind.
+     - main function silently blind
+     - No analog level passes a DVDD switch. Rows on the sink current in each
+       self-test phase.
+     - selftest at every corner
+     - 0.0968 to 0.1052 mA and 4.866 to 5.176 mA (own limits 10 %)
+   * - R10
+     - The cross-coupled selector is off while VIN and VOUT are within a PMOS
+       threshold (VIN 1.6 V, VOUT 1.2 V), so the well floats on a 1.6 to 1.8 V
+       rise and during start-up.
+     - blocks well rows at low input
+     - Selector gates driven rail to rail by a VIN/VOUT comparator, a switched
+       140 kOhm tie to VIN and a permanent 1.4 MOhm tie for inputs under a
+       threshold.
+     - well (tone on 1.6 V, 1.6 to 1.8 V rise); startup
+     - 3.4 mV with the tone and 8.0 mV on the rise at slow. Start-up still
+       58.5 to 334 mV (open, three structures tried).
+   * - R11
+     - A dead window comparator reads as inside the window, so the self-test
+       passes a regulator it cannot check.
+     - main function silently blind
+     - Fail-safe output: an unbiased comparator reads out of window in test
+       mode. Trip points held to rows, and the whole macro is pushed out of
+       its window in both directions.
+     - window at every corner; selftest_detect at every corner
+     - trips at 1.2384 V and 1.1663 V at worst (own limits 6 mV); with IBIAS
+       cut both outputs read out; WIN_HI and WIN_LO assert and PASS is 0 at
+       every corner

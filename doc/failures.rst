@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level cut was brought
+up, with its cause and the fix. Figures come from ``signoff sim`` runs on the
+schematic unless stated.
+
+Stage-one gain too low for load regulation
+------------------------------------------
+
+The first error amplifier had a 2 uA tail, a 420 kOhm rhigh load (R1) and
+0.5 um turn-round devices. Output moved 33 mV from 0.1 to 10 mA at tt, and the
+crossover was 160 kHz at 10 mA. The short NMOS turn-round mirror shunted R1, so
+the stage gain was near 7 instead of 30. We doubled the tail, made the pair
+20/2 in weak inversion, lengthened the turn-round pair to 1 um and raised R1.
+Load regulation is now 8.5 mV at tt.
+
+Load regulation at 125 C
+------------------------
+
+With R1 in rhigh, load regulation was 19.8 mV at the fast corner against our own
+6 mV row. rhigh loses about 20 % from 27 to 125 C, and the stage-two swing for
+100:1 of load grows with temperature. Moving R1 to rppd, whose resistance is
+nearly flat over temperature, brought it to 14.0 mV. The row is still open (two
+attempts so far, see ``signoff/pending``). A third attempt needs more gain
+without giving back phase margin at slow, for example a cascoded turn-round
+mirror.
+
+Phase margin at slow and 10 mA
+------------------------------
+
+At ss and -40 C the crossover at 10 mA reached 0.95 MHz and the margin was
+44.9 degrees with 10 mOhm ESR. The pass gate pole was the culprit: the 1:1000
+mirror diode ran at 10 uA and had too little gm for 3.5 pF of gate. The mirror
+ratio is now 1:500, which doubles its gm and leaves the loop gain unchanged
+because stage two is in weak inversion. Shrinking the pull-down helper gave
+another 2 degrees. With R1 in rppd the worst margin is 58.4 degrees.
+
+Operating point falls back to a transient
+-----------------------------------------
+
+At ss and -40 C, and in two mismatch samples at tt, Newton iteration failed
+on the operating point and ngspice fell back to a transient one. The loop bench
+then measured a regulator that had not started (VOUT at 0.48 V), and one line
+sweep read 7 mV high. The comparators and the test-mode blocks leave nodes that
+are floating with TM_EN low. The fixture now sets ``rshunt=1e12`` (1 pA/V, far
+below any bias current) and ``itl1=500``, and no run falls back any more.
+
+Pass n-well forward bias on the input ramps
+-------------------------------------------
+
+The planned cross-coupled well selector conducts only when VIN and VOUT differ
+by a PMOS threshold. Three structures were tried on the startup bench, which
+ramps VIN up and down in 100 us:
+
+#. Well tied to VIN through RW, a comparator-driven PMOS to VOUT.
+   On the ramp down RW pulled the well towards VIN while the VOUT switch lost
+   its gate drive below 0.8 V: 291 mV at tt and 10 mA.
+#. The VIN tie switched off by the inverted comparator output. The ramp down
+   was clean (under 1 mV), but with VIN under a threshold no switch conducts on
+   the ramp up: 254 mV at tt, 347 mV at slow.
+#. As 2, plus a permanent 1.4 MOhm tie to VIN. 58.5 mV at tt, 59.6 mV at fast,
+   67.7 mV at slow with 0.1 mA, 334 mV at slow with 10 mA (the selector cannot
+   hold the well up to a VOUT falling under 0.8 V at -40 C).
+
+A wider selector with a 700 kOhm tie made tt worse (86 mV), because the extra
+well capacitance slowed the ramp up. The third structure is kept and the row is
+open. The same structure holds the well within 8 mV at 1.6 V with a 20 mV tone
+and on a 1.6 to 1.8 V rise.
+
+Feedforward injection too weak
+------------------------------
+
+With a 1/1 sensing PMOS at 0.2 uA the well moved 0.99 of the input ripple, so
+the feedforward did nothing (57.1 dB at 100 kHz in a scratch AC run at tt, with
+an ideal divider). A 4/1 device at 0.8 uA gave k = 1.07 and 59.6 dB in the same
+run, and a 10/1 device overshot (k = 1.18, 55 dB).
+
+Netlists from the wrong kit
+---------------------------
+
+The machine sets ``PDK=sky130A``, so the first ``make netlist`` ran xschem with
+the other kit's rc file, which left every IHP device out as missing, and make
+kept the broken files. The Makefile now sets the kit itself and deletes a target
+whose recipe fails.

@@ -1,0 +1,152 @@
+# aarripple-ldo
+
+aarripple-ldo is a 1.20 V low-dropout regulator hard macro for the IHP SG13G2
+PDK. It runs from 1.6 to 3.3 V, delivers 0.1 to 10 mA into an external 1 uF
+capacitor with 10 to 100 mOhm ESR, and rejects input ripple by body
+feedforward: a small driver moves the isolated n-well of the sg13_hv PMOS pass
+device with a scaled copy of the input ripple, so that the body path cancels
+what leaks through the channel. A test mode adds a load sink, a window
+comparator at +-3 % and a SystemVerilog sequencer that steps the sink and
+returns a pass bit.
+
+Today the whole regulator exists as transistors (schematic only) and works at
+the typical, slow and fast corners. Layout, the Python model and the last open
+rows are listed in `signoff/pending`.
+
+## Block diagram
+
+```
+            VIN ──┬───────────────┬──────────────────────┐
+                  │               │                      │
+  VREF ──► ┌──────┴─────┐  GATE  ┌┴─────────────┐   NW   ┌┴──────────────┐
+    FB ──► │   ldo_ea   ├───────►│   ldo_pass   │◄───────┤    ldo_bff    │
+           │ OTA + CS,  │        │ 1.5 mm PMOS, │        │ well selector,│
+           │ helper     │        │ 1:500 diode  │        │ ripple inject │
+           └──────┬─────┘        └──────┬───────┘        └───────────────┘
+  IBIAS ──► ldo_bias ──► NB, IBFF       │ VOUT ──► 1 uF + ESR, load
+                  ├──► ISINK ──► ldo_sink (0.1 / 5 mA from VOUT)
+                  └──► ICMP ──► ldo_window (2 x ldo_comp) ──► WIN_HI, WIN_LO
+                                        │
+                         ldo_divider ◄──┘ (FB, TAP_HI, TAP_LO)
+
+  WIN_HI, WIN_LO, clk ──► ldo_sequencer ──► SINK_HI, DONE, PASS
+```
+
+## Ports
+
+| port | kind | level | use |
+|---|---|---|---|
+| VIN | supply | 1.6 to 3.3 V | input and pass-device source |
+| VOUT | output | 1.20 V | regulated output, 1 uF external |
+| VSS | ground | 0 V | |
+| VREF | input | 1.0 V | reference, gates only |
+| IBIAS | input | 1 uA into the pin | bias for every block |
+| DVDD | supply | 1.08 to 1.32 V | logic supply of the test interface |
+| TM_EN | input | DVDD logic | test mode: sink and comparators on |
+| SINK_HI | input | DVDD logic | sink level, 1 is 5 mA and 0 is 0.1 mA |
+| WIN_HI, WIN_LO | output | DVDD logic | VOUT above +3 % or below -3 %, low with TM_EN low |
+
+The sequencer `ldo_sequencer` (clk, rst_n, tm_en, win_hi, win_lo in; sink_hi,
+done, pass out) sits outside the macro and runs in the self-test bench through
+ngspice's d_cosim.
+
+## Results
+
+<!-- results begin -->
+Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPEN). Every figure is from the schematic: no block is drawn and no model is built yet.
+
+| row | what | limit | worst today | where | status |
+|---|---|---|---|---|---|
+| selftest_typical | self-test pass bit at the typical corner | at least 1 | 1 | tt | met |
+| selftest_pass | self-test pass bit, test mode on, 1 MHz clock | at least 1 | 1 | tt | met |
+| selftest_cycles | clock cycles from reset release to the pass bit | at most 100 cycles | 73.5 cycles | tt | met |
+| vout_low | lowest output over the line and load range, 1.20 V less 2% | at least 1.176 V | 1.188 V | tt sample 9 | met |
+| vout_high | highest output over the line and load range, 1.20 V plus 2% | at most 1.224 V | 1.21 V | tt sample 13 | met |
+| dropout | dropout at 10 mA, at both ends of the temperature range | at most 300 mV | 128.2 mV | slow temp=125 | met |
+| undershoot | output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends | at most 40 mV | 14.11 mV | fast esr=0.01 | met |
+| phase_margin | regulation loop phase margin | at least 50 deg | 58.41 deg | slow esr=0.01 iload=0.01 vdd=3.3 | met |
+| psrr_100k | supply rejection at 100 kHz from a 20 mV tone, 10 mA load | at least 40 dB | 58.75 dB | fast vdd=2.5 | met |
+| well_forward_tone | most forward bias of the pass n-well against the higher of VIN and VOUT during the tone | at most 50 mV | 3.629 mV | slow vdd=2.5 | met |
+| well_forward_startup | most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down | at most 50 mV | 334.4 mV | slow iload=0.01 | open |
+| quiescent | ground current with test mode off, from a transient | at most 60 uA | 43.1 uA | tt iload=0.01 vdd=1.6 | met |
+| startup_overshoot | output overshoot above 1.20 V during start-up | at most 5 % | 0.1625 % | tt iload=0.01 | met |
+| startup_settled_low | output 100 us after the ramp ends, 1.20 V less 2% | at least 1.176 V | 1.196 V | slow iload=0.01 | met |
+| startup_settled_high | output 100 us after the ramp ends, 1.20 V plus 2% | at most 1.224 V | 1.21 V | fast iload=0.0001 | met |
+| model_agreement | model PSRR at 100 kHz against the transistor-level figure | at most 3 dB | there is no [[bench]] named model yet |  | open |
+| logic_bench | self-checking bench failures around the analog model | at most 0 | 0 | tt | met |
+| logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | met |
+| flow_routed | violations after detailed routing | at most 0 | 0 | tt | met |
+| flow_derate | timing derate applied at both corners | at least 5 % | 5 % | tt | met |
+| flow_slack_slow | worst setup or hold slack at the slow corner | at least 0 ns | 0.3801 ns | tt | met |
+| flow_slack_fast | worst setup or hold slack at the fast corner | at least 0 ns | 0.0995 ns | tt | met |
+| vout_low_corners | lowest output over the line and load range, nominal devices | at least 1.176 V | 1.194 V | fast | met |
+| vout_high_corners | highest output over the line and load range, nominal devices | at most 1.224 V | 1.21 V | fast | met |
+| load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 6 mV | 13.97 mV | fast | open |
+| ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -34.4 dB | fast vdd=2.5 | met |
+| dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.03512 V | fast temp=125 | met |
+| well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 3.401 mV | slow | met |
+| well_forward_low_rise | forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us | at most 50 mV | 8.043 mV | slow | met |
+| selftest_sink_low_min | sink current in a low phase of the self-test | at least 0.09 mA | 0.09678 mA | slow | met |
+| selftest_sink_low_max | sink current in a low phase of the self-test | at most 0.11 mA | 0.1052 mA | fast | met |
+| selftest_sink_high_min | sink current in a high phase of the self-test | at least 4.5 mA | 4.866 mA | slow | met |
+| selftest_sink_high_max | sink current in a high phase of the self-test | at most 5.5 mA | 5.176 mA | fast | met |
+| selftest_detect_high | WIN_HI asserts while 5 mA is pushed into VOUT | at least 1 | 1 | tt | met |
+| selftest_detect_low | WIN_LO asserts while the input sags to 1.0 V | at least 1 | 1 | tt | met |
+| selftest_detect_done | the sequence still completes after excursions | at least 1 | 1 | tt | met |
+| selftest_detect_fails | pass bit after excursions above and below the window | at most 0 | 0 | tt | met |
+| sink_edge | 10-90 % edge of the sink current, worst of the 0.1 to 5 mA steps both ways | at most 500 ns | 280.6 ns | fast | met |
+| sink_settle | time from a SINK_HI edge until the current stays within 10 % of its final value | at most 2 us | 0.3337 us | fast | met |
+| sink_low_min | sink current with SINK_HI low, 0.1 mA less 10 % | at least 0.09 mA | 0.09678 mA | slow | met |
+| sink_low_max | sink current with SINK_HI low, 0.1 mA plus 10 % | at most 0.11 mA | 0.1052 mA | fast | met |
+| sink_high_min | sink current with SINK_HI high, 5 mA less 10 % | at least 4.5 mA | 4.866 mA | slow | met |
+| sink_high_max | sink current with SINK_HI high, 5 mA plus 10 % | at most 5.5 mA | 5.176 mA | fast | met |
+| sink_bias_dip | largest dip of NB while the sink steps | at most 5 % | 0.001051 % | slow | met |
+| sink_off | sink current with TM_EN low, SINK_HI low and high | at most 1 uA | 0.01577 uA | fast | met |
+| window_trip_high_low | VOUT at which WIN_HI rises, 1.236 V less 6 mV | at least 1.23 V | 1.238 V | slow | met |
+| window_trip_high_high | VOUT at which WIN_HI rises, 1.236 V plus 6 mV | at most 1.242 V | 1.238 V | fast | met |
+| window_trip_low_low | VOUT at which WIN_LO falls, 1.164 V less 6 mV | at least 1.158 V | 1.166 V | slow | met |
+| window_trip_low_high | VOUT at which WIN_LO falls, 1.164 V plus 6 mV | at most 1.17 V | 1.166 V | fast | met |
+| window_hysteresis_min | comparator hysteresis referred to VOUT, smaller of the two | at least 1 mV | 1.742 mV | slow | met |
+| window_hysteresis_max | comparator hysteresis referred to VOUT, larger of the two | at most 5 mV | 2.61 mV | fast | met |
+| window_off | WIN_HI or WIN_LO above DVDD/2 with TM_EN low | at most 0 | 0 | tt | met |
+| window_fail_safe | both outputs read out of window once IBIAS is cut in test mode | at least 1 | 1 | tt | met |
+<!-- results end -->
+
+The main curves at typical (2.5 V, 27 C), from `make plots`:
+
+| output against input | supply rejection | load step 0.1 to 10 mA |
+|---|---|---|
+| ![VOUT against VIN](doc/plots/vout_vs_vin.png) | ![PSRR](doc/plots/psrr.png) | ![load step](doc/plots/load_step.png) |
+
+## Getting started
+
+The project needs the tools of this machine's image: ngspice 45, xschem,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, the
+ihp-sg13g2 PDK in `$PDK_ROOT`, and `signoff`, the sign-off tool. From PyPI it
+takes numpy, pytest and matplotlib, which both commands below install.
+
+```
+make typical    # netlists the cells and runs every regulator bench at typical, printing its figures
+make test       # runs the project's own tests
+```
+
+`make typical` exits non-zero while a row it runs is missed (today the load
+regulation row). The full sign-off is `make signoff`, which is
+`signoff run signoff/ldo.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. Today it reads `SIGNOFF OPEN`, because the rows in
+`signoff/pending` are not met or not built. CI (`.ci/run`) builds everything
+from source, runs the sign-off, runs `make test` and prints the pending list.
+
+## Where things are
+
+| folder | contents |
+|---|---|
+| `cells/src/` | leaf-cell descriptions, with the reason for each size |
+| `cells/` | xschem schematics typed out from them by `tools/schgen.py` (`make schematics`) |
+| `spice/` | hand-written netlists above the leaf cells: `ldo_window`, `aarripple_ldo` |
+| `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
+| `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches, its OpenROAD flow script |
+| `ldo_tools/` | our own measurements (tone amplitude, Tian loop gain, phase margin) and plots |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tests of our own code, test cases and planted faults |
+| `doc/` | datasheet, design review, design failures |
