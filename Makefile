@@ -12,7 +12,7 @@ SCHEMATICS := $(patsubst %,cells/%.sch,$(CELLS))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
-.PHONY: datasheet plots all setup schematics netlist check-schematics typical test signoff clean
+.PHONY: crossings datasheet plots all setup schematics netlist check-schematics typical test signoff clean
 
 all: netlist sequencer-cosim
 
@@ -73,3 +73,8 @@ plots: setup all
 
 datasheet:
 	$(PYTHON) tools/datasheet.py
+
+# corner crossings, outside CI; results are recorded in doc/crossings.rst
+crossings: setup all
+	$(PYTHON) tools/crossings.py
+	signoff run build/crossings.toml

@@ -200,6 +200,18 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - -34.4 dB
      - fast vdd=2.5
      - met
+   * - ea_margin_light
+     - least saturation margin in the error amplifier at 0.1 mA
+     - at least 50 mV
+     - 83.35 mV
+     - slow
+     - met
+   * - ea_margin_full
+     - least saturation margin in the error amplifier at 10 mA
+     - at least 50 mV
+     - 81.28 mV
+     - slow
+     - met
    * - dropout_gate
      - pass gate at the 24 mV dropout point
      - at most 0.1 V

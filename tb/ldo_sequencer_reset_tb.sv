@@ -22,16 +22,7 @@ module ldo_sequencer_reset_tb;
     bit [2:0] unknown;
     int samples = 0;
 
-    ldo_sequencer dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .tm_en(tm_en),
-        .win_hi(win_hi),
-        .win_lo(win_lo),
-        .sink_hi(sink_hi),
-        .done(done),
-        .pass(pass)
-    );
+    ldo_sequencer dut (.*);
 
     always begin
         wait (clock_on);

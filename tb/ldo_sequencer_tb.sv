@@ -25,16 +25,7 @@ module ldo_sequencer_tb;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    ldo_sequencer dut (
-        .clk(clk),
-        .rst_n(rst_n),
-        .tm_en(tm_en),
-        .win_hi(win_hi),
-        .win_lo(win_lo),
-        .sink_hi(sink_hi),
-        .done(done),
-        .pass(pass)
-    );
+    ldo_sequencer dut (.*);
 
     window_model plant (
         .tm_en(tm_en),

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Types the results table into README.md and doc/datasheet.rst from a sign-off report.
-
-Run after `signoff run signoff/ldo.toml` (make datasheet). The table lies
-between marker lines in each file, and everything else is left alone.
-"""
+"""Types the results table of the last sign-off run into README.md and doc/datasheet.rst."""
 
 import json
 import re

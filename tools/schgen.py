@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Types out an xschem schematic from a cell description (cells/src/NAME.py).
-
-A description defines PORTS, a list of (name, direction) with direction in
-in/out/inout, and DEVICES, a list of dicts made with the helpers below. Every
-device pin is joined to its net by a short wire and a net label, so the drawing
-is a grid of labelled devices, and the size reason is placed beside each one.
-"""
+"""Types out an xschem schematic from a cell description in cells/src/."""
 
 import argparse
 import importlib.util

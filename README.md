@@ -83,6 +83,8 @@ Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPE
 | vout_high_corners | highest output over the line and load range, nominal devices | at most 1.224 V | 1.21 V | fast | met |
 | load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 6 mV | 13.97 mV | fast | open |
 | ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -34.4 dB | fast vdd=2.5 | met |
+| ea_margin_light | least saturation margin in the error amplifier at 0.1 mA | at least 50 mV | 83.35 mV | slow | met |
+| ea_margin_full | least saturation margin in the error amplifier at 10 mA | at least 50 mV | 81.28 mV | slow | met |
 | dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.03512 V | fast temp=125 | met |
 | well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 3.401 mV | slow | met |
 | well_forward_low_rise | forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us | at most 50 mV | 8.043 mV | slow | met |
