@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -360 160 2 0 {name=l_p5 sig_type=std_logic lab=NB}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 N -400 200 -360 200 {lab=VSS}
 C {devices/lab_pin.sym} -360 200 2 0 {name=l_p6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTAIL model=sg13_hv_nmos w=8u l=2u ng=4 m=1 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTAIL model=sg13_hv_nmos w=12u l=2u ng=6 m=1 as=2.88e-12 ad=2.28e-12 ps=1.888e-05 pd=1.428e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -30 60 -30 {lab=TAIL}
 C {devices/lab_pin.sym} 60 -30 0 0 {name=l1 sig_type=std_logic lab=TAIL}
 N -20 0 -60 0 {lab=NB}
@@ -32,7 +32,7 @@ N 20 30 60 30 {lab=VSS}
 C {devices/lab_pin.sym} 60 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 20 0 60 0 {lab=VSS}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {4 uA, four times the 2/2 bias diode} -40 90 0 0 0.2 0.2 {}
+T {6 uA, six times the 2/2 bias diode} -40 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M1A model=sg13_hv_nmos w=20u l=2u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 -30 480 -30 {lab=DA}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=DA}
@@ -42,7 +42,7 @@ N 440 30 480 30 {lab=TAIL}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 N 440 0 480 0 {lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {20/2 pair: weak inversion at 2 uA, offset near 2 mV sigma} 380 90 0 0 0.2 0.2 {}
+T {20/2 pair: near weak inversion at 3 uA, offset near 2 mV sigma} 380 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M1B model=sg13_hv_nmos w=20u l=2u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 -30 900 -30 {lab=DB}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 sig_type=std_logic lab=DB}
@@ -102,7 +102,7 @@ N 440 330 480 330 {lab=VSS}
 C {devices/lab_pin.sym} 480 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 440 300 480 300 {lab=VSS}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {turn-round diode at 4 uA, the density of M2 at 4 uA; long for output resistance} 380 390 0 0 0.2 0.2 {}
+T {turn-round diode at 6 uA, the density of M2 at 6 uA; long for output resistance} 380 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MN2 model=sg13_hv_nmos w=80u l=1u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 270 900 270 {lab=V1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l33 sig_type=std_logic lab=V1}
@@ -128,7 +128,7 @@ N 1700 330 1740 330 {lab=VSS}
 C {devices/lab_pin.sym} 1740 330 0 0 {name=l41 sig_type=std_logic lab=VSS}
 N 1700 300 1740 300 {lab=VSS}
 C {devices/lab_pin.sym} 1740 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {0.1 to 10 uA into the pass mirror, near weak inversion throughout} 1640 390 0 0 0.2 0.2 {}
+T {0.2 to 20 uA into the 1:500 pass mirror, near weak inversion at light load} 1640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MPH model=sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 330 2160 330 {lab=SH}
 C {devices/lab_pin.sym} 2160 330 0 0 {name=l43 sig_type=std_logic lab=SH}
@@ -138,7 +138,7 @@ N 2120 270 2160 270 {lab=VIN}
 C {devices/lab_pin.sym} 2160 270 0 0 {name=l45 sig_type=std_logic lab=VIN}
 N 2120 300 2160 300 {lab=VIN}
 C {devices/lab_pin.sym} 2160 300 0 0 {name=l46 sig_type=std_logic lab=VIN}
-T {1 uA standing current holds SH up} 2060 390 0 0 0.2 0.2 {}
+T {1.5 uA, half of side A, holds SH up} 2060 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSH model=sg13_hv_nmos w=6u l=0.5u ng=1 m=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 60 570 {lab=SH}
 C {devices/lab_pin.sym} 60 570 0 0 {name=l47 sig_type=std_logic lab=SH}

@@ -48,13 +48,13 @@ The last ``make crossings`` on the schematic met every row that is met at the
 locked corners. The two rows that are open at the locked corners are open here
 too, and neither got a new failure mode:
 
-* load_regulation, 14.0 mV at ff_hot_low (own limit 6 mV), the same figure as
+* load_regulation, 11.6 mV at ff_hot_low (own limit 6 mV), the same figure as
   at fast.
-* well_forward_startup, 365 mV at ss_passive_low with 10 mA, from the end of
+* well_forward_startup, 366 mV at ss_passive_low with 10 mA, from the end of
   the ramp down as at slow. It is 48 to 70 mV elsewhere.
 
-The worst figures of the other rows there were: output 1.1925 to 1.2102 V,
-dropout 129.6 mV, undershoot 14.3 mV, phase margin 63.3 degrees, 58.7 dB of
-supply rejection at 100 kHz, quiescent current 44.2 uA, the least saturation
-margin in the amplifier 81 mV, sink edges 287 ns, and window trip points within
-2.5 mV of their targets.
+The worst figures of the other rows there were: output 1.1946 to 1.2095 V,
+dropout 141.4 mV, undershoot 11.9 mV, phase margin 62.4 degrees, 60.3 dB of
+supply rejection at 100 kHz, quiescent current 50.5 uA, the least saturation
+margin in the amplifier 66 mV, the pass gate at 89 mV at the dropout point,
+sink edges 287 ns, and window trip points within 2.5 mV of their targets.

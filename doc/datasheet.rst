@@ -4,7 +4,7 @@ aarripple-ldo datasheet
 The regulator is a two-stage error amplifier driving a 1.5 mm sg13_hv PMOS
 pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
-OTA with an NMOS pair at 4 uA, turned round by an NMOS mirror to VSS. Its
+OTA with an NMOS pair on a 6 uA tail, turned round by an NMOS mirror to VSS. Its
 output is tied through a 960 kOhm rppd resistor to the turn-round diode, which
 sets a gain near 30 dB with the output pole near 2 MHz. Stage two is a wide
 NMOS in weak inversion that loads the mirror diode, so the pass gate follows
@@ -60,12 +60,12 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - clock cycles from reset release to the pass bit
      - at most 100 cycles
      - 73.5 cycles
-     - tt
+     - slow
      - met
    * - vout_low
      - lowest output over the line and load range, 1.20 V less 2%
      - at least 1.176 V
-     - 1.188 V
+     - 1.189 V
      - tt sample 9
      - met
    * - vout_high
@@ -77,25 +77,25 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - dropout
      - dropout at 10 mA, at both ends of the temperature range
      - at most 300 mV
-     - 128.2 mV
+     - 137.4 mV
      - slow temp=125
      - met
    * - undershoot
      - output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends
      - at most 40 mV
-     - 14.11 mV
+     - 11.75 mV
      - fast esr=0.01
      - met
    * - phase_margin
      - regulation loop phase margin
      - at least 50 deg
-     - 58.41 deg
+     - 57.71 deg
      - slow esr=0.01 iload=0.01 vdd=3.3
      - met
    * - psrr_100k
      - supply rejection at 100 kHz from a 20 mV tone, 10 mA load
      - at least 40 dB
-     - 58.75 dB
+     - 60.34 dB
      - fast vdd=2.5
      - met
    * - well_forward_tone
@@ -107,25 +107,25 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - well_forward_startup
      - most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down
      - at most 50 mV
-     - 334.4 mV
+     - 335.5 mV
      - slow iload=0.01
      - open
    * - quiescent
      - ground current with test mode off, from a transient
      - at most 60 uA
-     - 43.1 uA
+     - 49.24 uA
      - tt iload=0.01 vdd=1.6
      - met
    * - startup_overshoot
      - output overshoot above 1.20 V during start-up
      - at most 5 %
-     - 0.1625 %
+     - 0.1662 %
      - tt iload=0.01
      - met
    * - startup_settled_low
      - output 100 us after the ramp ends, 1.20 V less 2%
      - at least 1.176 V
-     - 1.196 V
+     - 1.197 V
      - slow iload=0.01
      - met
    * - startup_settled_high
@@ -179,7 +179,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - vout_low_corners
      - lowest output over the line and load range, nominal devices
      - at least 1.176 V
-     - 1.194 V
+     - 1.196 V
      - fast
      - met
    * - vout_high_corners
@@ -191,37 +191,37 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - load_regulation
      - output change from 0.1 to 10 mA at 2.5 V input
      - at most 6 mV
-     - 13.97 mV
+     - 11.59 mV
      - fast
      - open
    * - ea_supply_rejection
      - stage-one output against VIN at 100 kHz
      - at most -30 dB
-     - -34.4 dB
+     - -34.46 dB
      - fast vdd=2.5
      - met
    * - ea_margin_light
      - least saturation margin in the error amplifier at 0.1 mA
      - at least 50 mV
-     - 83.35 mV
+     - 67.84 mV
      - slow
      - met
    * - ea_margin_full
      - least saturation margin in the error amplifier at 10 mA
      - at least 50 mV
-     - 81.28 mV
+     - 66.03 mV
      - slow
      - met
    * - dropout_gate
      - pass gate at the 24 mV dropout point
      - at most 0.1 V
-     - 0.03512 V
+     - 0.0891 V
      - fast temp=125
      - met
    * - well_forward_low_tone
      - forward bias of the pass n-well with a 20 mV tone on 1.6 V
      - at most 50 mV
-     - 3.401 mV
+     - 3.4 mV
      - slow
      - met
    * - well_forward_low_rise
@@ -251,7 +251,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - selftest_sink_high_max
      - sink current in a high phase of the self-test
      - at most 5.5 mA
-     - 5.176 mA
+     - 5.177 mA
      - fast
      - met
    * - selftest_detect_high

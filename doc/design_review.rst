@@ -25,24 +25,25 @@ the corners the row runs at) unless the entry says otherwise.
        runs at the density of stage two. R1 ties the output to that diode, so
        no current flows in R1 at balance.
      - psrr (``stage_one_100k_db``, row ea_supply_rejection), line_load
-     - -34.4 dB at fast (limit -30). Output 1.1938 to 1.2102 V over the range
-       at all corners, 1.1876 to 1.2102 V over 30 mismatch samples at tt.
+     - -34.5 dB at fast (limit -30). Output 1.1959 to 1.2095 V over the range
+       at all corners, 1.1892 to 1.2098 V over 30 mismatch samples at tt.
    * - R2
      - Stage one cannot swing low enough to throttle stage two to 0.1 uA at
        fast, 3.3 V, 0.1 mA.
      - blocks vout_high at fast
      - The OTA output sits at the Vgs of the turn-round diode and swings
        below it through R1. Stage two is wide (40/0.5) and near weak inversion.
-     - line_load at fast; no separate operating-point bench yet
-     - vout_high_corners 1.2102 V at fast (limit 1.224). The per-device
-       saturation margin bench is not built (``ea_headroom`` in the pending list).
+     - ea_headroom at every corner, 0.1 and 10 mA (rows ea_margin_light and
+       ea_margin_full); line_load
+     - V1 at 0.24 V at fast, 0.1 mA. Least saturation margin 66 mV at slow
+       (own limit 50). vout_high_corners 1.2095 V.
    * - R3
      - Pass device sized at VSG = 1.5 V gives 301 to 313 mV of dropout at ss.
      - blocks dropout
      - 1.5 mm in 150 fingers of 10 um, sized at VIN = 1.43 V with the gate at
        0.1 V.
      - dropout at every corner and both temperature ends
-     - 128.2 mV at slow, 125 C (limit 300)
+     - 137.4 mV at slow, 125 C (limit 300)
    * - R4
      - Stage two cannot pull the gate to 0.1 V in dropout.
      - blocks dropout
@@ -50,15 +51,16 @@ the corners the row runs at) unless the entry says otherwise.
        range. A helper NMOS, with its source lifted one Vgs, adds pull-down
        only then.
      - dropout (``gate_v``, row dropout_gate); loop
-     - gate at 35 mV at fast, 125 C (own limit 0.1 V)
+     - gate at 89 mV at fast, 125 C (own limit 0.1 V)
    * - R5
      - Load regulation of a mirror-output loop at 150 to 300 kHz crossover is
        11 to 34 mV.
      - blocks vout rows at fast
-     - Crossover 0.6 to 0.8 MHz at 10 mA (tt), more stage-one gain, R1 in rppd.
+     - Crossover 0.6 to 0.9 MHz at 10 mA, a 6 uA tail for more stage-one gain,
+       R1 in rppd.
      - line_load (``load_reg_mv``, row load_regulation); loop
-     - 14.0 mV at fast, 8.5 mV at tt (own limit 6, open). Phase margin
-       58.4 degrees at worst.
+     - 11.6 mV at fast, 7.2 mV at tt (own limit 6, open). Phase margin
+       57.7 degrees at worst.
    * - R6
      - Well tied to VIN with RC = 2 us lags a 100 us ramp by up to 66 mV.
      - blocks well_forward_startup
@@ -72,7 +74,7 @@ the corners the row runs at) unless the entry says otherwise.
      - Comparator-driven selector to VOUT, VIN tie switched off when VOUT
        leads; figure is max(VIN, VOUT) - NW.
      - startup ramp down
-     - under 1 mV while VOUT is above 0.8 V; 334 mV at slow, 10 mA, at the
+     - under 1 mV while VOUT is above 0.8 V; 335 mV at slow, 10 mA, at the
        end of the ramp (open)
    * - R8
      - Sink leg mirrored 4900:1 from 1 uA has 3 to 20 us edges and starves the

@@ -13,18 +13,24 @@ The first error amplifier had a 2 uA tail, a 420 kOhm rhigh load (R1) and
 crossover was 160 kHz at 10 mA. The short NMOS turn-round mirror shunted R1, so
 the stage gain was near 7 instead of 30. We doubled the tail, made the pair
 20/2 in weak inversion, lengthened the turn-round pair to 1 um and raised R1.
-Load regulation is now 8.5 mV at tt.
+Load regulation was then 8.0 mV at tt.
 
 Load regulation at 125 C
 ------------------------
 
 With R1 in rhigh, load regulation was 19.8 mV at the fast corner against our own
 6 mV row. rhigh loses about 20 % from 27 to 125 C, and the stage-two swing for
-100:1 of load grows with temperature. Moving R1 to rppd, whose resistance is
-nearly flat over temperature, brought it to 14.0 mV. The row is still open (two
-attempts so far, see ``signoff/pending``). A third attempt needs more gain
-without giving back phase margin at slow, for example a cascoded turn-round
-mirror.
+100:1 of load grows with temperature. Three attempts so far:
+
+#. R1 moved to rppd, whose resistance is nearly flat over temperature: 14.0 mV
+   at fast.
+#. Tail raised from 4 to 6 uA: 11.6 mV at fast, 7.2 mV at tt, 5.4 mV at slow,
+   with the worst phase margin 57.7 degrees. This is the design today.
+#. Tail at 8 uA: 10.5 mV at fast and 6.6 mV at tt, but the quiescent current
+   at 10 mA rose to 55 uA against the 60 uA limit, so it was not kept.
+
+The row stays open. More gain without more current or a lower V1 pole needs
+another structure, for example a turn-round current that tracks the load.
 
 Phase margin at slow and 10 mA
 ------------------------------
@@ -34,7 +40,7 @@ At ss and -40 C the crossover at 10 mA reached 0.95 MHz and the margin was
 mirror diode ran at 10 uA and had too little gm for 3.5 pF of gate. The mirror
 ratio is now 1:500, which doubles its gm and leaves the loop gain unchanged
 because stage two is in weak inversion. Shrinking the pull-down helper gave
-another 2 degrees. With R1 in rppd the worst margin is 58.4 degrees.
+another 2 degrees. With R1 in rppd and a 6 uA tail the worst margin is 57.7 degrees.
 
 Operating point falls back to a transient
 -----------------------------------------

@@ -59,18 +59,18 @@ Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPE
 |---|---|---|---|---|---|
 | selftest_typical | self-test pass bit at the typical corner | at least 1 | 1 | tt | met |
 | selftest_pass | self-test pass bit, test mode on, 1 MHz clock | at least 1 | 1 | tt | met |
-| selftest_cycles | clock cycles from reset release to the pass bit | at most 100 cycles | 73.5 cycles | tt | met |
-| vout_low | lowest output over the line and load range, 1.20 V less 2% | at least 1.176 V | 1.188 V | tt sample 9 | met |
+| selftest_cycles | clock cycles from reset release to the pass bit | at most 100 cycles | 73.5 cycles | slow | met |
+| vout_low | lowest output over the line and load range, 1.20 V less 2% | at least 1.176 V | 1.189 V | tt sample 9 | met |
 | vout_high | highest output over the line and load range, 1.20 V plus 2% | at most 1.224 V | 1.21 V | tt sample 13 | met |
-| dropout | dropout at 10 mA, at both ends of the temperature range | at most 300 mV | 128.2 mV | slow temp=125 | met |
-| undershoot | output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends | at most 40 mV | 14.11 mV | fast esr=0.01 | met |
-| phase_margin | regulation loop phase margin | at least 50 deg | 58.41 deg | slow esr=0.01 iload=0.01 vdd=3.3 | met |
-| psrr_100k | supply rejection at 100 kHz from a 20 mV tone, 10 mA load | at least 40 dB | 58.75 dB | fast vdd=2.5 | met |
+| dropout | dropout at 10 mA, at both ends of the temperature range | at most 300 mV | 137.4 mV | slow temp=125 | met |
+| undershoot | output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends | at most 40 mV | 11.75 mV | fast esr=0.01 | met |
+| phase_margin | regulation loop phase margin | at least 50 deg | 57.71 deg | slow esr=0.01 iload=0.01 vdd=3.3 | met |
+| psrr_100k | supply rejection at 100 kHz from a 20 mV tone, 10 mA load | at least 40 dB | 60.34 dB | fast vdd=2.5 | met |
 | well_forward_tone | most forward bias of the pass n-well against the higher of VIN and VOUT during the tone | at most 50 mV | 3.629 mV | slow vdd=2.5 | met |
-| well_forward_startup | most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down | at most 50 mV | 334.4 mV | slow iload=0.01 | open |
-| quiescent | ground current with test mode off, from a transient | at most 60 uA | 43.1 uA | tt iload=0.01 vdd=1.6 | met |
-| startup_overshoot | output overshoot above 1.20 V during start-up | at most 5 % | 0.1625 % | tt iload=0.01 | met |
-| startup_settled_low | output 100 us after the ramp ends, 1.20 V less 2% | at least 1.176 V | 1.196 V | slow iload=0.01 | met |
+| well_forward_startup | most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down | at most 50 mV | 335.5 mV | slow iload=0.01 | open |
+| quiescent | ground current with test mode off, from a transient | at most 60 uA | 49.24 uA | tt iload=0.01 vdd=1.6 | met |
+| startup_overshoot | output overshoot above 1.20 V during start-up | at most 5 % | 0.1662 % | tt iload=0.01 | met |
+| startup_settled_low | output 100 us after the ramp ends, 1.20 V less 2% | at least 1.176 V | 1.197 V | slow iload=0.01 | met |
 | startup_settled_high | output 100 us after the ramp ends, 1.20 V plus 2% | at most 1.224 V | 1.21 V | fast iload=0.0001 | met |
 | model_agreement | model PSRR at 100 kHz against the transistor-level figure | at most 3 dB | there is no [[bench]] named model yet |  | open |
 | logic_bench | self-checking bench failures around the analog model | at most 0 | 0 | tt | met |
@@ -79,19 +79,19 @@ Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPE
 | flow_derate | timing derate applied at both corners | at least 5 % | 5 % | tt | met |
 | flow_slack_slow | worst setup or hold slack at the slow corner | at least 0 ns | 0.3801 ns | tt | met |
 | flow_slack_fast | worst setup or hold slack at the fast corner | at least 0 ns | 0.0995 ns | tt | met |
-| vout_low_corners | lowest output over the line and load range, nominal devices | at least 1.176 V | 1.194 V | fast | met |
+| vout_low_corners | lowest output over the line and load range, nominal devices | at least 1.176 V | 1.196 V | fast | met |
 | vout_high_corners | highest output over the line and load range, nominal devices | at most 1.224 V | 1.21 V | fast | met |
-| load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 6 mV | 13.97 mV | fast | open |
-| ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -34.4 dB | fast vdd=2.5 | met |
-| ea_margin_light | least saturation margin in the error amplifier at 0.1 mA | at least 50 mV | 83.35 mV | slow | met |
-| ea_margin_full | least saturation margin in the error amplifier at 10 mA | at least 50 mV | 81.28 mV | slow | met |
-| dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.03512 V | fast temp=125 | met |
-| well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 3.401 mV | slow | met |
+| load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 6 mV | 11.59 mV | fast | open |
+| ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -34.46 dB | fast vdd=2.5 | met |
+| ea_margin_light | least saturation margin in the error amplifier at 0.1 mA | at least 50 mV | 67.84 mV | slow | met |
+| ea_margin_full | least saturation margin in the error amplifier at 10 mA | at least 50 mV | 66.03 mV | slow | met |
+| dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.0891 V | fast temp=125 | met |
+| well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 3.4 mV | slow | met |
 | well_forward_low_rise | forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us | at most 50 mV | 8.043 mV | slow | met |
 | selftest_sink_low_min | sink current in a low phase of the self-test | at least 0.09 mA | 0.09678 mA | slow | met |
 | selftest_sink_low_max | sink current in a low phase of the self-test | at most 0.11 mA | 0.1052 mA | fast | met |
 | selftest_sink_high_min | sink current in a high phase of the self-test | at least 4.5 mA | 4.866 mA | slow | met |
-| selftest_sink_high_max | sink current in a high phase of the self-test | at most 5.5 mA | 5.176 mA | fast | met |
+| selftest_sink_high_max | sink current in a high phase of the self-test | at most 5.5 mA | 5.177 mA | fast | met |
 | selftest_detect_high | WIN_HI asserts while 5 mA is pushed into VOUT | at least 1 | 1 | tt | met |
 | selftest_detect_low | WIN_LO asserts while the input sags to 1.0 V | at least 1 | 1 | tt | met |
 | selftest_detect_done | the sequence still completes after excursions | at least 1 | 1 | tt | met |
