@@ -43,7 +43,7 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
 
 # the regulator at typical, every regulator bench
-REGULATOR_BENCHES := line_load dropout load_step loop psrr iq startup well selftest
+REGULATOR_BENCHES := line_load dropout load_step loop psrr iq startup well ea_headroom selftest
 
 typical: setup all
 	signoff sim signoff/ldo.toml $(REGULATOR_BENCHES) --corner tt

@@ -130,13 +130,13 @@ N 2100 270 2100 230 {lab=IBFF}
 C {devices/lab_pin.sym} 2100 230 3 0 {name=l41 sig_type=std_logic lab=IBFF}
 N 2100 330 2100 370 {lab=GF}
 C {devices/lab_pin.sym} 2100 370 1 0 {name=l42 sig_type=std_logic lab=GF}
-T {about 2.7 MOhm, with CF a 10 kHz corner} 2060 390 0 0 0.2 0.2 {}
+T {about 3 MOhm, with CF a 6 kHz corner} 2060 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
 N 0 570 0 530 {lab=GF}
 C {devices/lab_pin.sym} 0 530 3 0 {name=l43 sig_type=std_logic lab=GF}
 N 0 630 0 670 {lab=VSS}
 C {devices/lab_pin.sym} 0 670 1 0 {name=l44 sig_type=std_logic lab=VSS}
-T {about 6 pF holds GF steady at 100 kHz} -40 690 0 0 0.2 0.2 {}
+T {about 8 pF holds GF steady at 100 kHz} -40 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MF model=sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 630 480 630 {lab=DF}
 C {devices/lab_pin.sym} 480 630 0 0 {name=l45 sig_type=std_logic lab=DF}

@@ -118,7 +118,7 @@ N 1260 270 1260 230 {lab=V1}
 C {devices/lab_pin.sym} 1260 230 3 0 {name=l37 sig_type=std_logic lab=V1}
 N 1260 330 1260 370 {lab=DN}
 C {devices/lab_pin.sym} 1260 370 1 0 {name=l38 sig_type=std_logic lab=DN}
-T {about 960 kOhm: sets the gain and the V1 pole near 2 MHz; rppd for its flat temperature coefficient} 1220 390 0 0 0.2 0.2 {}
+T {about 960 kOhm: sets the stage gain and the V1 pole; rppd for its flat temperature coefficient} 1220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=M2 model=sg13_hv_nmos w=40u l=0.5u ng=4 m=1 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 270 1740 270 {lab=GATE}
 C {devices/lab_pin.sym} 1740 270 0 0 {name=l39 sig_type=std_logic lab=GATE}

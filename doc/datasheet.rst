@@ -13,7 +13,7 @@ VIN through a low impedance and the loop crossover scales with load (10 kHz at
 
 The pass device sits in its own n-well. The well is tied to VIN through
 140 kOhm while VIN is the higher, and to VOUT by a comparator-driven PMOS when
-VOUT is the higher. A PMOS sensing VIN against a 10 kHz filtered copy of its
+VOUT is the higher. A PMOS sensing VIN against a 6 kHz filtered copy of its
 own gate pushes the ripple current into the well through a 2.4 pF capacitor,
 so the well moves about 1.07 times the input ripple at 100 kHz and the body
 effect cancels the channel's own ripple current. The rejection curve shows the

@@ -70,7 +70,10 @@ ramps VIN up and down in 100 us:
    hold the well up to a VOUT falling under 0.8 V at -40 C).
 
 A wider selector with a 700 kOhm tie made tt worse (86 mV), because the extra
-well capacitance slowed the ramp up. The third structure is kept and the row is
+well capacitance slowed the ramp up. With the third structure, a 1.0 MOhm tie
+gave 52.5 mV on the ramp up but 79.4 mV at the end of the ramp down at tt and
+10 mA, and a 700 kOhm tie 48.6 and 112.8 mV, so the tie trades one ramp
+against the other and 1.4 MOhm is the best balance found. The third structure is kept and the row is
 open. The same structure holds the well within 8 mV at 1.6 V with a 20 mV tone
 and on a 1.6 to 1.8 V rise.
 

@@ -18,8 +18,8 @@ DEVICES = [
     mos("MNCB", NMOS, "SELG", "NB", "VSS", "VSS", 0.5, 5, note="matches MNCA"),
     # ripple transconductor
     mos("MREF", PMOS, "IBFF", "IBFF", "VIN", "VIN", 10, 1, note="diode for the 2 uA IBFF"),
-    rhigh("RF", "IBFF", "GF", 0.5, 1000, note="about 2.7 MOhm, with CF a 10 kHz corner"),
-    cmim("CF", "GF", "VSS", 75, 75, note="about 6 pF holds GF steady at 100 kHz"),
+    rhigh("RF", "IBFF", "GF", 0.5, 1000, note="about 3 MOhm, with CF a 6 kHz corner"),
+    cmim("CF", "GF", "VSS", 75, 75, note="about 8 pF holds GF steady at 100 kHz"),
     mos("MF", PMOS, "DF", "GF", "VIN", "VIN", 4, 1, note="0.8 uA, gm sets k - 1 near 0.08, best rejection at typical"),
     mos("MDF", NMOS, "DF", "DF", "VSS", "VSS", 1, 4, note="sets DF at DC, 1/gm near 45 kOhm at 0.8 uA"),
     cmim("CC", "DF", "NW", 40, 40, note="about 2 pF couples the ripple current into NW"),

@@ -15,7 +15,7 @@ DEVICES = [
     mos("MPB2", PMOS, "DN", "DB", "VIN", "VIN", 8, 2, ng=4, note="B = 2 into the turn-round"),
     mos("MND", NMOS, "DN", "DN", "VSS", "VSS", 80, 1, ng=8, note="turn-round diode at 6 uA, the density of M2 at 6 uA; long for output resistance"),
     mos("MN2", NMOS, "V1", "DN", "VSS", "VSS", 80, 1, ng=8, note="1:1 with MND"),
-    rppd("R1", "V1", "DN", 0.5, 1900, note="about 960 kOhm: sets the gain and the V1 pole near 2 MHz; rppd for its flat temperature coefficient"),
+    rppd("R1", "V1", "DN", 0.5, 1900, note="about 960 kOhm: sets the stage gain and the V1 pole; rppd for its flat temperature coefficient"),
     # stage two and helper
     mos("M2", NMOS, "GATE", "V1", "VSS", "VSS", 40, 0.5, ng=4, note="0.2 to 20 uA into the 1:500 pass mirror, near weak inversion at light load"),
     mos("MPH", PMOS, "SH", "DA", "VIN", "VIN", 2, 2, note="1.5 uA, half of side A, holds SH up"),
