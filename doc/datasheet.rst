@@ -6,10 +6,11 @@ pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
 OTA with an NMOS pair on a 6 uA tail, turned round by an NMOS mirror to VSS. Its
 output is tied through a 960 kOhm rppd resistor to the turn-round diode, which
-sets a gain near 30 dB with the output pole near 2 MHz. Stage two is a wide
-NMOS in weak inversion that loads the mirror diode, so the pass gate follows
-VIN through a low impedance and the loop crossover scales with load (10 kHz at
-0.1 mA, 0.6 to 0.9 MHz at 10 mA).
+sets a stage gain of about 31 at typical (V1 moves 187 mV while FB moves 6 mV
+from 0.1 to 10 mA in the ea_headroom and line_load runs). Stage two is a wide NMOS near weak inversion that loads the
+mirror diode, so the pass gate follows VIN through a low impedance and the loop
+crossover scales with load. In the last sign-off run the crossover was 6.4 to
+16 kHz at 0.1 mA and 0.50 to 0.96 MHz at 10 mA over the three corners.
 
 The pass device sits in its own n-well. The well is tied to VIN through
 140 kOhm while VIN is the higher, and to VOUT by a comparator-driven PMOS when
