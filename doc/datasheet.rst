@@ -14,11 +14,13 @@ crossover scales with load. In the last sign-off run the crossover was 6.4 to
 
 The pass device sits in its own n-well. The well is tied to VIN through
 140 kOhm while VIN is the higher, and to VOUT by a comparator-driven PMOS when
-VOUT is the higher. A PMOS sensing VIN against a 6 kHz filtered copy of its
+VOUT is the higher. A permanent 1.4 MOhm tie to VIN holds it while the input is
+below a threshold on start-up. A PMOS sensing VIN against a 6 kHz filtered copy of its
 own gate pushes the ripple current into the well through a 2.4 pF capacitor,
-so the well moves about 1.07 times the input ripple at 100 kHz and the body
-effect cancels the channel's own ripple current. The rejection curve shows the
-cancellation notch near 300 kHz.
+so the well moves about 1.07 times the input ripple at 100 kHz (psrr bench,
+``well_k_100k`` at tt) and the body effect cancels the channel's own ripple
+current. The rejection curve from ``make plots`` shows the cancellation notch
+near 300 kHz.
 
 The test mode adds a 0.1 or 5 mA sink with its own 20 uA reference, two
 continuous-time comparators on the divider taps, and the sequencer. An
