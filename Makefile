@@ -40,7 +40,7 @@ build/netlist $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check numpy pytest matplotlib klayout
 
 # the regulator at typical, every regulator bench
 REGULATOR_BENCHES := line_load dropout load_step loop psrr iq startup well ea_headroom selftest

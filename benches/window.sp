@@ -28,12 +28,13 @@ vvout vout_src 0 pwl(0 1.10 20u 1.10 25u 1.15 145u 1.18 150u 1.22 270u 1.25 275u
 + 285u 1.30 290u 1.25 410u 1.22 415u 1.18 535u 1.15 540u 1.10 560u 1.10 570u 1.20)
 rvout vout_src vout 10
 
-xdiv vout fb tap_hi tap_lo 0 ldo_divider
+xdiv vout fb tap_hi tap_lo tap_lim 0 ldo_divider
 xbias vin ibias nb tm_en isink icmp_hi icmp_lo ibff 0 ldo_bias
 xwin vin tap_hi tap_lo vref icmp_hi icmp_lo tm_en win_hi win_lo dvdd 0 ldo_window
 
 * next stages: amplifier input, tails, driver diode, sink reference, sequencer inputs
 cfb fb 0 50f
+ctaplim tap_lim 0 20f
 xeatail vin nb 0 0 sg13_hv_nmos w=12u l=2u ng=6
 xfftail vin nb 0 0 sg13_hv_nmos w=8u l=2u ng=4
 xffdiode ibff ibff vin vin sg13_hv_pmos w=10u l=2u ng=1

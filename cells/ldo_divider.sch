@@ -17,9 +17,12 @@ C {devices/lab_pin.sym} -360 80 2 0 {name=l_p3 sig_type=std_logic lab=TAP_HI}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=TAP_LO}
 N -400 120 -360 120 {lab=TAP_LO}
 C {devices/lab_pin.sym} -360 120 2 0 {name=l_p4 sig_type=std_logic lab=TAP_LO}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-N -400 160 -360 160 {lab=VSS}
-C {devices/lab_pin.sym} -360 160 2 0 {name=l_p5 sig_type=std_logic lab=VSS}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=TAP_LIM}
+N -400 160 -360 160 {lab=TAP_LIM}
+C {devices/lab_pin.sym} -360 160 2 0 {name=l_p5 sig_type=std_logic lab=TAP_LIM}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+N -400 200 -360 200 {lab=VSS}
+C {devices/lab_pin.sym} -360 200 2 0 {name=l_p6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDB model=rppd w=1e-6 l=7.4e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 0 -30 0 -70 {lab=VSS}
 C {devices/lab_pin.sym} 0 -70 3 0 {name=l1 sig_type=std_logic lab=VSS}
@@ -598,15 +601,15 @@ C {devices/lab_pin.sym} 0 5630 3 0 {name=l229 sig_type=std_logic lab=n114}
 N 0 5730 0 5770 {lab=n113}
 C {devices/lab_pin.sym} 0 5770 1 0 {name=l230 sig_type=std_logic lab=n113}
 C {sg13g2_pr/rppd.sym} 420 5700 0 0 {name=R115 model=rppd w=1e-6 l=7.4e-6 b=0 m=1 body=VSS spiceprefix=X}
-N 420 5670 420 5630 {lab=n115}
-C {devices/lab_pin.sym} 420 5630 3 0 {name=l231 sig_type=std_logic lab=n115}
+N 420 5670 420 5630 {lab=TAP_LIM}
+C {devices/lab_pin.sym} 420 5630 3 0 {name=l231 sig_type=std_logic lab=TAP_LIM}
 N 420 5730 420 5770 {lab=n114}
 C {devices/lab_pin.sym} 420 5770 1 0 {name=l232 sig_type=std_logic lab=n114}
 C {sg13g2_pr/rppd.sym} 840 5700 0 0 {name=R116 model=rppd w=1e-6 l=7.4e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 840 5670 840 5630 {lab=n116}
 C {devices/lab_pin.sym} 840 5630 3 0 {name=l233 sig_type=std_logic lab=n116}
-N 840 5730 840 5770 {lab=n115}
-C {devices/lab_pin.sym} 840 5770 1 0 {name=l234 sig_type=std_logic lab=n115}
+N 840 5730 840 5770 {lab=TAP_LIM}
+C {devices/lab_pin.sym} 840 5770 1 0 {name=l234 sig_type=std_logic lab=TAP_LIM}
 C {sg13g2_pr/rppd.sym} 1260 5700 0 0 {name=R117 model=rppd w=1e-6 l=7.4e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 1260 5670 1260 5630 {lab=n117}
 C {devices/lab_pin.sym} 1260 5630 3 0 {name=l235 sig_type=std_logic lab=n117}
@@ -651,3 +654,9 @@ C {devices/lab_pin.sym} 1680 5930 3 0 {name=l249 sig_type=std_logic lab=TAP_LO}
 N 1680 6030 1680 6070 {lab=VSS}
 C {devices/lab_pin.sym} 1680 6070 1 0 {name=l250 sig_type=std_logic lab=VSS}
 T {route to the window} 1640 6090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 6000 0 0 {name=CWLIM model=cparasitic C=10f spiceprefix=X}
+N 2100 5970 2100 5930 {lab=TAP_LIM}
+C {devices/lab_pin.sym} 2100 5930 3 0 {name=l251 sig_type=std_logic lab=TAP_LIM}
+N 2100 6030 2100 6070 {lab=VSS}
+C {devices/lab_pin.sym} 2100 6070 1 0 {name=l252 sig_type=std_logic lab=VSS}
+T {route to the limit comparator} 2060 6090 0 0 0.2 0.2 {}

@@ -40,21 +40,3 @@ C {devices/lab_pin.sym} 480 -30 0 0 {name=l7 sig_type=std_logic lab=VIN}
 N 440 0 480 0 {lab=VIN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VIN}
 T {1:500 diode: gate pole above 2 fc at slow; well tied to VIN so feedforward moves MPASS alone} 380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 0 0 0 {name=CGATE model=cparasitic C=120f spiceprefix=X}
-N 840 -30 840 -70 {lab=GATE}
-C {devices/lab_pin.sym} 840 -70 3 0 {name=l9 sig_type=std_logic lab=GATE}
-N 840 30 840 70 {lab=VIN}
-C {devices/lab_pin.sym} 840 70 1 0 {name=l10 sig_type=std_logic lab=VIN}
-T {gate bus along 150 fingers} 800 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 0 0 0 {name=CWELL model=cparasitic C=0.6p spiceprefix=X}
-N 1260 -30 1260 -70 {lab=NW}
-C {devices/lab_pin.sym} 1260 -70 3 0 {name=l11 sig_type=std_logic lab=NW}
-N 1260 30 1260 70 {lab=VSS}
-C {devices/lab_pin.sym} 1260 70 1 0 {name=l12 sig_type=std_logic lab=VSS}
-T {n-well to substrate, 60 x 40 um estimate} 1220 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 0 0 0 {name=COUT model=cparasitic C=150f spiceprefix=X}
-N 1680 -30 1680 -70 {lab=VOUT}
-C {devices/lab_pin.sym} 1680 -70 3 0 {name=l13 sig_type=std_logic lab=VOUT}
-N 1680 30 1680 70 {lab=VSS}
-C {devices/lab_pin.sym} 1680 70 1 0 {name=l14 sig_type=std_logic lab=VSS}
-T {drain bus} 1640 90 0 0 0.2 0.2 {}

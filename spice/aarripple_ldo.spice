@@ -4,11 +4,16 @@
 * brings both sides of that net out and the macro joins them.
 .subckt ldo_core VIN VOUT VSS VREF IBIAS DVDD TM_EN SINK_HI WIN_HI WIN_LO GATE_EA GATE_PASS
 
-* regulation loop
-xea VIN VREF FB GATE_EA NB VSS ldo_ea
+* regulation loop, the amplifier on the soft-started reference with its
+* stage two returned through the in-rush limit
+xss VIN VREF VREF_SS TAP_LIM SL NB VSS ldo_softstart
+xea VIN VREF_SS FB GATE_EA NB SL VSS ldo_ea
 xpass VIN GATE_PASS VOUT NW VSS ldo_pass
+* The pass device's n-well junction to the substrate, which Magic does not
+* extract: 1983 um2 and 224 um of edge in the drawn cell.
+xnwjunction NW VSS ddnwpsub w=22.05u l=89.95u
 xbff VIN VOUT NW IBFF NB VSS ldo_bff
-xdiv VOUT FB TAP_HI TAP_LO VSS ldo_divider
+xdiv VOUT FB TAP_HI TAP_LO TAP_LIM VSS ldo_divider
 
 * bias
 xbias VIN IBIAS NB TM_EN ISINK ICMP_HI ICMP_LO IBFF VSS ldo_bias

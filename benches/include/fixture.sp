@@ -1,28 +1,10 @@
 * Regulator fixture: every source through its own impedance, 1 uF output with ESR
 * The bench defines vin_src, the load and the defaults of iload and esr.
-.include ../../spice/aarripple_ldo.spice
-.include ../../spice/ldo_window.spice
-.options method=gear reltol=1e-4
-* Without a 1 TOhm shunt on every node and 500 Newton steps, the operating
-* point at ss and -40 C or with some mismatch draws falls back to a transient
-* one, which settled 7 mV high in a light-load sweep.
-.options rshunt=1e12 itl1=500
+.include fixture_base.sp
 
-* input and references
-rvin vin_src vin 0.05
-vdvdd dvdd_src 0 {dvdd}
-rdvdd dvdd_src dvdd 10
-cdvdd dvdd 0 10p
+* reference and bias
 vvref vref_src 0 1.0
 rvref vref_src vref 1k
 cvref vref 0 2p
 iibias 0 ibias 1u
 ribias ibias 0 100meg
-
-* 1 uF output capacitor and its ESR
-cout vout cesr 1u
-resr cesr 0 {esr}
-
-* window outputs into the sequencer's bridges
-cwinhi win_hi 0 20f
-cwinlo win_lo 0 20f

@@ -1,4 +1,4 @@
-from schgen import mos, wire
+from schgen import mos
 
 PORTS = [("VIN", "inout"), ("GATE", "in"), ("VOUT", "out"), ("NW", "inout"), ("VSS", "inout")]
 
@@ -7,7 +7,4 @@ DEVICES = [
         note="1.5 mm: under 25 Ohm at VIN 1.43 V, gate 0.1 V, ss; own well NW"),
     mos("MMIR", "sg13_hv_pmos", "GATE", "GATE", "VIN", "VIN", 3, 0.4, ng=1,
         note="1:500 diode: gate pole above 2 fc at slow; well tied to VIN so feedforward moves MPASS alone"),
-    wire("CGATE", "GATE", "VIN", "120f", note="gate bus along 150 fingers"),
-    wire("CWELL", "NW", "VSS", "0.6p", note="n-well to substrate, 60 x 40 um estimate"),
-    wire("COUT", "VOUT", "VSS", "150f", note="drain bus"),
 ]

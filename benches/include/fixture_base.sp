@@ -1,0 +1,23 @@
+* Regulator fixture without the reference and bias sources, for benches that
+* sequence VREF or IBIAS themselves
+.include ../../spice/aarripple_ldo.spice
+.include ../../spice/ldo_window.spice
+.options method=gear reltol=1e-4
+* Without a 1 TOhm shunt on every node and 500 Newton steps, the operating
+* point at ss and -40 C or with some mismatch draws falls back to a transient
+* one, which settled 7 mV high in a light-load sweep.
+.options rshunt=1e12 itl1=500
+
+* input and logic supply
+rvin vin_src vin 0.05
+vdvdd dvdd_src 0 {dvdd}
+rdvdd dvdd_src dvdd 10
+cdvdd dvdd 0 10p
+
+* 1 uF output capacitor and its ESR
+cout vout cesr 1u
+resr cesr 0 {esr}
+
+* window outputs into the sequencer's bridges
+cwinhi win_hi 0 20f
+cwinlo win_lo 0 20f
