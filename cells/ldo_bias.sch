@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 480 270 0 0 {name=l29 sig_type=std_logic lab=VIN}
 N 440 300 480 300 {lab=VIN}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l30 sig_type=std_logic lab=VIN}
 T {20 uA into the sink reference} 380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=MPHI model=sg13_hv_pmos w=30u l=4u ng=3 m=1 as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=MPHI model=sg13_hv_pmos w=40u l=4u ng=4 m=1 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 330 900 330 {lab=ICMP_HI}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l31 sig_type=std_logic lab=ICMP_HI}
 N 820 300 780 300 {lab=PB}
@@ -117,8 +117,8 @@ N 860 270 900 270 {lab=VIN}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l33 sig_type=std_logic lab=VIN}
 N 860 300 900 300 {lab=VIN}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l34 sig_type=std_logic lab=VIN}
-T {6 uA comparator bias, for speed on the large pair} 800 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=MPLO model=sg13_hv_pmos w=30u l=4u ng=3 m=1 as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {8 uA comparator bias, for speed on the large pair} 800 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=MPLO model=sg13_hv_pmos w=40u l=4u ng=4 m=1 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 330 1320 330 {lab=ICMP_LO}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l35 sig_type=std_logic lab=ICMP_LO}
 N 1240 300 1200 300 {lab=PB}
@@ -127,7 +127,7 @@ N 1280 270 1320 270 {lab=VIN}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l37 sig_type=std_logic lab=VIN}
 N 1280 300 1320 300 {lab=VIN}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l38 sig_type=std_logic lab=VIN}
-T {6 uA comparator bias, for speed on the large pair} 1220 390 0 0 0.2 0.2 {}
+T {8 uA comparator bias, for speed on the large pair} 1220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1680 300 0 0 {name=CWNB model=cparasitic C=50f spiceprefix=X}
 N 1680 270 1680 230 {lab=NB}
 C {devices/lab_pin.sym} 1680 230 3 0 {name=l39 sig_type=std_logic lab=NB}

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N 860 0 900 0 {lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {holds the bias at VSS with TM_EN low} 800 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MINP model=sg13_hv_nmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MINP model=sg13_hv_nmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 -30 1320 -30 {lab=P1}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l13 sig_type=std_logic lab=P1}
 N 1240 0 1200 0 {lab=INP}
@@ -68,8 +68,8 @@ N 1280 30 1320 30 {lab=TAIL}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 N 1280 0 1320 0 {lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {weak inversion near 1.0 V common mode, 90 um2 for a trip spread under 2 mV} 1220 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MINN model=sg13_hv_nmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak inversion near 1.0 V common mode, 176 um2 for a trip spread near 1 mV} 1220 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MINN model=sg13_hv_nmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 -30 1740 -30 {lab=P2}
 C {devices/lab_pin.sym} 1740 -30 0 0 {name=l17 sig_type=std_logic lab=P2}
 N 1660 0 1620 0 {lab=INN}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1740 30 0 0 {name=l19 sig_type=std_logic lab=TAIL}
 N 1700 0 1740 0 {lab=VSS}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {matches MINP} 1640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MD1 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MD1 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 30 2160 30 {lab=P1}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l21 sig_type=std_logic lab=P1}
 N 2080 0 2040 0 {lab=P1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 2160 -30 0 0 {name=l23 sig_type=std_logic lab=VIN}
 N 2120 0 2160 0 {lab=VIN}
 C {devices/lab_pin.sym} 2160 0 0 0 {name=l24 sig_type=std_logic lab=VIN}
 T {diode load, as large as the pair} 2060 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MD2 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MD2 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 330 60 330 {lab=P2}
 C {devices/lab_pin.sym} 60 330 0 0 {name=l25 sig_type=std_logic lab=P2}
 N -20 300 -60 300 {lab=P2}
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 60 270 0 0 {name=l27 sig_type=std_logic lab=VIN}
 N 20 300 60 300 {lab=VIN}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l28 sig_type=std_logic lab=VIN}
 T {diode load, as large as the pair} -40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MX1 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MX1 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 330 480 330 {lab=P1}
 C {devices/lab_pin.sym} 480 330 0 0 {name=l29 sig_type=std_logic lab=P1}
 N 400 300 360 300 {lab=P2}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 480 270 0 0 {name=l31 sig_type=std_logic lab=VIN}
 N 440 300 480 300 {lab=VIN}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l32 sig_type=std_logic lab=VIN}
 T {cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp} 380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=MX2 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=MX2 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 330 900 330 {lab=P2}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l33 sig_type=std_logic lab=P2}
 N 820 300 780 300 {lab=P1}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 900 270 0 0 {name=l35 sig_type=std_logic lab=VIN}
 N 860 300 900 300 {lab=VIN}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l36 sig_type=std_logic lab=VIN}
 T {cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp} 800 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=MO1 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=MO1 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 330 1320 330 {lab=Q}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l37 sig_type=std_logic lab=Q}
 N 1240 300 1200 300 {lab=P2}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 1320 270 0 0 {name=l39 sig_type=std_logic lab=VIN}
 N 1280 300 1320 300 {lab=VIN}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l40 sig_type=std_logic lab=VIN}
 T {copies the INN side} 1220 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=MO2 model=sg13_hv_pmos w=30u l=3u ng=1 m=1 as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=MO2 model=sg13_hv_pmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 330 1740 330 {lab=B}
 C {devices/lab_pin.sym} 1740 330 0 0 {name=l41 sig_type=std_logic lab=B}
 N 1660 300 1620 300 {lab=P1}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1740 270 0 0 {name=l43 sig_type=std_logic lab=VIN}
 N 1700 300 1740 300 {lab=VIN}
 C {devices/lab_pin.sym} 1740 300 0 0 {name=l44 sig_type=std_logic lab=VIN}
 T {copies the INP side} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=MQ model=sg13_hv_nmos w=6u l=3u ng=1 m=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=MQ model=sg13_hv_nmos w=8.4u l=4.2u ng=1 m=1 as=2.856e-12 ad=2.856e-12 ps=1.748e-05 pd=1.748e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 270 2160 270 {lab=Q}
 C {devices/lab_pin.sym} 2160 270 0 0 {name=l45 sig_type=std_logic lab=Q}
 N 2080 300 2040 300 {lab=Q}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2160 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 N 2120 300 2160 300 {lab=VSS}
 C {devices/lab_pin.sym} 2160 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {mirror diode, long for match} 2060 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MB model=sg13_hv_nmos w=6u l=3u ng=1 m=1 as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MB model=sg13_hv_nmos w=8.4u l=4.2u ng=1 m=1 as=2.856e-12 ad=2.856e-12 ps=1.748e-05 pd=1.748e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 60 570 {lab=B}
 C {devices/lab_pin.sym} 60 570 0 0 {name=l49 sig_type=std_logic lab=B}
 N -20 600 -60 600 {lab=Q}

@@ -45,3 +45,10 @@ rules: $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
 	@for cell in $(DRAWN_CELLS); do \
 	  echo "== $$cell"; $(PYTHON) tools/rules.py build/layout/$$cell.gds || exit 1; \
 	done
+
+# pictures of the drawn cells for the datasheet, committed
+.PHONY: layout-plots
+layout-plots: $(patsubst %,build/layout/%.gds,$(DRAWN_CELLS))
+	@for cell in $(DRAWN_CELLS); do \
+	  $(PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "build/signoff/ldo/report.json"
 CONFIGS = [ROOT / "signoff/ldo.limits.toml", ROOT / "signoff/ldo.toml"]
 RUN = "signoff run signoff/ldo.toml"
+DRAWN = ["ldo_ea", "ldo_bff", "ldo_pass"]
 ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<bound>at (?:least|most) [^)]+)\) at (?P<where>[^;]+)")
 
 
@@ -46,18 +47,51 @@ def table_rows(report, specs):
     return lines
 
 
-def markdown(lines):
-    out = ["| row | what | limit | worst today | where | status |", "|---|---|---|---|---|---|"]
+HEADINGS = ("row", "what", "limit", "worst today", "where", "status")
+CELL_HEADINGS = ("cell", "area", "wiring", "drc", "lvs", "its row", "verdict")
+
+
+def drawn_cells():
+    """Area, wiring capacitance, DRC, LVS and row figure of each drawn cell's own run."""
+    lines = []
+    for cell in DRAWN:
+        path = ROOT / f"build/signoff/{cell}/report.json"
+        if not path.exists():
+            raise SystemExit(f"datasheet: no {path.relative_to(ROOT)}; run `signoff run signoff/{cell}.toml` first")
+        report = json.loads(path.read_text())
+        figures, checks = report["figures"], report["checks"]
+        rows = [f"{item['name']}: {item['text'].split(' (')[0]}" for item in checks["spec"]["items"]]
+        lines.append((cell, f"{figures[cell + '.area_um2']:.0f} um2", f"{figures[cell + '.wiring_fF']:.0f} fF",
+                      checks["drc"]["status"], checks["lvs"]["status"], "; ".join(rows), report["verdict"]))
+    total = sum(float(line[1].split()[0]) for line in lines)
+    lines.append(("total", f"{total:.0f} um2", "", "", "", "", ""))
+    return lines
+
+
+def markdown(lines, headings=HEADINGS):
+    out = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
     out += ["| " + " | ".join(cells) + " |" for cells in lines]
     return "\n".join(out)
 
 
-def rst(lines):
+def rst(lines, headings=HEADINGS):
     out = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [("row", "what", "limit", "worst today", "where", "status"), *lines]:
+    for cells in [headings, *lines]:
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(out)
+
+
+def sources():
+    """Which cells the regulator run simulates extracted, which on the schematic."""
+    config = tomllib.loads((ROOT / "signoff/ldo.toml").read_text())
+    cells = config["library"]["cells"]
+    extracted = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    schematic = [cell for cell in cells if cell not in extracted]
+    if not extracted:
+        return "Every figure is from the schematic."
+    return (f"{', '.join(extracted)} are simulated from their layouts' extraction (capacitance only, parallel "
+            f"fingers merged) and {', '.join(schematic)} from the schematic. The model is not built yet.")
 
 
 def replace(path, begin, end, body):
@@ -74,10 +108,15 @@ def main():
         raise SystemExit(f"datasheet: no {REPORT.relative_to(ROOT)}; run `{RUN}` first")
     report = json.loads(REPORT.read_text())
     lines = table_rows(report, rows())
-    note = (f"Typed out by tools/datasheet.py from `{RUN}` (verdict {report['verdict']}). "
-            "Every figure is from the schematic: no block is drawn and no model is built yet.")
-    replace(ROOT / "README.md", "<!-- results begin -->", "<!-- results end -->", note + "\n\n" + markdown(lines))
-    replace(ROOT / "doc/datasheet.rst", ".. results begin", ".. results end", "\n" + note.replace("`", "``") + "\n\n" + rst(lines) + "\n")
+    cells = drawn_cells()
+    note = f"Typed out by tools/datasheet.py from `{RUN}` (verdict {report['verdict']}). {sources()}"
+    cell_note = ("The drawn cells, each from its own `signoff run signoff/CELL.toml` on the layout "
+                 "(DRC, LVS, extraction and its one row):")
+    replace(ROOT / "README.md", "<!-- results begin -->", "<!-- results end -->",
+            note + "\n\n" + markdown(lines) + "\n\n" + cell_note + "\n\n" + markdown(cells, CELL_HEADINGS))
+    replace(ROOT / "doc/datasheet.rst", ".. results begin", ".. results end",
+            "\n" + note.replace("`", "``") + "\n\n" + rst(lines) + "\n\n" + cell_note.replace("`", "``") + "\n\n"
+            + rst(cells, CELL_HEADINGS) + "\n")
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ DEVICES = [
     # PMOS mirror to the test-mode blocks
     mos("MPD", PMOS, "PB", "PB", "VIN", "VIN", 19.7, 4, ng=2, note="2 uA per finger, long for output resistance"),
     mos("MPSINK", PMOS, "ISINK", "PB", "VIN", "VIN", 100, 4, ng=10, note="20 uA into the sink reference"),
-    mos("MPHI", PMOS, "ICMP_HI", "PB", "VIN", "VIN", 30, 4, ng=3, note="6 uA comparator bias, for speed on the large pair"),
-    mos("MPLO", PMOS, "ICMP_LO", "PB", "VIN", "VIN", 30, 4, ng=3, note="6 uA comparator bias, for speed on the large pair"),
+    mos("MPHI", PMOS, "ICMP_HI", "PB", "VIN", "VIN", 40, 4, ng=4, note="8 uA comparator bias, for speed on the large pair"),
+    mos("MPLO", PMOS, "ICMP_LO", "PB", "VIN", "VIN", 40, 4, ng=4, note="8 uA comparator bias, for speed on the large pair"),
 
     # wire loads
     wire("CWNB", "NB", "VSS", "50f", note="NB route to the amplifier and driver tails"),

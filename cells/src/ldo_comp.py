@@ -17,18 +17,18 @@ DEVICES = [
     mos("MOFF", NMOS, "ICMP", "TM_B", "VSS", "VSS", 1, 0.5, note="holds the bias at VSS with TM_EN low"),
 
     # input pair and loads with positive feedback
-    mos("MINP", NMOS, "P1", "INP", "TAIL", "VSS", 30, 3, note="weak inversion near 1.0 V common mode, 90 um2 for a trip spread under 2 mV"),
-    mos("MINN", NMOS, "P2", "INN", "TAIL", "VSS", 30, 3, note="matches MINP"),
-    mos("MD1", PMOS, "P1", "P1", "VIN", "VIN", 30, 3, note="diode load, as large as the pair"),
-    mos("MD2", PMOS, "P2", "P2", "VIN", "VIN", 30, 3, note="diode load, as large as the pair"),
-    mos("MX1", PMOS, "P1", "P2", "VIN", "VIN", 30, 3, note="cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp"),
-    mos("MX2", PMOS, "P2", "P1", "VIN", "VIN", 30, 3, note="cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp"),
+    mos("MINP", NMOS, "P1", "INP", "TAIL", "VSS", 42, 4.2, note="weak inversion near 1.0 V common mode, 176 um2 for a trip spread near 1 mV"),
+    mos("MINN", NMOS, "P2", "INN", "TAIL", "VSS", 42, 4.2, note="matches MINP"),
+    mos("MD1", PMOS, "P1", "P1", "VIN", "VIN", 42, 4.2, note="diode load, as large as the pair"),
+    mos("MD2", PMOS, "P2", "P2", "VIN", "VIN", 42, 4.2, note="diode load, as large as the pair"),
+    mos("MX1", PMOS, "P1", "P2", "VIN", "VIN", 42, 4.2, note="cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp"),
+    mos("MX2", PMOS, "P2", "P1", "VIN", "VIN", 42, 4.2, note="cross-coupled, equal to the diode; the hysteresis comes from the latch delay on a slow ramp"),
 
     # second stage, differential to single-ended
-    mos("MO1", PMOS, "Q", "P2", "VIN", "VIN", 30, 3, note="copies the INN side"),
-    mos("MO2", PMOS, "B", "P1", "VIN", "VIN", 30, 3, note="copies the INP side"),
-    mos("MQ", NMOS, "Q", "Q", "VSS", "VSS", 6, 3, note="mirror diode, long for match"),
-    mos("MB", NMOS, "B", "Q", "VSS", "VSS", 6, 3, note="matches MQ"),
+    mos("MO1", PMOS, "Q", "P2", "VIN", "VIN", 42, 4.2, note="copies the INN side"),
+    mos("MO2", PMOS, "B", "P1", "VIN", "VIN", 42, 4.2, note="copies the INP side"),
+    mos("MQ", NMOS, "Q", "Q", "VSS", "VSS", 8.4, 4.2, note="mirror diode, long for match"),
+    mos("MB", NMOS, "B", "Q", "VSS", "VSS", 8.4, 4.2, note="matches MQ"),
 
     # Open-drain output to the DVDD domain. The pull-up on X is mirrored from
     # ICMP, so a comparator that has lost its bias lets the weak pull-down win
