@@ -23,155 +23,323 @@ C {devices/lab_pin.sym} -360 160 2 0 {name=l_p5 sig_type=std_logic lab=NB}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 N -400 200 -360 200 {lab=VSS}
 C {devices/lab_pin.sym} -360 200 2 0 {name=l_p6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RW model=rhigh w=0.5e-6 l=50e-6 b=0 m=1 body=VSS spiceprefix=X}
-N 0 -30 0 -70 {lab=RWT}
-C {devices/lab_pin.sym} 0 -70 3 0 {name=l1 sig_type=std_logic lab=RWT}
-N 0 30 0 70 {lab=NW}
-C {devices/lab_pin.sym} 0 70 1 0 {name=l2 sig_type=std_logic lab=NW}
-T {about 140 kOhm: RW times the well is under 0.5 us} -40 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 420 0 0 0 {name=RW0 model=rhigh w=0.5e-6 l=500e-6 b=0 m=1 body=VSS spiceprefix=X}
-N 420 -30 420 -70 {lab=VIN}
-C {devices/lab_pin.sym} 420 -70 3 0 {name=l3 sig_type=std_logic lab=VIN}
-N 420 30 420 70 {lab=NW}
-C {devices/lab_pin.sym} 420 70 1 0 {name=l4 sig_type=std_logic lab=NW}
-T {about 1.4 MOhm, ties the well while VIN is under a threshold} 380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MRW model=sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 860 30 900 30 {lab=RWT}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l5 sig_type=std_logic lab=RWT}
-N 820 0 780 0 {lab=SELN}
-C {devices/lab_pin.sym} 780 0 2 0 {name=l6 sig_type=std_logic lab=SELN}
-N 860 -30 900 -30 {lab=VIN}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSO model=sg13_hv_pmos w=0.5u l=16u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 30 60 30 {lab=NS}
+C {devices/lab_pin.sym} 60 30 0 0 {name=l1 sig_type=std_logic lab=NS}
+N -20 0 -60 0 {lab=VSS}
+C {devices/lab_pin.sym} -60 0 2 0 {name=l2 sig_type=std_logic lab=VSS}
+N 20 -30 60 -30 {lab=VOUT}
+C {devices/lab_pin.sym} 60 -30 0 0 {name=l3 sig_type=std_logic lab=VOUT}
+N 20 0 60 0 {lab=NW}
+C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=NW}
+T {0.14 uA from VOUT at 1.2 V, alive without IBIAS} -40 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MNS model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 -30 480 -30 {lab=NS}
+C {devices/lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=NS}
+N 400 0 360 0 {lab=NS}
+C {devices/lab_pin.sym} 360 0 2 0 {name=l6 sig_type=std_logic lab=NS}
+N 440 30 480 30 {lab=VSS}
+C {devices/lab_pin.sym} 480 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
+N 440 0 480 0 {lab=VSS}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {diode for the selector tails, one to one} 380 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MCA model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 30 900 30 {lab=CX}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l9 sig_type=std_logic lab=CX}
+N 820 0 780 0 {lab=CX}
+C {devices/lab_pin.sym} 780 0 2 0 {name=l10 sig_type=std_logic lab=CX}
+N 860 -30 900 -30 {lab=VOUT}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=VOUT}
 N 860 0 900 0 {lab=NW}
-C {devices/lab_pin.sym} 900 0 0 0 {name=l8 sig_type=std_logic lab=NW}
-T {opens the VIN tie once VOUT is the higher} 800 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MIP model=sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1280 30 1320 30 {lab=SELN}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l9 sig_type=std_logic lab=SELN}
-N 1240 0 1200 0 {lab=SELG}
-C {devices/lab_pin.sym} 1200 0 2 0 {name=l10 sig_type=std_logic lab=SELG}
-N 1280 -30 1320 -30 {lab=NW}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l11 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=NW}
+T {comparator diode on VOUT, long for matching} 800 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MCB model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1280 30 1320 30 {lab=SELG}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l13 sig_type=std_logic lab=SELG}
+N 1240 0 1200 0 {lab=CX}
+C {devices/lab_pin.sym} 1200 0 2 0 {name=l14 sig_type=std_logic lab=CX}
+N 1280 -30 1320 -30 {lab=VIN}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l15 sig_type=std_logic lab=VIN}
 N 1280 0 1320 0 {lab=NW}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l12 sig_type=std_logic lab=NW}
-T {inverter on the well, SELN high when VOUT leads} 1220 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MIN model=sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1700 -30 1740 -30 {lab=SELN}
-C {devices/lab_pin.sym} 1740 -30 0 0 {name=l13 sig_type=std_logic lab=SELN}
-N 1660 0 1620 0 {lab=SELG}
-C {devices/lab_pin.sym} 1620 0 2 0 {name=l14 sig_type=std_logic lab=SELG}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=NW}
+T {matches MCA, SELG falls when VOUT passes VIN} 1220 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MNCA model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 -30 1740 -30 {lab=CX}
+C {devices/lab_pin.sym} 1740 -30 0 0 {name=l17 sig_type=std_logic lab=CX}
+N 1660 0 1620 0 {lab=NS}
+C {devices/lab_pin.sym} 1620 0 2 0 {name=l18 sig_type=std_logic lab=NS}
 N 1700 30 1740 30 {lab=VSS}
-C {devices/lab_pin.sym} 1740 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1740 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 N 1700 0 1740 0 {lab=VSS}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {minimum, switching current only} 1640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MSEL model=sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2120 30 2160 30 {lab=NW}
-C {devices/lab_pin.sym} 2160 30 0 0 {name=l17 sig_type=std_logic lab=NW}
-N 2080 0 2040 0 {lab=SELG}
-C {devices/lab_pin.sym} 2040 0 2 0 {name=l18 sig_type=std_logic lab=SELG}
-N 2120 -30 2160 -30 {lab=VOUT}
-C {devices/lab_pin.sym} 2160 -30 0 0 {name=l19 sig_type=std_logic lab=VOUT}
-N 2120 0 2160 0 {lab=NW}
-C {devices/lab_pin.sym} 2160 0 0 0 {name=l20 sig_type=std_logic lab=NW}
-T {ties NW to VOUT when VOUT is the higher} 2060 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCA model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 330 60 330 {lab=CX}
-C {devices/lab_pin.sym} 60 330 0 0 {name=l21 sig_type=std_logic lab=CX}
-N -20 300 -60 300 {lab=CX}
-C {devices/lab_pin.sym} -60 300 2 0 {name=l22 sig_type=std_logic lab=CX}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {0.14 uA tail, matches MNS} 1640 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNCB model=sg13_hv_nmos w=1u l=5u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 -30 2160 -30 {lab=SELG}
+C {devices/lab_pin.sym} 2160 -30 0 0 {name=l21 sig_type=std_logic lab=SELG}
+N 2080 0 2040 0 {lab=NS}
+C {devices/lab_pin.sym} 2040 0 2 0 {name=l22 sig_type=std_logic lab=NS}
+N 2120 30 2160 30 {lab=VSS}
+C {devices/lab_pin.sym} 2160 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
+N 2120 0 2160 0 {lab=VSS}
+C {devices/lab_pin.sym} 2160 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {twice MNCA, so SELG falls in time on a sagging VOUT; VIN leads by 20 mV to keep it high} 2060 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MSEL model=sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 330 60 330 {lab=NW}
+C {devices/lab_pin.sym} 60 330 0 0 {name=l25 sig_type=std_logic lab=NW}
+N -20 300 -60 300 {lab=SELG}
+C {devices/lab_pin.sym} -60 300 2 0 {name=l26 sig_type=std_logic lab=SELG}
 N 20 270 60 270 {lab=VOUT}
-C {devices/lab_pin.sym} 60 270 0 0 {name=l23 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 60 270 0 0 {name=l27 sig_type=std_logic lab=VOUT}
 N 20 300 60 300 {lab=NW}
-C {devices/lab_pin.sym} 60 300 0 0 {name=l24 sig_type=std_logic lab=NW}
-T {comparator diode on VOUT} -40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MCB model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 440 330 480 330 {lab=SELG}
-C {devices/lab_pin.sym} 480 330 0 0 {name=l25 sig_type=std_logic lab=SELG}
-N 400 300 360 300 {lab=CX}
-C {devices/lab_pin.sym} 360 300 2 0 {name=l26 sig_type=std_logic lab=CX}
-N 440 270 480 270 {lab=VIN}
-C {devices/lab_pin.sym} 480 270 0 0 {name=l27 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 60 300 0 0 {name=l28 sig_type=std_logic lab=NW}
+T {ties NW to VOUT when the selector picks VOUT} -40 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 300 0 0 {name=MXB model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 330 480 330 {lab=NW}
+C {devices/lab_pin.sym} 480 330 0 0 {name=l29 sig_type=std_logic lab=NW}
+N 400 300 360 300 {lab=VIN}
+C {devices/lab_pin.sym} 360 300 2 0 {name=l30 sig_type=std_logic lab=VIN}
+N 440 270 480 270 {lab=VOUT}
+C {devices/lab_pin.sym} 480 270 0 0 {name=l31 sig_type=std_logic lab=VOUT}
 N 440 300 480 300 {lab=NW}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l28 sig_type=std_logic lab=NW}
-T {matches MCA; SELG low when VOUT above VIN} 380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MNCA model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 860 270 900 270 {lab=CX}
-C {devices/lab_pin.sym} 900 270 0 0 {name=l29 sig_type=std_logic lab=CX}
-N 820 300 780 300 {lab=NB}
-C {devices/lab_pin.sym} 780 300 2 0 {name=l30 sig_type=std_logic lab=NB}
-N 860 330 900 330 {lab=VSS}
-C {devices/lab_pin.sym} 900 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
-N 860 300 900 300 {lab=VSS}
-C {devices/lab_pin.sym} 900 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {about 0.1 uA from the 2/2 bias diode} 800 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MNCB model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1280 270 1320 270 {lab=SELG}
-C {devices/lab_pin.sym} 1320 270 0 0 {name=l33 sig_type=std_logic lab=SELG}
-N 1240 300 1200 300 {lab=NB}
-C {devices/lab_pin.sym} 1200 300 2 0 {name=l34 sig_type=std_logic lab=NB}
-N 1280 330 1320 330 {lab=VSS}
-C {devices/lab_pin.sym} 1320 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
-N 1280 300 1320 300 {lab=VSS}
-C {devices/lab_pin.sym} 1320 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {matches MNCA} 1220 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=MREF model=sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1700 330 1740 330 {lab=IBFF}
-C {devices/lab_pin.sym} 1740 330 0 0 {name=l37 sig_type=std_logic lab=IBFF}
-N 1660 300 1620 300 {lab=IBFF}
-C {devices/lab_pin.sym} 1620 300 2 0 {name=l38 sig_type=std_logic lab=IBFF}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l32 sig_type=std_logic lab=NW}
+T {ties NW to VOUT once VIN is a threshold below it, where the selector is too slow} 380 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=MXA model=sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 330 900 330 {lab=RWT}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l33 sig_type=std_logic lab=RWT}
+N 820 300 780 300 {lab=VOUT}
+C {devices/lab_pin.sym} 780 300 2 0 {name=l34 sig_type=std_logic lab=VOUT}
+N 860 270 900 270 {lab=VIN}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l35 sig_type=std_logic lab=VIN}
+N 860 300 900 300 {lab=NW}
+C {devices/lab_pin.sym} 900 300 0 0 {name=l36 sig_type=std_logic lab=NW}
+T {DC tie to VIN once VIN leads VOUT by a threshold, no bias needed} 800 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1260 300 0 0 {name=RW model=rhigh w=0.5e-6 l=50e-6 b=0 m=1 body=VSS spiceprefix=X}
+N 1260 270 1260 230 {lab=RWT}
+C {devices/lab_pin.sym} 1260 230 3 0 {name=l37 sig_type=std_logic lab=RWT}
+N 1260 330 1260 370 {lab=NW}
+C {devices/lab_pin.sym} 1260 370 1 0 {name=l38 sig_type=std_logic lab=NW}
+T {about 140 kOhm, so the injection sets the well above 0.4 MHz} 1220 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=MCL model=sg13_hv_pmos w=2u l=0.4u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 330 1740 330 {lab=NW}
+C {devices/lab_pin.sym} 1740 330 0 0 {name=l39 sig_type=std_logic lab=NW}
+N 1660 300 1620 300 {lab=CLG}
+C {devices/lab_pin.sym} 1620 300 2 0 {name=l40 sig_type=std_logic lab=CLG}
 N 1700 270 1740 270 {lab=VIN}
-C {devices/lab_pin.sym} 1740 270 0 0 {name=l39 sig_type=std_logic lab=VIN}
-N 1700 300 1740 300 {lab=VIN}
-C {devices/lab_pin.sym} 1740 300 0 0 {name=l40 sig_type=std_logic lab=VIN}
-T {diode for the 2 uA IBFF} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 300 0 0 {name=RF model=rhigh w=0.5e-6 l=1000e-6 b=0 m=1 body=VSS spiceprefix=X}
-N 2100 270 2100 230 {lab=IBFF}
-C {devices/lab_pin.sym} 2100 230 3 0 {name=l41 sig_type=std_logic lab=IBFF}
-N 2100 330 2100 370 {lab=GF}
-C {devices/lab_pin.sym} 2100 370 1 0 {name=l42 sig_type=std_logic lab=GF}
-T {about 3 MOhm, with CF a 6 kHz corner} 2060 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CF model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-N 0 570 0 530 {lab=GF}
-C {devices/lab_pin.sym} 0 530 3 0 {name=l43 sig_type=std_logic lab=GF}
-N 0 630 0 670 {lab=VSS}
-C {devices/lab_pin.sym} 0 670 1 0 {name=l44 sig_type=std_logic lab=VSS}
-T {about 8 pF holds GF steady at 100 kHz} -40 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MF model=sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 440 630 480 630 {lab=DF}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l45 sig_type=std_logic lab=DF}
-N 400 600 360 600 {lab=GF}
-C {devices/lab_pin.sym} 360 600 2 0 {name=l46 sig_type=std_logic lab=GF}
+C {devices/lab_pin.sym} 1740 270 0 0 {name=l41 sig_type=std_logic lab=VIN}
+N 1700 300 1740 300 {lab=NW}
+C {devices/lab_pin.sym} 1740 300 0 0 {name=l42 sig_type=std_logic lab=NW}
+T {pulls the well up to VIN, 1 V/us into a few pF} 1640 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MCU model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 330 2160 330 {lab=CLG}
+C {devices/lab_pin.sym} 2160 330 0 0 {name=l43 sig_type=std_logic lab=CLG}
+N 2080 300 2040 300 {lab=VIN}
+C {devices/lab_pin.sym} 2040 300 2 0 {name=l44 sig_type=std_logic lab=VIN}
+N 2120 270 2160 270 {lab=VOUT}
+C {devices/lab_pin.sym} 2160 270 0 0 {name=l45 sig_type=std_logic lab=VOUT}
+N 2120 300 2160 300 {lab=NW}
+C {devices/lab_pin.sym} 2160 300 0 0 {name=l46 sig_type=std_logic lab=NW}
+T {holds the clamp off once VOUT leads VIN, wide for the leakage at -40 C} 2060 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPD model=sg13_hv_pmos w=16u l=0.4u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 630 60 630 {lab=CLG}
+C {devices/lab_pin.sym} 60 630 0 0 {name=l47 sig_type=std_logic lab=CLG}
+N -20 600 -60 600 {lab=CLG}
+C {devices/lab_pin.sym} -60 600 2 0 {name=l48 sig_type=std_logic lab=CLG}
+N 20 570 60 570 {lab=CLP}
+C {devices/lab_pin.sym} 60 570 0 0 {name=l49 sig_type=std_logic lab=CLP}
+N 20 600 60 600 {lab=NW}
+C {devices/lab_pin.sym} 60 600 0 0 {name=l50 sig_type=std_logic lab=NW}
+T {holds CLG a threshold below VIN, the clamp just off; 8 times MCL} -40 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MPX model=sg13_hv_pmos w=2.5u l=1u ng=1 m=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 630 480 630 {lab=CLP}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l51 sig_type=std_logic lab=CLP}
+N 400 600 360 600 {lab=CLY}
+C {devices/lab_pin.sym} 360 600 2 0 {name=l52 sig_type=std_logic lab=CLY}
 N 440 570 480 570 {lab=VIN}
-C {devices/lab_pin.sym} 480 570 0 0 {name=l47 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 480 570 0 0 {name=l53 sig_type=std_logic lab=VIN}
 N 440 600 480 600 {lab=VIN}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l48 sig_type=std_logic lab=VIN}
-T {0.8 uA, gm sets k - 1 near 0.08, best rejection at typical} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MDF model=sg13_hv_nmos w=1u l=4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 860 570 900 570 {lab=DF}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l49 sig_type=std_logic lab=DF}
-N 820 600 780 600 {lab=DF}
-C {devices/lab_pin.sym} 780 600 2 0 {name=l50 sig_type=std_logic lab=DF}
-N 860 630 900 630 {lab=VSS}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
-N 860 600 900 600 {lab=VSS}
-C {devices/lab_pin.sym} 900 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {sets DF at DC, 1/gm near 45 kOhm at 0.8 uA} 800 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=CC model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-N 1260 570 1260 530 {lab=DF}
-C {devices/lab_pin.sym} 1260 530 3 0 {name=l53 sig_type=std_logic lab=DF}
-N 1260 630 1260 670 {lab=NW}
-C {devices/lab_pin.sym} 1260 670 1 0 {name=l54 sig_type=std_logic lab=NW}
-T {about 2 pF couples the ripple current into NW} 1220 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 600 0 0 {name=CSEL model=cparasitic C=5f spiceprefix=X}
-N 1680 570 1680 530 {lab=SELG}
-C {devices/lab_pin.sym} 1680 530 3 0 {name=l55 sig_type=std_logic lab=SELG}
-N 1680 630 1680 670 {lab=VSS}
-C {devices/lab_pin.sym} 1680 670 1 0 {name=l56 sig_type=std_logic lab=VSS}
-T {wire estimate} 1640 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CSELN model=cparasitic C=5f spiceprefix=X}
-N 2100 570 2100 530 {lab=SELN}
-C {devices/lab_pin.sym} 2100 530 3 0 {name=l57 sig_type=std_logic lab=SELN}
-N 2100 630 2100 670 {lab=VSS}
-C {devices/lab_pin.sym} 2100 670 1 0 {name=l58 sig_type=std_logic lab=VSS}
-T {wire estimate} 2060 690 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=VIN}
+T {1.25 times MPY, trips about 8 mV above the well} 380 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=MPY model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 630 900 630 {lab=CLY}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l55 sig_type=std_logic lab=CLY}
+N 820 600 780 600 {lab=CLY}
+C {devices/lab_pin.sym} 780 600 2 0 {name=l56 sig_type=std_logic lab=CLY}
+N 860 570 900 570 {lab=VIN}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l57 sig_type=std_logic lab=VIN}
+N 860 600 900 600 {lab=VIN}
+C {devices/lab_pin.sym} 900 600 0 0 {name=l58 sig_type=std_logic lab=VIN}
+T {mirror diode of the clamp comparator} 800 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MNI model=sg13_hv_nmos w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1280 570 1320 570 {lab=CLG}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l59 sig_type=std_logic lab=CLG}
+N 1240 600 1200 600 {lab=VIN}
+C {devices/lab_pin.sym} 1200 600 2 0 {name=l60 sig_type=std_logic lab=VIN}
+N 1280 630 1320 630 {lab=CLS}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l61 sig_type=std_logic lab=CLS}
+N 1280 600 1320 600 {lab=VSS}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {input on VIN, long for offset} 1220 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MNW model=sg13_hv_nmos w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 570 1740 570 {lab=CLY}
+C {devices/lab_pin.sym} 1740 570 0 0 {name=l63 sig_type=std_logic lab=CLY}
+N 1660 600 1620 600 {lab=NW}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l64 sig_type=std_logic lab=NW}
+N 1700 630 1740 630 {lab=CLS}
+C {devices/lab_pin.sym} 1740 630 0 0 {name=l65 sig_type=std_logic lab=CLS}
+N 1700 600 1740 600 {lab=VSS}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {input on the well, matches MNI} 1640 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MNT model=sg13_hv_nmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 570 2160 570 {lab=CLS}
+C {devices/lab_pin.sym} 2160 570 0 0 {name=l67 sig_type=std_logic lab=CLS}
+N 2080 600 2040 600 {lab=NB}
+C {devices/lab_pin.sym} 2040 600 2 0 {name=l68 sig_type=std_logic lab=NB}
+N 2120 630 2160 630 {lab=VSS}
+C {devices/lab_pin.sym} 2160 630 0 0 {name=l69 sig_type=std_logic lab=VSS}
+N 2120 600 2160 600 {lab=VSS}
+C {devices/lab_pin.sym} 2160 600 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {1 uA tail, one bias unit, slews CLG in tens of ns} 2060 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNTS model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 870 60 870 {lab=CLS}
+C {devices/lab_pin.sym} 60 870 0 0 {name=l71 sig_type=std_logic lab=CLS}
+N -20 900 -60 900 {lab=NSI}
+C {devices/lab_pin.sym} -60 900 2 0 {name=l72 sig_type=std_logic lab=NSI}
+N 20 930 60 930 {lab=VSS}
+C {devices/lab_pin.sym} 60 930 0 0 {name=l73 sig_type=std_logic lab=VSS}
+N 20 900 60 900 {lab=VSS}
+C {devices/lab_pin.sym} 60 900 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {keeps the clamp alive without IBIAS, slowly} -40 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 900 0 0 {name=MSI model=sg13_hv_pmos w=0.5u l=80u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 930 480 930 {lab=NSI}
+C {devices/lab_pin.sym} 480 930 0 0 {name=l75 sig_type=std_logic lab=NSI}
+N 400 900 360 900 {lab=VSS}
+C {devices/lab_pin.sym} 360 900 2 0 {name=l76 sig_type=std_logic lab=VSS}
+N 440 870 480 870 {lab=VIN}
+C {devices/lab_pin.sym} 480 870 0 0 {name=l77 sig_type=std_logic lab=VIN}
+N 440 900 480 900 {lab=VIN}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l78 sig_type=std_logic lab=VIN}
+T {0.3 uA at 2.5 V, none below a threshold} 380 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 900 0 0 {name=MNSI model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 870 900 870 {lab=NSI}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l79 sig_type=std_logic lab=NSI}
+N 820 900 780 900 {lab=NSI}
+C {devices/lab_pin.sym} 780 900 2 0 {name=l80 sig_type=std_logic lab=NSI}
+N 860 930 900 930 {lab=VSS}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l81 sig_type=std_logic lab=VSS}
+N 860 900 900 900 {lab=VSS}
+C {devices/lab_pin.sym} 900 900 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {diode for MNTS, one to one} 800 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 900 0 0 {name=MREF model=sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1280 930 1320 930 {lab=IBFF}
+C {devices/lab_pin.sym} 1320 930 0 0 {name=l83 sig_type=std_logic lab=IBFF}
+N 1240 900 1200 900 {lab=IBFF}
+C {devices/lab_pin.sym} 1200 900 2 0 {name=l84 sig_type=std_logic lab=IBFF}
+N 1280 870 1320 870 {lab=VIN}
+C {devices/lab_pin.sym} 1320 870 0 0 {name=l85 sig_type=std_logic lab=VIN}
+N 1280 900 1320 900 {lab=VIN}
+C {devices/lab_pin.sym} 1320 900 0 0 {name=l86 sig_type=std_logic lab=VIN}
+T {diode for the 2 uA IBFF} 1220 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1680 900 0 0 {name=RF model=rhigh w=0.5e-6 l=1000e-6 b=0 m=1 body=VSS spiceprefix=X}
+N 1680 870 1680 830 {lab=IBFF}
+C {devices/lab_pin.sym} 1680 830 3 0 {name=l87 sig_type=std_logic lab=IBFF}
+N 1680 930 1680 970 {lab=GF}
+C {devices/lab_pin.sym} 1680 970 1 0 {name=l88 sig_type=std_logic lab=GF}
+T {about 3 MOhm, with CF a 6 kHz corner} 1640 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CF1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 2100 870 2100 830 {lab=GF}
+C {devices/lab_pin.sym} 2100 830 3 0 {name=l89 sig_type=std_logic lab=GF}
+N 2100 930 2100 970 {lab=VSS}
+C {devices/lab_pin.sym} 2100 970 1 0 {name=l90 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 2060 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CF2 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 0 1170 0 1130 {lab=GF}
+C {devices/lab_pin.sym} 0 1130 3 0 {name=l91 sig_type=std_logic lab=GF}
+N 0 1230 0 1270 {lab=VSS}
+C {devices/lab_pin.sym} 0 1270 1 0 {name=l92 sig_type=std_logic lab=VSS}
+T {one ninth of CF} -40 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CF3 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 420 1170 420 1130 {lab=GF}
+C {devices/lab_pin.sym} 420 1130 3 0 {name=l93 sig_type=std_logic lab=GF}
+N 420 1230 420 1270 {lab=VSS}
+C {devices/lab_pin.sym} 420 1270 1 0 {name=l94 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 380 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CF4 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 840 1170 840 1130 {lab=GF}
+C {devices/lab_pin.sym} 840 1130 3 0 {name=l95 sig_type=std_logic lab=GF}
+N 840 1230 840 1270 {lab=VSS}
+C {devices/lab_pin.sym} 840 1270 1 0 {name=l96 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 800 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=CF5 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 1260 1170 1260 1130 {lab=GF}
+C {devices/lab_pin.sym} 1260 1130 3 0 {name=l97 sig_type=std_logic lab=GF}
+N 1260 1230 1260 1270 {lab=VSS}
+C {devices/lab_pin.sym} 1260 1270 1 0 {name=l98 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 1220 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=CF6 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 1680 1170 1680 1130 {lab=GF}
+C {devices/lab_pin.sym} 1680 1130 3 0 {name=l99 sig_type=std_logic lab=GF}
+N 1680 1230 1680 1270 {lab=VSS}
+C {devices/lab_pin.sym} 1680 1270 1 0 {name=l100 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 1640 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CF7 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 2100 1170 2100 1130 {lab=GF}
+C {devices/lab_pin.sym} 2100 1130 3 0 {name=l101 sig_type=std_logic lab=GF}
+N 2100 1230 2100 1270 {lab=VSS}
+C {devices/lab_pin.sym} 2100 1270 1 0 {name=l102 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 2060 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CF8 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 0 1470 0 1430 {lab=GF}
+C {devices/lab_pin.sym} 0 1430 3 0 {name=l103 sig_type=std_logic lab=GF}
+N 0 1530 0 1570 {lab=VSS}
+C {devices/lab_pin.sym} 0 1570 1 0 {name=l104 sig_type=std_logic lab=VSS}
+T {one ninth of CF} -40 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1500 0 0 {name=CF9 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 420 1470 420 1430 {lab=GF}
+C {devices/lab_pin.sym} 420 1430 3 0 {name=l105 sig_type=std_logic lab=GF}
+N 420 1530 420 1570 {lab=VSS}
+C {devices/lab_pin.sym} 420 1570 1 0 {name=l106 sig_type=std_logic lab=VSS}
+T {one ninth of CF} 380 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1500 0 0 {name=MF model=sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 1530 900 1530 {lab=DF}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l107 sig_type=std_logic lab=DF}
+N 820 1500 780 1500 {lab=GF}
+C {devices/lab_pin.sym} 780 1500 2 0 {name=l108 sig_type=std_logic lab=GF}
+N 860 1470 900 1470 {lab=VIN}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l109 sig_type=std_logic lab=VIN}
+N 860 1500 900 1500 {lab=VIN}
+C {devices/lab_pin.sym} 900 1500 0 0 {name=l110 sig_type=std_logic lab=VIN}
+T {0.8 uA, gm sets k - 1} 800 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1500 0 0 {name=MDF model=sg13_hv_nmos w=1u l=4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1280 1470 1320 1470 {lab=DF}
+C {devices/lab_pin.sym} 1320 1470 0 0 {name=l111 sig_type=std_logic lab=DF}
+N 1240 1500 1200 1500 {lab=DF}
+C {devices/lab_pin.sym} 1200 1500 2 0 {name=l112 sig_type=std_logic lab=DF}
+N 1280 1530 1320 1530 {lab=VSS}
+C {devices/lab_pin.sym} 1320 1530 0 0 {name=l113 sig_type=std_logic lab=VSS}
+N 1280 1500 1320 1500 {lab=VSS}
+C {devices/lab_pin.sym} 1320 1500 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {sets DF at DC, 1/gm near 45 kOhm at 0.8 uA} 1220 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1500 0 0 {name=CC1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 1680 1470 1680 1430 {lab=DF}
+C {devices/lab_pin.sym} 1680 1430 3 0 {name=l115 sig_type=std_logic lab=DF}
+N 1680 1530 1680 1570 {lab=NW}
+C {devices/lab_pin.sym} 1680 1570 1 0 {name=l116 sig_type=std_logic lab=NW}
+T {one quarter of CC} 1640 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1500 0 0 {name=CC2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 2100 1470 2100 1430 {lab=DF}
+C {devices/lab_pin.sym} 2100 1430 3 0 {name=l117 sig_type=std_logic lab=DF}
+N 2100 1530 2100 1570 {lab=NW}
+C {devices/lab_pin.sym} 2100 1570 1 0 {name=l118 sig_type=std_logic lab=NW}
+T {one quarter of CC} 2060 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CC3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 0 1770 0 1730 {lab=DF}
+C {devices/lab_pin.sym} 0 1730 3 0 {name=l119 sig_type=std_logic lab=DF}
+N 0 1830 0 1870 {lab=NW}
+C {devices/lab_pin.sym} 0 1870 1 0 {name=l120 sig_type=std_logic lab=NW}
+T {one quarter of CC} -40 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=CC4 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 420 1770 420 1730 {lab=DF}
+C {devices/lab_pin.sym} 420 1730 3 0 {name=l121 sig_type=std_logic lab=DF}
+N 420 1830 420 1870 {lab=NW}
+C {devices/lab_pin.sym} 420 1870 1 0 {name=l122 sig_type=std_logic lab=NW}
+T {one quarter of CC} 380 1890 0 0 0.2 0.2 {}

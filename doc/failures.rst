@@ -92,3 +92,57 @@ The machine sets ``PDK=sky130A``, so the first ``make netlist`` ran xschem with
 the other kit's rc file, which left every IHP device out as missing, and make
 kept the broken files. The Makefile now sets the kit itself and deletes a target
 whose recipe fails.
+
+A soft start alone does not bound the in-rush
+---------------------------------------------
+
+The first in-rush fix was only an RC soft start (4 MOhm, 10 pF) on the
+reference that the amplifier sees, reset while the bias is absent. The peak
+input current stayed at 177 mA at tt when VREF stepped from 0 to 1.0 V
+(inrush_vref in a scratch run). The NMOS input pair has no gain while FB is
+under about 0.5 V, so the loop was open until the soft-started reference
+reached that level, and then it pulled the gate to VSS with FB still at zero.
+A ramped reference cannot help below the pair's input range.
+
+The fix limits stage two instead. M2 and the helper return through SL to a
+60 uA source from NB, so the 1:500 mirror holds the pass current near 30 mA,
+and the soft start makes sure the loop has caught the output before the limit
+lets go. Two ways of letting go were tried:
+
+#. A wide NMOS from SL to VSS with its gate on FB (a fold-back). It let go
+   while the loop was still open, at VOUT near 0.9 V, and the peak was 58.7 mA
+   at tt. A longer device held on longer (39 mA) but dropped 30 to 45 mV at
+   the dropout point, which lifted the gate to 0.118 to 0.135 V at fast,
+   125 C, against the 0.1 V row.
+#. The same wide bypass driven by a comparator of TAP_LIM (115/120 of VOUT)
+   against VREF, so it lets go once VOUT passes 1.04 V. The peak is 26 to
+   34 mA at the three corners and the gate at the dropout point moves by
+   3 mV. This is the design.
+
+Window trip points over mismatch
+--------------------------------
+
+With 10/1 pairs and loads the trip points spread over 17 mV in 30 samples at
+tt, against a 12 mV band. Larger pairs alone (30/3) left the spread at 8 mV,
+because the 10/1 PMOS loads carried most of the offset. Scaling every matched
+device to 42/4.2 cut the spread to 4 mV, but the larger latch became slow
+enough on the bench's 0.25 mV/us ramp that its delay looked like 4 to 8 mV of
+hysteresis and moved both trips up. The bias was raised from 2 to 8 uA and the
+cross-coupled loads made equal to the diodes, and the trip rows then hold at
+all three corners with 0.3 to 0.7 mV to spare on the upper WIN_LO limit.
+
+Extracted pass device slowed every bench
+----------------------------------------
+
+The drawn pass device extracts as 150 separate fingers, and the well bench at
+tt took 111 s instead of 15 s. ``tools/merge_fingers.py`` now merges parallel
+fingers of the capacitance-only extraction into one device with their widths,
+fingers and junctions summed, and the regulator simulates that netlist.
+
+Metal3 spacing beside the pass straps
+-------------------------------------
+
+Our own rule script found the pass device's M3 gate lines 0.23 um from the
+4.45 um source straps over a 33.8 um run, under the 0.24 um that the wide-line
+rule asks. The kit's deck, as ``signoff run`` calls it, did not report it. The
+straps now stop 0.25 um short of the gate lines.

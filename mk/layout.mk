@@ -13,6 +13,8 @@ $(patsubst %,layout-%,$(LAYOUT_CELLS)): layout-%: build/layout/%.gds
 # Each script draws in the current folder, writes CELL.gds there and quits.
 # Magic leaves EXTBlock off rppd and rhigh, and nSD off rhigh, so gds_markers
 # adds them. RHIGH_CELLS_<cell> lists the subcells that hold rhigh resistors.
+RHIGH_CELLS_ldo_bff := ldo_bff
+
 build/layout/%.gds: layout/%.tcl | build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || \
 	  { tail -20 $*.log; exit 1; }

@@ -1,28 +1,44 @@
-from schgen import mos, rhigh, cmim, wire
+from schgen import mos, rhigh, cmim
 
 PORTS = [("VIN", "inout"), ("VOUT", "inout"), ("NW", "inout"), ("IBFF", "inout"), ("NB", "in"), ("VSS", "inout")]
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
 DEVICES = [
-    # well tie
-    rhigh("RW", "RWT", "NW", 0.5, 50, note="about 140 kOhm: RW times the well is under 0.5 us"),
-    rhigh("RW0", "VIN", "NW", 0.5, 500, note="about 1.4 MOhm, ties the well while VIN is under a threshold"),
-    mos("MRW", PMOS, "RWT", "SELN", "VIN", "NW", 4, 0.4, note="opens the VIN tie once VOUT is the higher"),
-    mos("MIP", PMOS, "SELN", "SELG", "NW", "NW", 1, 0.4, note="inverter on the well, SELN high when VOUT leads"),
-    mos("MIN", NMOS, "SELN", "SELG", "VSS", "VSS", 0.5, 0.45, note="minimum, switching current only"),
-    mos("MSEL", PMOS, "NW", "SELG", "VOUT", "NW", 4, 0.4, ng=1, note="ties NW to VOUT when VOUT is the higher"),
-    mos("MCA", PMOS, "CX", "CX", "VOUT", "NW", 2, 1, note="comparator diode on VOUT"),
-    mos("MCB", PMOS, "SELG", "CX", "VIN", "NW", 2, 1, note="matches MCA; SELG low when VOUT above VIN"),
-    mos("MNCA", NMOS, "CX", "NB", "VSS", "VSS", 0.5, 5, note="about 0.1 uA from the 2/2 bias diode"),
-    mos("MNCB", NMOS, "SELG", "NB", "VSS", "VSS", 0.5, 5, note="matches MNCA"),
+    # selector bias from VOUT, alive without IBIAS
+    mos("MSO", PMOS, "NS", "VSS", "VOUT", "NW", 0.5, 16, note="0.14 uA from VOUT at 1.2 V, alive without IBIAS"),
+    mos("MNS", NMOS, "NS", "NS", "VSS", "VSS", 0.5, 5, note="diode for the selector tails, one to one"),
+
+    # well selector
+    mos("MCA", PMOS, "CX", "CX", "VOUT", "NW", 2, 1, note="comparator diode on VOUT, long for matching"),
+    mos("MCB", PMOS, "SELG", "CX", "VIN", "NW", 2, 1, note="matches MCA, SELG falls when VOUT passes VIN"),
+    mos("MNCA", NMOS, "CX", "NS", "VSS", "VSS", 0.5, 5, note="0.14 uA tail, matches MNS"),
+    mos("MNCB", NMOS, "SELG", "NS", "VSS", "VSS", 1, 5, note="twice MNCA, so SELG falls in time on a sagging VOUT; VIN leads by 20 mV to keep it high"),
+    mos("MSEL", PMOS, "NW", "SELG", "VOUT", "NW", 4, 0.4, note="ties NW to VOUT when the selector picks VOUT"),
+    mos("MXB", PMOS, "NW", "VIN", "VOUT", "NW", 8, 0.4, ng=2, note="ties NW to VOUT once VIN is a threshold below it, where the selector is too slow"),
+    mos("MXA", PMOS, "RWT", "VOUT", "VIN", "NW", 4, 0.4, note="DC tie to VIN once VIN leads VOUT by a threshold, no bias needed"),
+    rhigh("RW", "RWT", "NW", 0.5, 50, note="about 140 kOhm, so the injection sets the well above 0.4 MHz"),
+
+    # clamp from VIN, off until VIN is a few mV above the well
+    mos("MCL", PMOS, "NW", "CLG", "VIN", "NW", 2, 0.4, note="pulls the well up to VIN, 1 V/us into a few pF"),
+    mos("MCU", PMOS, "CLG", "VIN", "VOUT", "NW", 8, 0.4, ng=2, note="holds the clamp off once VOUT leads VIN, wide for the leakage at -40 C"),
+    mos("MPD", PMOS, "CLG", "CLG", "CLP", "NW", 16, 0.4, ng=2, note="holds CLG a threshold below VIN, the clamp just off; 8 times MCL"),
+    mos("MPX", PMOS, "CLP", "CLY", "VIN", "VIN", 2.5, 1, note="1.25 times MPY, trips about 8 mV above the well"),
+    mos("MPY", PMOS, "CLY", "CLY", "VIN", "VIN", 2, 1, note="mirror diode of the clamp comparator"),
+    mos("MNI", NMOS, "CLG", "VIN", "CLS", "VSS", 1, 2, note="input on VIN, long for offset"),
+    mos("MNW", NMOS, "CLY", "NW", "CLS", "VSS", 1, 2, note="input on the well, matches MNI"),
+    mos("MNT", NMOS, "CLS", "NB", "VSS", "VSS", 2, 2, note="1 uA tail, one bias unit, slews CLG in tens of ns"),
+    mos("MNTS", NMOS, "CLS", "NSI", "VSS", "VSS", 0.5, 5, note="keeps the clamp alive without IBIAS, slowly"),
+    mos("MSI", PMOS, "NSI", "VSS", "VIN", "VIN", 0.5, 80, note="0.3 uA at 2.5 V, none below a threshold"),
+    mos("MNSI", NMOS, "NSI", "NSI", "VSS", "VSS", 0.5, 5, note="diode for MNTS, one to one"),
+
     # ripple transconductor
     mos("MREF", PMOS, "IBFF", "IBFF", "VIN", "VIN", 10, 1, note="diode for the 2 uA IBFF"),
     rhigh("RF", "IBFF", "GF", 0.5, 1000, note="about 3 MOhm, with CF a 6 kHz corner"),
-    cmim("CF", "GF", "VSS", 75, 75, note="about 8 pF holds GF steady at 100 kHz"),
-    mos("MF", PMOS, "DF", "GF", "VIN", "VIN", 4, 1, note="0.8 uA, gm sets k - 1 near 0.08, best rejection at typical"),
+    # CF, about 8 pF in nine 25 um units, holds GF steady at 100 kHz
+    *[cmim(f"CF{index}", "GF", "VSS", 25, 25, note="one ninth of CF") for index in range(1, 10)],
+    mos("MF", PMOS, "DF", "GF", "VIN", "VIN", 4, 1, note="0.8 uA, gm sets k - 1"),
     mos("MDF", NMOS, "DF", "DF", "VSS", "VSS", 1, 4, note="sets DF at DC, 1/gm near 45 kOhm at 0.8 uA"),
-    cmim("CC", "DF", "NW", 40, 40, note="about 2 pF couples the ripple current into NW"),
-    wire("CSEL", "SELG", "VSS", "5f"),
-    wire("CSELN", "SELN", "VSS", "5f"),
+    # CC, about 2.4 pF in four 20 um units, couples the ripple current into NW
+    *[cmim(f"CC{index}", "DF", "NW", 20, 20, note="one quarter of CC") for index in range(1, 5)],
 ]

@@ -1,0 +1,352 @@
+# ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below
+
+# drawing helpers, coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc hwire {layer y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+proc via {cut lower upper x y} {
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via1 {x y} { via via1 m1 m2 $x $y }
+proc via2 {x y} { via via2 m2 m3 $x $y }
+proc via3 {x y} { via via3 m3 m4 $x $y }
+proc via4 {x y} { via via4 m4 m5 $x $y }
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+proc pin {name index layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# channel tracks on M3, one a net, quiet nets between the moving ones
+set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT CLP NSI CLY DF IBFF GF}
+set index 0
+foreach net $nets {
+    set track($net) [expr {-8.0 - 1.6 * $index}]
+    set reach($net) {}
+    incr index
+}
+
+# A PMOS strip leaves upward and an NMOS strip downward (dir 1 or -1): M1 out
+# of the device, via1, M2, via2, then a jog on M3 (side -1 or 1, 0 for a
+# middle strip, which rises instead) and M4 to its track.
+proc sd {x y dir side net} {
+    global track reach
+    set y1 [expr {$y + 0.4 * $dir}]
+    set y2 [expr {$y + 0.9 * $dir}]
+    vwire m1 $x $y $y1
+    via1 $x $y1
+    vwire m2 $x $y1 $y2
+    via2 $x $y2
+    if {$side == 0} {
+        set xv $x
+        set yv [expr {$y + 1.4 * $dir}]
+        vwire m3 $x $y2 $yv
+    } else {
+        set xv [expr {$x + 0.6 * $side}]
+        set yv $y2
+        hwire m3 $y2 $x $xv
+    }
+    via3 $xv $yv
+    vwire m4 $xv $yv $track($net)
+    via3 $xv $track($net)
+    lappend reach($net) $xv
+}
+# a gate runs to its track on M2, and so does a ring or resistor head after a via1
+proc gate {x y net} {
+    global track reach
+    vwire m2 $x $y $track($net)
+    via2 $x $track($net)
+    lappend reach($net) $x
+}
+proc tap {x y net} {
+    via1 $x $y
+    gate $x $y $net
+}
+# Tap diffusion 0.5 wide, so its thick-oxide band reaches TGO.f's 0.86 um.
+proc widen {type x1 y1 x2 y2} {
+    foreach side {-1 1} {
+        set inner [expr {0.15 * $side}]
+        set outer [expr {0.25 * $side}]
+        rect $type [expr {$x1 - 0.25}] [expr {$y1 + $inner}] [expr {$x2 + 0.25}] [expr {$y1 + $outer}]
+        rect $type [expr {$x1 - 0.25}] [expr {$y2 + $inner}] [expr {$x2 + 0.25}] [expr {$y2 + $outer}]
+        rect $type [expr {$x1 + $inner}] [expr {$y1 - 0.25}] [expr {$x1 + $outer}] [expr {$y2 + 0.25}]
+        rect $type [expr {$x2 + $inner}] [expr {$y1 - 0.25}] [expr {$x2 + $outer}] [expr {$y2 + 0.25}]
+    }
+}
+
+# devices, one cell each, no rings or ports of their own
+proc device {name kind params} {
+    load $name -silent
+    box values 0 0 0 0
+    set base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $base $params]
+}
+device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
+device ldo_bff_p2l1 sg13_hv_pmos {w 2 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
+device ldo_bff_p4x2 sg13_hv_pmos {w 4 l 0.4 nf 2 topc 0 botc 1}
+device ldo_bff_p2 sg13_hv_pmos {w 2 l 0.4 nf 1 topc 0 botc 1}
+device ldo_bff_p8x2 sg13_hv_pmos {w 8 l 0.4 nf 2 topc 0 botc 1}
+device ldo_bff_p25l1 sg13_hv_pmos {w 2.5 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p05l80 sg13_hv_pmos {w 0.5 l 80 nf 1 topc 0 botc 1}
+device ldo_bff_p10l1 sg13_hv_pmos {w 10 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p4l1 sg13_hv_pmos {w 4 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_n05l5 sg13_hv_nmos {w 0.5 l 5 nf 1 topc 1 botc 0}
+device ldo_bff_n1l5 sg13_hv_nmos {w 1 l 5 nf 1 topc 1 botc 0}
+device ldo_bff_n1l2 sg13_hv_nmos {w 1 l 2 nf 1 topc 1 botc 0}
+device ldo_bff_n2l2 sg13_hv_nmos {w 2 l 2 nf 1 topc 1 botc 0}
+device ldo_bff_n1l4 sg13_hv_nmos {w 1 l 4 nf 1 topc 1 botc 0}
+
+# RF is 20 bars of 50 um in series, RW two of 25 um
+load ldo_bff_rf -silent
+box values 0 0 0 0
+sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 50 nx 20 guard 0 bar 0 vias 0 doports 0}]
+load ldo_bff_rw -silent
+box values 0 0 0 0
+sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 25 nx 2 guard 0 bar 0 vias 0 doports 0}]
+
+# MIM units
+load ldo_bff_cf -silent
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 25 l 25 doports 0}]
+load ldo_bff_cc -silent
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 20 l 20 doports 0}]
+
+load ldo_bff_draw -silent
+
+# PMOS row at y = 0: well-tied devices on the left, VIN-tied on the right
+place ldo_bff_p05l16 10.96 0
+place ldo_bff_p2l1 22.38 0
+place ldo_bff_p2l1 26.30 0
+place ldo_bff_p4 29.92 0
+place ldo_bff_p4x2 33.63 0
+place ldo_bff_p4 37.34 0
+place ldo_bff_p2 40.66 0
+place ldo_bff_p4x2 43.98 0
+place ldo_bff_p8x2 47.69 0
+place ldo_bff_p25l1 58.90 0
+place ldo_bff_p2l1 62.82 0
+place ldo_bff_p10l1 66.74 0
+place ldo_bff_p4l1 70.66 0
+place ldo_bff_p05l80 114.08 0
+
+# NMOS row under the long MSI, clear of its three stubs
+set yn -37.8
+place ldo_bff_n05l5 79.11 $yn
+place ldo_bff_n05l5 86.33 $yn
+place ldo_bff_n1l5 93.55 $yn
+place ldo_bff_n05l5 100.77 $yn
+place ldo_bff_n05l5 107.99 $yn
+place ldo_bff_n1l2 117.61 $yn
+place ldo_bff_n1l2 121.83 $yn
+place ldo_bff_n2l2 126.05 $yn
+place ldo_bff_n1l4 131.27 $yn
+
+# resistors hang below the channel, heads at the top
+place ldo_bff_rf 146.81 -61.84
+place ldo_bff_rw 158.5 -49.34
+
+# CF as 3 x 3 units, CC as 2 x 2
+foreach x {14.1 42.1 70.1} {
+    foreach y {-57.1 -85.1 -113.1} {
+        place ldo_bff_cf $x $y
+    }
+}
+foreach x {97.0 120.0} {
+    foreach y {-55.6 -78.6} {
+        place ldo_bff_cc $x $y
+    }
+}
+
+# n-wells and their rings: NW on the left, VIN on the right
+foreach {x1 x2} {0.8 50.44 56.24 156.24} {
+    box values ${x1}um -6.2um ${x2}um 7.4um
+    sg13g2::hvnwell_draw
+    widen hvnsd $x1 -6.2 $x2 7.4
+    rect nwell [expr {$x1 - 0.9}] -7.1 [expr {$x2 + 0.9}] 8.3
+}
+
+# substrate ring round the NMOS row
+box values 74.8um -40.8um 135.1um -35.6um
+sg13g2::hvsubconn_guard_draw
+widen hvpsd 74.8 -40.8 135.1 -35.6
+
+# well and substrate taps
+tap 50.0 -6.2 NW
+tap 155.0 -6.2 VIN
+tap 75.5 -35.6 VSS
+
+# MSO, MCA, MCB
+sd 2.77 0.275 1 -1 VOUT
+sd 19.15 0.275 1 1 NS
+gate 10.96 -0.375 VSS
+sd 21.69 1.025 1 -1 VOUT
+sd 23.07 1.025 1 1 CX
+gate 22.38 -1.125 CX
+sd 25.61 1.025 1 -1 VIN
+sd 26.99 1.025 1 1 SELG
+gate 26.30 -1.125 CX
+
+# MSEL, MXB, MXA
+sd 29.53 2.025 1 -1 VOUT
+sd 30.31 2.025 1 1 NW
+gate 29.92 -2.125 SELG
+sd 32.85 2.025 1 -1 VOUT
+sd 34.41 2.025 1 1 VOUT
+sd 33.63 2.025 1 0 NW
+gate 34.02 -2.125 VIN
+sd 36.95 2.025 1 -1 VIN
+sd 37.73 2.025 1 1 RWT
+gate 37.34 -2.125 VOUT
+
+# MCL, MCU, MPD
+sd 40.27 1.025 1 -1 VIN
+sd 41.05 1.025 1 1 NW
+gate 40.66 -1.125 CLG
+sd 43.20 2.025 1 -1 VOUT
+sd 44.76 2.025 1 1 VOUT
+sd 43.98 2.025 1 0 CLG
+gate 44.37 -2.125 VIN
+sd 46.91 4.025 1 -1 CLP
+sd 48.47 4.025 1 1 CLP
+sd 47.69 4.025 1 0 CLG
+gate 48.08 -4.125 CLG
+
+# MPX, MPY, MREF, MF, MSI
+sd 58.21 1.275 1 -1 VIN
+sd 59.59 1.275 1 1 CLP
+gate 58.90 -1.375 CLY
+sd 62.13 1.025 1 -1 VIN
+sd 63.51 1.025 1 1 CLY
+gate 62.82 -1.125 CLY
+sd 66.05 5.025 1 -1 VIN
+sd 67.43 5.025 1 1 IBFF
+gate 66.74 -5.125 IBFF
+sd 69.97 2.025 1 -1 VIN
+sd 71.35 2.025 1 1 DF
+gate 70.66 -2.125 GF
+sd 73.89 0.275 1 -1 VIN
+sd 154.27 0.275 1 1 NSI
+gate 114.08 -0.375 VSS
+
+# NMOS: source on the left strip, drain on the right
+foreach {x drain g} {79.11 NS NS 86.33 CX NS 100.77 NSI NSI 107.99 CLS NSI} {
+    sd [expr {$x - 2.69}] [expr {$yn - 0.275}] -1 -1 VSS
+    sd [expr {$x + 2.69}] [expr {$yn - 0.275}] -1 1 $drain
+    gate $x [expr {$yn + 0.375}] $g
+}
+set ysd [expr {$yn - 0.525}]
+sd 90.86 $ysd -1 -1 VSS
+sd 96.24 $ysd -1 1 SELG
+gate 93.55 [expr {$yn + 0.625}] NS
+sd 116.42 $ysd -1 -1 CLS
+sd 118.80 $ysd -1 1 CLG
+gate 117.61 [expr {$yn + 0.625}] VIN
+sd 120.64 $ysd -1 -1 CLS
+sd 123.02 $ysd -1 1 CLY
+gate 121.83 [expr {$yn + 0.625}] NW
+sd 124.86 [expr {$yn - 1.025}] -1 -1 VSS
+sd 127.24 [expr {$yn - 1.025}] -1 1 CLS
+gate 126.05 [expr {$yn + 1.125}] NB
+sd 129.08 $ysd -1 -1 VSS
+sd 133.46 $ysd -1 1 DF
+gate 131.27 [expr {$yn + 0.625}] DF
+
+# RF: bottom heads join bars 2k and 2k+1, top heads 2k+1 and 2k+2
+set top [expr {-61.84 + 25.24}]
+set bottom [expr {-61.84 - 25.24}]
+for {set k 0} {$k < 20} {incr k 2} {
+    set x [expr {146.81 + ($k - 9.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$bottom - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$bottom + 0.1}]
+}
+for {set k 1} {$k < 19} {incr k 2} {
+    set x [expr {146.81 + ($k - 9.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$top - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$top + 0.1}]
+}
+tap 137.5 $top IBFF
+tap 156.12 $top GF
+
+# RW: bottom heads joined, RWT and NW at the top
+rect m1 157.78 [expr {-49.34 - 12.84}] 159.22 [expr {-49.34 - 12.64}]
+tap 158.01 [expr {-49.34 + 12.74}] RWT
+tap 158.99 [expr {-49.34 + 12.74}] NW
+
+# CF: bottom plates on one M5 sheet (VSS), top plates strapped on TopMetal1 (GF)
+rect m5 1.0 -126.2 83.2 -44.0
+foreach y {-57.1 -85.1 -113.1} {
+    rect m6 26.4 [expr {$y - 1.0}] 29.8 [expr {$y + 1.0}]
+    rect m6 54.4 [expr {$y - 1.0}] 57.8 [expr {$y + 1.0}]
+}
+rect m6 41.1 -72.8 43.1 -69.4
+rect m6 41.1 -100.8 43.1 -97.4
+via4 50.0 -44.4
+vwire m4 50.0 -44.4 $track(VSS)
+via3 50.0 $track(VSS)
+lappend reach(VSS) 50.0
+rect m6 46.0 -44.8 48.0 -39.4
+rect m5 45.0 -42.8 49.0 -39.0
+rect via5 46.4 -42.4 47.6 -41.2
+via4 47.0 -39.6
+vwire m4 47.0 -39.6 $track(GF)
+via3 47.0 $track(GF)
+lappend reach(GF) 47.0
+
+# CC: bottom plates on one M5 sheet (NW), top plates strapped on TopMetal1 (DF)
+rect m5 86.4 -89.2 130.6 -45.0
+foreach y {-55.6 -78.6} {
+    rect m6 106.8 [expr {$y - 1.0}] 110.2 [expr {$y + 1.0}]
+}
+rect m6 96.0 -68.8 98.0 -65.4
+via4 88.0 -45.4
+vwire m4 88.0 -45.4 $track(NW)
+via3 88.0 $track(NW)
+lappend reach(NW) 88.0
+rect m6 99.0 -45.8 101.0 -39.4
+rect m5 98.0 -42.8 102.0 -39.0
+rect via5 99.4 -42.4 100.6 -41.2
+via4 100.0 -39.6
+vwire m4 100.0 -39.6 $track(DF)
+via3 100.0 $track(DF)
+lappend reach(DF) 100.0
+
+# each track runs from its first stub to its last, ports out to the left edge
+foreach net $nets {
+    set xs [lsort -real $reach($net)]
+    set x1 [lindex $xs 0]
+    if {$net in {VIN VOUT NW IBFF NB VSS}} {
+        set x1 0
+    }
+    hwire m3 $track($net) $x1 [lindex $xs end]
+}
+
+# one flat cell, ports in schematic order
+flatten ldo_bff
+load ldo_bff
+pin VIN 1 m3 0.2 $track(VIN)
+pin VOUT 2 m3 0.2 $track(VOUT)
+pin NW 3 m3 0.2 $track(NW)
+pin IBFF 4 m3 0.2 $track(IBFF)
+pin NB 5 m3 0.2 $track(NB)
+pin VSS 6 m3 0.2 $track(VSS)
+select top cell
+puts "ldo_bff bounding box [box values]"
+gds write ldo_bff.gds
+quit -noprompt
