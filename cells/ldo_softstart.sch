@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 900 330 0 0 {name=l29 sig_type=std_logic lab=CT}
 N 860 300 900 300 {lab=VSS}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MCB model=sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1280 270 1320 270 {lab=LIM}
-C {devices/lab_pin.sym} 1320 270 0 0 {name=l31 sig_type=std_logic lab=LIM}
+N 1280 270 1320 270 {lab=LIMF}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l31 sig_type=std_logic lab=LIMF}
 N 1240 300 1200 300 {lab=VREF}
 C {devices/lab_pin.sym} 1200 300 2 0 {name=l32 sig_type=std_logic lab=VREF}
 N 1280 330 1320 330 {lab=CT}
@@ -122,18 +122,18 @@ C {devices/lab_pin.sym} 1740 270 0 0 {name=l37 sig_type=std_logic lab=VIN}
 N 1700 300 1740 300 {lab=VIN}
 C {devices/lab_pin.sym} 1740 300 0 0 {name=l38 sig_type=std_logic lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MCM model=sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2120 330 2160 330 {lab=LIM}
-C {devices/lab_pin.sym} 2160 330 0 0 {name=l39 sig_type=std_logic lab=LIM}
+N 2120 330 2160 330 {lab=LIMF}
+C {devices/lab_pin.sym} 2160 330 0 0 {name=l39 sig_type=std_logic lab=LIMF}
 N 2080 300 2040 300 {lab=CD}
 C {devices/lab_pin.sym} 2040 300 2 0 {name=l40 sig_type=std_logic lab=CD}
 N 2120 270 2160 270 {lab=VIN}
 C {devices/lab_pin.sym} 2160 270 0 0 {name=l41 sig_type=std_logic lab=VIN}
 N 2120 300 2160 300 {lab=VIN}
 C {devices/lab_pin.sym} 2160 300 0 0 {name=l42 sig_type=std_logic lab=VIN}
-T {LIM rises once TAP_LIM is above VREF} 2060 390 0 0 0.2 0.2 {}
+T {LIMF rises once TAP_LIM is above VREF} 2060 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MCOFF model=sg13_hv_nmos w=1u l=1u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 570 60 570 {lab=LIM}
-C {devices/lab_pin.sym} 60 570 0 0 {name=l43 sig_type=std_logic lab=LIM}
+N 20 570 60 570 {lab=LIMF}
+C {devices/lab_pin.sym} 60 570 0 0 {name=l43 sig_type=std_logic lab=LIMF}
 N -20 600 -60 600 {lab=RSTG}
 C {devices/lab_pin.sym} -60 600 2 0 {name=l44 sig_type=std_logic lab=RSTG}
 N 20 630 60 630 {lab=VSS}
@@ -141,3 +141,76 @@ C {devices/lab_pin.sym} 60 630 0 0 {name=l45 sig_type=std_logic lab=VSS}
 N 20 600 60 600 {lab=VSS}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {holds the limit on while the bias is absent} -40 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=MIP model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 630 480 630 {lab=LIMB}
+C {devices/lab_pin.sym} 480 630 0 0 {name=l47 sig_type=std_logic lab=LIMB}
+N 400 600 360 600 {lab=LIMF}
+C {devices/lab_pin.sym} 360 600 2 0 {name=l48 sig_type=std_logic lab=LIMF}
+N 440 570 480 570 {lab=VIN}
+C {devices/lab_pin.sym} 480 570 0 0 {name=l49 sig_type=std_logic lab=VIN}
+N 440 600 480 600 {lab=VIN}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l50 sig_type=std_logic lab=VIN}
+T {long, so the inverter draws little while LIMF sits at the tail} 380 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MIN model=sg13_hv_nmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 570 900 570 {lab=LIMB}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l51 sig_type=std_logic lab=LIMB}
+N 820 600 780 600 {lab=LIMF}
+C {devices/lab_pin.sym} 780 600 2 0 {name=l52 sig_type=std_logic lab=LIMF}
+N 860 630 900 630 {lab=VSS}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l53 sig_type=std_logic lab=VSS}
+N 860 600 900 600 {lab=VSS}
+C {devices/lab_pin.sym} 900 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MLD model=sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1280 570 1320 570 {lab=LIM}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l55 sig_type=std_logic lab=LIM}
+N 1240 600 1200 600 {lab=LIMB}
+C {devices/lab_pin.sym} 1200 600 2 0 {name=l56 sig_type=std_logic lab=LIMB}
+N 1280 630 1320 630 {lab=VSS}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
+N 1280 600 1320 600 {lab=VSS}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {closes the bypass in well under a microsecond} 1220 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MSB model=sg13_hv_nmos w=0.5u l=8u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 570 1740 570 {lab=PBS}
+C {devices/lab_pin.sym} 1740 570 0 0 {name=l59 sig_type=std_logic lab=PBS}
+N 1660 600 1620 600 {lab=NB}
+C {devices/lab_pin.sym} 1620 600 2 0 {name=l60 sig_type=std_logic lab=NB}
+N 1700 630 1740 630 {lab=VSS}
+C {devices/lab_pin.sym} 1740 630 0 0 {name=l61 sig_type=std_logic lab=VSS}
+N 1700 600 1740 600 {lab=VSS}
+C {devices/lab_pin.sym} 1740 600 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {about 60 nA, a sixteenth of a bias unit} 1640 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MSBD model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 630 2160 630 {lab=PBS}
+C {devices/lab_pin.sym} 2160 630 0 0 {name=l63 sig_type=std_logic lab=PBS}
+N 2080 600 2040 600 {lab=PBS}
+C {devices/lab_pin.sym} 2040 600 2 0 {name=l64 sig_type=std_logic lab=PBS}
+N 2120 570 2160 570 {lab=VIN}
+C {devices/lab_pin.sym} 2160 570 0 0 {name=l65 sig_type=std_logic lab=VIN}
+N 2120 600 2160 600 {lab=VIN}
+C {devices/lab_pin.sym} 2160 600 0 0 {name=l66 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSLOW model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 930 60 930 {lab=LIMS}
+C {devices/lab_pin.sym} 60 930 0 0 {name=l67 sig_type=std_logic lab=LIMS}
+N -20 900 -60 900 {lab=PBS}
+C {devices/lab_pin.sym} -60 900 2 0 {name=l68 sig_type=std_logic lab=PBS}
+N 20 870 60 870 {lab=VIN}
+C {devices/lab_pin.sym} 60 870 0 0 {name=l69 sig_type=std_logic lab=VIN}
+N 20 900 60 900 {lab=VIN}
+C {devices/lab_pin.sym} 60 900 0 0 {name=l70 sig_type=std_logic lab=VIN}
+T {60 nA into CLIM: about 25 mV/us on the bypass gate} -40 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 900 0 0 {name=MSW model=sg13_hv_pmos w=0.5u l=0.5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 440 930 480 930 {lab=LIM}
+C {devices/lab_pin.sym} 480 930 0 0 {name=l71 sig_type=std_logic lab=LIM}
+N 400 900 360 900 {lab=LIMB}
+C {devices/lab_pin.sym} 360 900 2 0 {name=l72 sig_type=std_logic lab=LIMB}
+N 440 870 480 870 {lab=LIMS}
+C {devices/lab_pin.sym} 480 870 0 0 {name=l73 sig_type=std_logic lab=LIMS}
+N 440 900 480 900 {lab=VIN}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l74 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/cap_cmim.sym} 840 900 0 0 {name=CLIM model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+N 840 870 840 830 {lab=LIM}
+C {devices/lab_pin.sym} 840 830 3 0 {name=l75 sig_type=std_logic lab=LIM}
+N 840 930 840 970 {lab=VSS}
+C {devices/lab_pin.sym} 840 970 1 0 {name=l76 sig_type=std_logic lab=VSS}
+T {about 2 pF with the bypass gate} 800 990 0 0 0.2 0.2 {}

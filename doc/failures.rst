@@ -146,3 +146,43 @@ Our own rule script found the pass device's M3 gate lines 0.23 um from the
 4.45 um source straps over a 33.8 um run, under the 0.24 um that the wide-line
 rule asks. The kit's deck, as ``signoff run`` calls it, did not report it. The
 straps now stop 0.25 um short of the gate lines.
+
+Well tie on fast input edges and without bias
+---------------------------------------------
+
+The tie was rebuilt for 1 V/us input edges and for a bias lost before the
+input falls. The attempts, on the driver's own bench (tone, then 1 V steps in
+1 us) unless stated:
+
+#. A comparator of VIN against the well driving a clamp PMOS directly:
+   62.5 mV at tt and slow. The clamp turned on 140 ns late on the down-steps,
+   where CC drags the well below VIN.
+#. A diode on the clamp gate: 114 mV, because the clamp was then only a mirror
+   of the 0.5 uA tail.
+#. The diode in series, so that the clamp gate idles just below its threshold:
+   50 mV, and 32 mV with a 1 uA tail and a 1.5 mirror ratio.
+#. The old selector replaced by a bias-free cross pair: 61 mV on
+   startup_nobias at tt, because the clamp's own gate leaked the well towards
+   VIN once VOUT led. MCU now holds the clamp off whenever VOUT leads.
+#. The selector biased from VOUT and a fallback clamp tail from VIN, so both
+   live without IBIAS: 49 to 51 mV at slow, 10 mA on the schematic, but 91 to
+   110 mV extracted, because SELG fell too slowly at -40 C with VOUT near
+   0.7 V. Doubling MNCB gave 29.6 mV extracted. Gating MCU from CLS or
+   diode-connecting it also met the row, but the regulator's operating point
+   then failed at some supplies and fell back to a transient one, so both were
+   dropped.
+#. The clamp comparator's built-in offset cut from about 15 to 8 mV (mirror
+   ratio 1.25): line_step at slow, extracted, from 46.9 to 37.8 mV.
+
+The kit's cap_cmim is at most 30 um a side, so CF and CC are split into equal
+units, and its device procedures draw M1.b and M2.b faults at 0.3 um widths
+with source and drain vias on small devices, so the driver's script draws its
+own vias. Magic writes rhigh like rppd, so the layout recipe must name the
+cells that hold rhigh for tools/gds_markers.py to add nSD, or LVS reads them
+as rppd.
+
+The start-up row stays open. On the ramp up nothing conducts from VIN to the
+well while VIN is under one PMOS threshold (0.3 to 0.6 V). The old permanent
+1.4 MOhm tie brought start-up to 56.8 mV at tt and 51.7 mV at slow, but it
+pulled the well to a falling VIN once the bias was gone (112 mV at tt and
+332 mV at slow on startup_nobias), so it was not kept.
