@@ -20,9 +20,12 @@ C {devices/lab_pin.sym} -360 120 2 0 {name=l_p4 sig_type=std_logic lab=GATE}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=NB}
 N -400 160 -360 160 {lab=NB}
 C {devices/lab_pin.sym} -360 160 2 0 {name=l_p5 sig_type=std_logic lab=NB}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-N -400 200 -360 200 {lab=VSS}
-C {devices/lab_pin.sym} -360 200 2 0 {name=l_p6 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=SL}
+N -400 200 -360 200 {lab=SL}
+C {devices/lab_pin.sym} -360 200 2 0 {name=l_p6 sig_type=std_logic lab=SL}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+N -400 240 -360 240 {lab=VSS}
+C {devices/lab_pin.sym} -360 240 2 0 {name=l_p7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTAIL model=sg13_hv_nmos w=12u l=2u ng=6 m=1 as=2.88e-12 ad=2.28e-12 ps=1.888e-05 pd=1.428e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -30 60 -30 {lab=TAIL}
 C {devices/lab_pin.sym} 60 -30 0 0 {name=l1 sig_type=std_logic lab=TAIL}
@@ -33,7 +36,7 @@ C {devices/lab_pin.sym} 60 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 N 20 0 60 0 {lab=VSS}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {6 uA, six times the 2/2 bias diode} -40 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M1A model=sg13_hv_nmos w=20u l=2u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=M1A model=sg13_hv_nmos w=80u l=2u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 -30 480 -30 {lab=DA}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=DA}
 N 400 0 360 0 {lab=VREF}
@@ -42,8 +45,8 @@ N 440 30 480 30 {lab=TAIL}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 N 440 0 480 0 {lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {20/2 pair: near weak inversion at 3 uA, offset near 2 mV sigma} 380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M1B model=sg13_hv_nmos w=20u l=2u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {80/2 pair: weak inversion at 3 uA, so the loads and the turn-round refer less offset to the input} 380 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M1B model=sg13_hv_nmos w=80u l=2u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 -30 900 -30 {lab=DB}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 sig_type=std_logic lab=DB}
 N 820 0 780 0 {lab=FB}
@@ -53,7 +56,7 @@ C {devices/lab_pin.sym} 900 30 0 0 {name=l11 sig_type=std_logic lab=TAIL}
 N 860 0 900 0 {lab=VSS}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {matches M1A} 800 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPA model=sg13_hv_pmos w=4u l=2u ng=2 m=1 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MPA model=sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 30 1320 30 {lab=DA}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l13 sig_type=std_logic lab=DA}
 N 1240 0 1200 0 {lab=DA}
@@ -62,8 +65,8 @@ N 1280 -30 1320 -30 {lab=VIN}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l15 sig_type=std_logic lab=VIN}
 N 1280 0 1320 0 {lab=VIN}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=VIN}
-T {load diode, long for match} 1220 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPA2 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {load diode, the unit finger of the mirror; W/L of 4 keeps DA high enough that the pair still steers in dropout} 1220 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MPA2 model=sg13_hv_pmos w=16u l=2u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 30 1740 30 {lab=V1}
 C {devices/lab_pin.sym} 1740 30 0 0 {name=l17 sig_type=std_logic lab=V1}
 N 1660 0 1620 0 {lab=DA}
@@ -72,8 +75,8 @@ N 1700 -30 1740 -30 {lab=VIN}
 C {devices/lab_pin.sym} 1740 -30 0 0 {name=l19 sig_type=std_logic lab=VIN}
 N 1700 0 1740 0 {lab=VIN}
 C {devices/lab_pin.sym} 1740 0 0 0 {name=l20 sig_type=std_logic lab=VIN}
-T {B = 2 into V1} 1640 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPB model=sg13_hv_pmos w=4u l=2u ng=2 m=1 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {B = 2 into V1, two units} 1640 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MPB model=sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 30 2160 30 {lab=DB}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l21 sig_type=std_logic lab=DB}
 N 2080 0 2040 0 {lab=DB}
@@ -83,7 +86,7 @@ C {devices/lab_pin.sym} 2160 -30 0 0 {name=l23 sig_type=std_logic lab=VIN}
 N 2120 0 2160 0 {lab=VIN}
 C {devices/lab_pin.sym} 2160 0 0 0 {name=l24 sig_type=std_logic lab=VIN}
 T {load diode, matches MPA} 2060 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB2 model=sg13_hv_pmos w=8u l=2u ng=4 m=1 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB2 model=sg13_hv_pmos w=16u l=2u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 330 60 330 {lab=DN}
 C {devices/lab_pin.sym} 60 330 0 0 {name=l25 sig_type=std_logic lab=DN}
 N -20 300 -60 300 {lab=DB}
@@ -93,7 +96,7 @@ C {devices/lab_pin.sym} 60 270 0 0 {name=l27 sig_type=std_logic lab=VIN}
 N 20 300 60 300 {lab=VIN}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l28 sig_type=std_logic lab=VIN}
 T {B = 2 into the turn-round} -40 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=MND model=sg13_hv_nmos w=80u l=1u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=MND model=sg13_hv_nmos w=240u l=1u ng=24 m=1 as=4.86e-11 ad=4.56e-11 ps=0.0002697 pd=0.0002491 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 270 480 270 {lab=DN}
 C {devices/lab_pin.sym} 480 270 0 0 {name=l29 sig_type=std_logic lab=DN}
 N 400 300 360 300 {lab=DN}
@@ -102,8 +105,8 @@ N 440 330 480 330 {lab=VSS}
 C {devices/lab_pin.sym} 480 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 440 300 480 300 {lab=VSS}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {turn-round diode at 6 uA, the density of M2 at 6 uA; long for output resistance} 380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MN2 model=sg13_hv_nmos w=80u l=1u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {turn-round diode at 6 uA, the density of M2 at 2 uA (the 1 mA point), so V1 balances at M2's Vgs there} 380 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MN2 model=sg13_hv_nmos w=240u l=1u ng=24 m=1 as=4.86e-11 ad=4.56e-11 ps=0.0002697 pd=0.0002491 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 270 900 270 {lab=V1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l33 sig_type=std_logic lab=V1}
 N 820 300 780 300 {lab=DN}
@@ -112,24 +115,24 @@ N 860 330 900 330 {lab=VSS}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 N 860 300 900 300 {lab=VSS}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {1:1 with MND} 800 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 300 0 0 {name=R1 model=rppd w=0.5e-6 l=1900e-6 b=0 m=1 body=VSS spiceprefix=X}
+T {1:1 with MND; with the pair it sets most of the offset, so it is wide} 800 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 300 0 0 {name=R1 model=rppd w=0.5e-6 l=1200e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 1260 270 1260 230 {lab=V1}
 C {devices/lab_pin.sym} 1260 230 3 0 {name=l37 sig_type=std_logic lab=V1}
 N 1260 330 1260 370 {lab=DN}
 C {devices/lab_pin.sym} 1260 370 1 0 {name=l38 sig_type=std_logic lab=DN}
-T {about 960 kOhm: sets the stage gain and the V1 pole; rppd for its flat temperature coefficient} 1220 390 0 0 0.2 0.2 {}
+T {about 600 kOhm: with the wider pair it keeps the stage gain and lifts the V1 pole; rppd for its flat temperature coefficient} 1220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=M2 model=sg13_hv_nmos w=40u l=0.5u ng=4 m=1 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 270 1740 270 {lab=GATE}
 C {devices/lab_pin.sym} 1740 270 0 0 {name=l39 sig_type=std_logic lab=GATE}
 N 1660 300 1620 300 {lab=V1}
 C {devices/lab_pin.sym} 1620 300 2 0 {name=l40 sig_type=std_logic lab=V1}
-N 1700 330 1740 330 {lab=VSS}
-C {devices/lab_pin.sym} 1740 330 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N 1700 330 1740 330 {lab=SL}
+C {devices/lab_pin.sym} 1740 330 0 0 {name=l41 sig_type=std_logic lab=SL}
 N 1700 300 1740 300 {lab=VSS}
 C {devices/lab_pin.sym} 1740 300 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {0.2 to 20 uA into the 1:500 pass mirror, near weak inversion at light load} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MPH model=sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MPH model=sg13_hv_pmos w=4u l=2u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 330 2160 330 {lab=SH}
 C {devices/lab_pin.sym} 2160 330 0 0 {name=l43 sig_type=std_logic lab=SH}
 N 2080 300 2040 300 {lab=DA}
@@ -144,8 +147,8 @@ N 20 570 60 570 {lab=SH}
 C {devices/lab_pin.sym} 60 570 0 0 {name=l47 sig_type=std_logic lab=SH}
 N -20 600 -60 600 {lab=SH}
 C {devices/lab_pin.sym} -60 600 2 0 {name=l48 sig_type=std_logic lab=SH}
-N 20 630 60 630 {lab=VSS}
-C {devices/lab_pin.sym} 60 630 0 0 {name=l49 sig_type=std_logic lab=VSS}
+N 20 630 60 630 {lab=SL}
+C {devices/lab_pin.sym} 60 630 0 0 {name=l49 sig_type=std_logic lab=SL}
 N 20 600 60 600 {lab=VSS}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {lifts the helper source a Vgs} -40 690 0 0 0.2 0.2 {}
@@ -159,15 +162,3 @@ C {devices/lab_pin.sym} 480 630 0 0 {name=l53 sig_type=std_logic lab=SH}
 N 440 600 480 600 {lab=VSS}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {pull-down helper, on only when V1 leaves its range; small to keep V1 light} 380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 600 0 0 {name=CV1 model=cparasitic C=20f spiceprefix=X}
-N 840 570 840 530 {lab=V1}
-C {devices/lab_pin.sym} 840 530 3 0 {name=l55 sig_type=std_logic lab=V1}
-N 840 630 840 670 {lab=VSS}
-C {devices/lab_pin.sym} 840 670 1 0 {name=l56 sig_type=std_logic lab=VSS}
-T {V1 route} 800 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 600 0 0 {name=CGATE model=cparasitic C=30f spiceprefix=X}
-N 1260 570 1260 530 {lab=GATE}
-C {devices/lab_pin.sym} 1260 530 3 0 {name=l57 sig_type=std_logic lab=GATE}
-N 1260 630 1260 670 {lab=VSS}
-C {devices/lab_pin.sym} 1260 670 1 0 {name=l58 sig_type=std_logic lab=VSS}
-T {route to the pass gate} 1220 690 0 0 0.2 0.2 {}

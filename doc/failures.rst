@@ -117,7 +117,17 @@ lets go. Two ways of letting go were tried:
 #. The same wide bypass driven by a comparator of TAP_LIM (115/120 of VOUT)
    against VREF, so it lets go once VOUT passes 1.04 V. The peak is 26 to
    34 mA at the three corners and the gate at the dropout point moves by
-   3 mV. This is the design.
+   3 mV.
+
+The review of this change then found that the bypass closed the limit off
+within about a microsecond of VOUT passing 1.04 V. With VREF present all along
+(the start-up ramp, a brown-out, a released short) the soft start is already
+full, the loop is saturated against the limit, and letting go at once pulled
+the gate to VSS: 145 mA at tt on the start-up bench, 309 mA after a 3.3 to
+1.0 to 3.3 V brown-out and 170 mA after a short. The bypass gate now closes at
+once but opens from a 60 nA source into 2 pF, about 25 mV/us, so VOUT reaches
+regulation on the limited current before the bypass conducts. Every in-rush
+row is now 24 to 33 mA at the three corners.
 
 Window trip points over mismatch
 --------------------------------

@@ -24,6 +24,7 @@ def main():
     own = (ROOT / "signoff/ldo.toml").read_text().split('include = "signoff/ldo.limits.toml"', 1)[1]
     own = own.split("# planted faults")[0]
     own = re.sub(r'(?ms)^\[\[bench\]\]\nname = "(logic|reset|flow)".*?(?=^\[\[|^#|\Z)', "", own)
+    own = re.sub(r"(?m)^(samples|corners) = .*\n", "", own)
 
     # every transistor row at every crossing, without mismatch samples
     locked = []

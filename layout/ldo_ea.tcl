@@ -1,0 +1,335 @@
+# ldo_ea: error amplifier, common-centroid input pair, drawn with the kit's device procedures
+
+# drawing helpers, coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc hwire {layer y x1 x2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# A source or drain strip is 0.26 wide: run it down to a track and drop a via there.
+proc strip {x ytop ybottom} {
+    rect m1 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] $ytop
+}
+proc tap {x ytop y} {
+    strip $x $ytop [expr {$y - 0.15}]
+    via1 $x $y
+}
+# The kit's gate bars carry via bumps, so a wire landing on one covers the
+# whole bar to leave no notch in Metal2.
+proc gatebar {x1 x2 y} {
+    rect m2 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+}
+# Tap diffusion 0.5 wide, so its thick-oxide band reaches TGO.f's 0.86 um.
+proc widen {type x1 y1 x2 y2} {
+    foreach side {-1 1} {
+        set inner [expr {0.15 * $side}]
+        set outer [expr {0.25 * $side}]
+        rect $type [expr {$x1 - 0.25}] [expr {$y1 + $inner}] [expr {$x2 + 0.25}] [expr {$y1 + $outer}]
+        rect $type [expr {$x1 - 0.25}] [expr {$y2 + $inner}] [expr {$x2 + 0.25}] [expr {$y2 + $outer}]
+        rect $type [expr {$x1 + $inner}] [expr {$y1 - 0.25}] [expr {$x1 + $outer}] [expr {$y2 + 0.25}]
+        rect $type [expr {$x2 + $inner}] [expr {$y1 - 0.25}] [expr {$x2 + $outer}] [expr {$y2 + 0.25}]
+    }
+}
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+proc pin {name index layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# devices, one cell each, no rings of their own and no source or drain vias
+proc device {name kind params} {
+    load $name -silent
+    box values 0 0 0 0
+    set base {guard 0 viasrc 0 viadrn 0 gate_ring 0 doports 0 conn_gates 1 topc 1 botc 0 viagate 100}
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $base $params]
+}
+device ldo_ea_pair4 sg13_hv_nmos {w 10 l 2 nf 4 botc 1}
+device ldo_ea_pair8 sg13_hv_nmos {w 10 l 2 nf 8 botc 1}
+device ldo_ea_dummy sg13_hv_nmos {w 10 l 2 nf 1 botc 1 viagate 0}
+device ldo_ea_tail sg13_hv_nmos {w 2 l 2 nf 6}
+device ldo_ea_mnd sg13_hv_nmos {w 10 l 1 nf 12}
+device ldo_ea_mn2 sg13_hv_nmos {w 10 l 1 nf 6}
+device ldo_ea_m2 sg13_hv_nmos {w 10 l 0.5 nf 4}
+device ldo_ea_helper sg13_hv_nmos {w 6 l 0.5 nf 1}
+device ldo_ea_load1 sg13_hv_pmos {w 8 l 2 nf 1}
+device ldo_ea_load2 sg13_hv_pmos {w 8 l 2 nf 2}
+device ldo_ea_small sg13_hv_pmos {w 4 l 2 nf 1}
+
+# R1 is 40 bars in series, joined by metal at their heads
+set bar 30.0
+load ldo_ea_r1 -silent
+box values 0 0 0 0
+sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 0.5 l $bar nx 40 guard 0 vias 0 bar 0 doports 0]]
+
+load ldo_ea_draw -silent
+
+# row origins
+set yp 0.0
+set y0 -16.0
+set yt [expr {$y0 - 7.925}]
+set yn1 [expr {$yt - 8.525}]
+set yn2 [expr {$yn1 - 13.125}]
+set ys [expr {$yn2 - 13.125}]
+set yr [expr {$ys - 9.31 - $bar / 2.0}]
+
+# substrate ring edge, pin column and risers
+set xring 26.0
+set xpin 27.5
+set xv1 -21.6
+set xdn 21.6
+set xsh -19.5
+
+# PMOS loads: A side mirrored onto B side about x = 0. MPH and the dummy
+# opposite it are half as wide, placed flush with the gate bar.
+place ldo_ea_load1 -1.84 $yp
+place ldo_ea_load1 1.84 $yp
+place ldo_ea_load2 -6.71 $yp
+place ldo_ea_load2 6.71 $yp
+place ldo_ea_small -11.58 [expr {$yp + 2.0}]
+place ldo_ea_small 11.58 [expr {$yp + 2.0}]
+
+# input pair A BB A with a dummy at each end
+place ldo_ea_dummy -22.83 $y0
+place ldo_ea_pair4 -15.58 $y0
+place ldo_ea_pair8 0 $y0
+place ldo_ea_pair4 15.58 $y0
+place ldo_ea_dummy 22.83 $y0
+
+# tail, turn-round mirror MN2 MND MN2 in two rows, stage two and helper
+place ldo_ea_tail 0 $yt
+foreach yn [list $yn1 $yn2] {
+    place ldo_ea_mn2 -13.72 $yn
+    place ldo_ea_mnd 0 $yn
+    place ldo_ea_mn2 13.72 $yn
+}
+place ldo_ea_m2 0 $ys
+place ldo_ea_helper -4.0 $ys
+place ldo_ea_helper -6.0 $ys
+place ldo_ea_r1 0 $yr
+
+# n-well and its VIN ring around the loads
+box values -15um [expr {$yp - 6.6}]um 15um [expr {$yp + 5.3}]um
+sg13g2::hvnwell_draw
+widen hvnsd -15 [expr {$yp - 6.6}] 15 [expr {$yp + 5.3}]
+rect nwell -15.9 [expr {$yp - 7.5}] 15.9 [expr {$yp + 6.2}]
+
+# substrate ring around the NMOS and R1, with a tap row under each NMOS row
+set ybottom [expr {$yr - $bar / 2.0 - 1.75}]
+box values -${xring}um ${ybottom}um ${xring}um [expr {$y0 + 6.8}]um
+sg13g2::hvsubconn_guard_draw
+widen hvpsd -$xring $ybottom $xring [expr {$y0 + 6.8}]
+foreach y [list [expr {$yt - 2.4}] [expr {$yn1 - 7.0}] [expr {$yn2 - 7.0}] [expr {$ys - 7.4}]] {
+    box values -${xring}um [expr {$y - 0.08}]um ${xring}um [expr {$y + 0.08}]um
+    sg13g2::hvsubconn_draw
+    rect hvpsd -$xring [expr {$y + 0.15}] $xring [expr {$y + 0.25}]
+    rect hvpsd -$xring [expr {$y - 0.25}] $xring [expr {$y - 0.15}]
+}
+
+# loads: gates of each side on one bar, sources down to the ring
+gatebar -12.77 -0.65 [expr {$yp + 4.125}]
+gatebar 0.65 9.09 [expr {$yp + 4.125}]
+set top [expr {$yp - 4.025}]
+set small_top [expr {$yp - 0.025}]
+foreach x {-6.71 -3.03 3.03 6.71} {
+    strip $x $top [expr {$yp - 6.68}]
+}
+foreach x {-10.39 10.39 12.77} {
+    strip $x $small_top [expr {$yp - 6.68}]
+}
+rect m1 11.43 [expr {$yp + 4.1}] 11.73 [expr {$yp + 5.3}]  ;# dummy gate to the ring
+foreach x {-0.65 0.65} {
+    tap $x $top [expr {$yp - 4.6}]
+}
+foreach x {-9.09 -4.33 4.33 9.09} {
+    tap $x $top [expr {$yp - 5.2}]
+}
+tap -12.77 $small_top [expr {$yp - 5.8}]
+hwire m2 [expr {$yp - 4.6}] -2.0 -0.65
+hwire m2 [expr {$yp - 4.6}] 0.65 2.0
+hwire m2 [expr {$yp - 5.2}] $xv1 -4.33
+hwire m2 [expr {$yp - 5.2}] 4.33 $xdn
+hwire m2 [expr {$yp - 5.8}] -12.77 $xsh
+
+# pair: three tracks across the row, DB above DA above TAIL
+for {set k 0} {$k <= 8} {incr k 2} {
+    via1 [expr {($k - 4) * 2.38}] [expr {$y0 + 1.2}]
+}
+foreach x {-20.34 -15.58 -10.82 10.82 15.58 20.34} {
+    via1 $x $y0
+}
+foreach x {-17.96 -13.2 -7.14 -2.38 2.38 7.14 13.2 17.96} {
+    via1 $x [expr {$y0 - 1.2}]
+}
+hwire m2 [expr {$y0 + 1.2}] -9.52 9.52
+hwire m2 $y0 -20.34 20.34
+hwire m2 [expr {$y0 - 1.2}] -17.96 17.96
+
+# VREF on the outer units' top gates, FB on the centre unit's bottom gate
+foreach x {-15.58 15.58} {
+    gatebar [expr {$x - 4.76}] [expr {$x + 4.76}] [expr {$y0 + 5.22}]
+    vwire m2 $x [expr {$y0 + 5.22}] [expr {$y0 + 6.0}]
+}
+hwire m2 [expr {$y0 + 6.0}] -$xpin 15.58
+gatebar -9.52 9.52 [expr {$y0 - 5.22}]
+vwire m2 0 [expr {$y0 - 5.22}] [expr {$y0 - 6.0}]
+hwire m2 [expr {$y0 - 6.0}] 0 $xpin
+
+# dummies: strips onto both gate contacts, then out to the ring
+foreach x {-22.83 22.83} {
+    rect m1 [expr {$x - 1.32}] [expr {$y0 + 4.9}] [expr {$x + 1.32}] [expr {$y0 + 5.325}]
+    rect m1 [expr {$x - 1.32}] [expr {$y0 - 5.325}] [expr {$x + 1.32}] [expr {$y0 - 4.9}]
+}
+hwire m1 $y0 -$xring -24.02
+hwire m1 $y0 24.02 $xring
+
+# DA and DB risers, each to its load's drain and gate bar
+vwire m3 -2.0 $y0 [expr {$yp + 4.125}]
+vwire m3 2.0 [expr {$y0 + 1.2}] [expr {$yp + 4.125}]
+foreach y [list $y0 [expr {$yp - 4.6}] [expr {$yp + 4.125}]] {
+    via2 -2.0 $y
+}
+foreach y [list [expr {$y0 + 1.2}] [expr {$yp - 4.6}] [expr {$yp + 4.125}]] {
+    via2 2.0 $y
+}
+
+# tail: drains up to the pair's TAIL track, sources to the tap row, gate is NB
+set top [expr {$yt - 1.025}]
+foreach x {-7.14 -2.38 2.38 7.14} {
+    tap $x $top [expr {$yt - 1.6}]
+}
+foreach x {-4.76 0 4.76} {
+    strip $x $top [expr {$yt - 2.4}]
+}
+hwire m2 [expr {$yt - 1.6}] -7.14 7.14
+vwire m3 0 [expr {$yt - 1.6}] [expr {$y0 - 1.2}]
+via2 0 [expr {$yt - 1.6}]
+via2 0 [expr {$y0 - 1.2}]
+gatebar -7.14 7.14 [expr {$yt + 1.125}]
+hwire m2 [expr {$yt + 1.125}] -$xpin -7.14
+
+# turn-round mirror, each row: one gate bar, DN and V1 tracks below.
+# Drains sit on the even strips of each device, sources on the odd ones.
+foreach yn [list $yn1 $yn2] {
+    gatebar -17.86 17.86 [expr {$yn + 5.125}]
+    set top [expr {$yn - 5.025}]
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {($k - 6) * 1.38}]
+        if {$k % 2 == 0} {
+            tap $x $top [expr {$yn - 5.6}]
+        } else {
+            strip $x $top [expr {$yn - 7.0}]
+        }
+    }
+    foreach side {-1 1} {
+        for {set k 0} {$k <= 6} {incr k} {
+            set x [expr {$side * (9.58 + $k * 1.38)}]
+            if {$k % 2 == 0} {
+                tap $x $top [expr {$yn - 6.2}]
+            } else {
+                strip $x $top [expr {$yn - 7.0}]
+            }
+        }
+    }
+    hwire m2 [expr {$yn - 5.6}] -8.28 $xdn
+    hwire m2 [expr {$yn - 6.2}] $xv1 17.86
+    via2 0.69 [expr {$yn + 5.125}]
+    via2 0.69 [expr {$yn - 5.6}]
+    via2 $xv1 [expr {$yn - 6.2}]
+    via2 $xdn [expr {$yn - 5.6}]
+}
+vwire m3 0.69 [expr {$yn1 + 5.125}] [expr {$yn2 - 5.6}]
+
+# stage two and helper: V1 on both gates, GATE, SH and SL tracks below
+gatebar -1.76 1.76 [expr {$ys + 5.125}]
+gatebar -4.44 -3.56 [expr {$ys + 3.125}]
+gatebar -6.44 -5.56 [expr {$ys + 3.125}]
+vwire m2 -4.0 [expr {$ys + 3.125}] [expr {$ys + 5.125}]
+hwire m2 [expr {$ys + 5.125}] -4.0 -1.76
+vwire m3 -1.0 [expr {$yn2 - 6.2}] [expr {$ys + 5.125}]
+via2 -1.0 [expr {$yn2 - 6.2}]
+via2 -1.0 [expr {$ys + 5.125}]
+foreach x {-1.76 0 1.76} {
+    tap $x [expr {$ys - 5.025}] [expr {$ys - 5.5}]
+}
+foreach x {-0.88 0.88} {
+    tap $x [expr {$ys - 5.025}] [expr {$ys - 6.6}]
+}
+set top [expr {$ys - 3.025}]
+tap -4.44 $top [expr {$ys - 5.5}]
+tap -3.56 $top [expr {$ys - 6.05}]
+tap -6.44 $top [expr {$ys - 6.05}]
+tap -5.56 $top [expr {$ys - 6.6}]
+hwire m2 [expr {$ys - 5.5}] -4.44 $xpin
+hwire m2 [expr {$ys - 6.05}] $xsh -3.56
+hwire m2 [expr {$ys - 6.6}] -5.56 $xpin
+vwire m3 -6.0 [expr {$ys + 3.125}] [expr {$ys - 6.05}]
+via2 -6.0 [expr {$ys + 3.125}]
+via2 -6.0 [expr {$ys - 6.05}]
+
+# R1: bottom heads join bars 2k and 2k+1, top heads 2k+1 and 2k+2
+set head [expr {$yr + $bar / 2.0 + 0.28}]
+set foot [expr {$yr - $bar / 2.0 - 0.28}]
+for {set k 0} {$k < 40} {incr k 2} {
+    set x [expr {($k - 19.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$foot - 0.08}] [expr {$x + 0.98 + 0.23}] [expr {$foot + 0.08}]
+}
+for {set k 1} {$k < 39} {incr k 2} {
+    set x [expr {($k - 19.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$head - 0.08}] [expr {$x + 0.98 + 0.23}] [expr {$head + 0.08}]
+}
+hwire m1 $head $xv1 -19.11
+hwire m1 $head 19.11 $xdn
+foreach x [list $xv1 $xdn] {
+    via1 $x $head
+    vwire m2 $x $head [expr {$head + 0.6}]
+    via2 $x [expr {$head + 0.6}]
+}
+
+# long risers: V1 on the left, DN on the right, SH from the helper load
+vwire m3 $xv1 [expr {$yp - 5.2}] [expr {$head + 0.6}]
+vwire m3 $xdn [expr {$yp - 5.2}] [expr {$head + 0.6}]
+via2 $xv1 [expr {$yp - 5.2}]
+via2 $xdn [expr {$yp - 5.2}]
+vwire m3 $xsh [expr {$yp - 5.8}] [expr {$ys - 6.05}]
+via2 $xsh [expr {$yp - 5.8}]
+via2 $xsh [expr {$ys - 6.05}]
+
+# one flat cell, ports in schematic order
+flatten ldo_ea
+load ldo_ea
+set xlabel [expr {$xpin - 0.1}]
+pin VIN 1 m1 0 [expr {$yp + 5.3}]
+pin VREF 2 m2 -$xlabel [expr {$y0 + 6.0}]
+pin FB 3 m2 $xlabel [expr {$y0 - 6.0}]
+pin GATE 4 m2 $xlabel [expr {$ys - 5.5}]
+pin NB 5 m2 -$xlabel [expr {$yt + 1.125}]
+pin SL 6 m2 $xlabel [expr {$ys - 6.6}]
+pin VSS 7 m1 0 $ybottom
+select top cell
+puts "ldo_ea bounding box [box values]"
+gds write ldo_ea.gds
+quit -noprompt

@@ -9,25 +9,31 @@ what leaks through the channel. A test mode adds a load sink, a window
 comparator at +-3 % and a SystemVerilog sequencer that steps the sink and
 returns a pass bit.
 
-Today the whole regulator exists as transistors (schematic only) and works at
-the typical, slow and fast corners. Layout, the Python model and the last open
-rows are listed in `signoff/pending`.
+The error amplifier, the feedforward driver and the pass device are drawn in
+Magic, and the regulator's sign-off simulates them from their extracted
+layouts, with the other cells on the schematic. A soft start on the reference
+and a current limit on the amplifier's output stage hold the input current
+under 50 mA however the input, the reference and the bias arrive. The Python
+model and the last open rows are listed in `signoff/pending`.
 
 ## Block diagram
 
 ```
             VIN ──┬───────────────┬──────────────────────┐
                   │               │                      │
-  VREF ──► ┌──────┴─────┐  GATE  ┌┴─────────────┐   NW   ┌┴──────────────┐
-    FB ──► │   ldo_ea   ├───────►│   ldo_pass   │◄───────┤    ldo_bff    │
-           │ OTA + CS,  │        │ 1.5 mm PMOS, │        │ well selector,│
-           │ helper     │        │ 1:500 diode  │        │ ripple inject │
+  VREF ──► ldo_softstart ──► VREF_SS
+                  │  ▲ SL  (in-rush limit, TAP_LIM)
+                  ▼  │
+    FB ──► ┌──────┴─────┐  GATE  ┌┴─────────────┐   NW   ┌┴──────────────┐
+           │   ldo_ea   ├───────►│   ldo_pass   │◄───────┤    ldo_bff    │
+           │ OTA + CS,  │        │ 1.5 mm PMOS, │        │ well tie and  │
+           │ helper     │        │ 1:500 diode  │        │ clamp, inject │
            └──────┬─────┘        └──────┬───────┘        └───────────────┘
   IBIAS ──► ldo_bias ──► NB, IBFF       │ VOUT ──► 1 uF + ESR, load
                   ├──► ISINK ──► ldo_sink (0.1 / 5 mA from VOUT)
                   └──► ICMP ──► ldo_window (2 x ldo_comp) ──► WIN_HI, WIN_LO
                                         │
-                         ldo_divider ◄──┘ (FB, TAP_HI, TAP_LO)
+                ldo_divider ◄───────────┘ (FB, TAP_HI, TAP_LO, TAP_LIM)
 
   WIN_HI, WIN_LO, clk ──► ldo_sequencer ──► SINK_HI, DONE, PASS
 ```
@@ -125,19 +131,25 @@ The main curves at typical (2.5 V, 27 C), from `make plots`:
 The project needs the tools of this machine's image: ngspice 45, xschem,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, the
 ihp-sg13g2 PDK in `$PDK_ROOT`, and `signoff`, the sign-off tool. From PyPI it
-takes numpy, pytest and matplotlib, which both commands below install.
+takes numpy, pytest, matplotlib and klayout, which both commands below install.
+The layout recipe also runs `$PYTHON_EXE`, the image's Python with the klayout
+module.
 
 ```
 make typical    # netlists the cells and runs every regulator bench at typical, printing its figures
 make test       # runs the project's own tests
+make rules      # our own LU.b and wide-metal spacing measurement on each drawn cell
 ```
 
 `make typical` exits non-zero while a row it runs is missed (today the load
-regulation row). The full sign-off is `make signoff`, which is
-`signoff run signoff/ldo.toml`. Its last line is the verdict, and only
+regulation and well start-up rows). The full sign-off is `make signoff`, which is
+`signoff run signoff/ldo.toml`; each drawn cell also has its own configuration,
+`signoff/ldo_ea.toml`, `signoff/ldo_bff.toml` and `signoff/ldo_pass.toml`, which
+checks its DRC, LVS, extraction and its one row. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. Today it reads `SIGNOFF OPEN`, because the rows in
 `signoff/pending` are not met or not built. CI (`.ci/run`) builds everything
-from source, runs the sign-off, runs `make test` and prints the pending list.
+from source, measures the two rules, runs the sign-off of every configuration,
+runs `make test` and prints the pending list.
 
 ## Where things are
 
@@ -146,9 +158,11 @@ from source, runs the sign-off, runs `make test` and prints the pending list.
 | `cells/src/` | leaf-cell descriptions, with the reason for each size |
 | `cells/` | xschem schematics typed out from them by `tools/schgen.py` (`make schematics`) |
 | `spice/` | hand-written netlists above the leaf cells: `ldo_window`, `aarripple_ldo` |
+| `layout/` | one Magic script per drawn cell; GDS and extraction are written under `build/` |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
 | `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches, its OpenROAD flow script |
 | `ldo_tools/` | our own measurements (tone amplitude, Tian loop gain, phase margin) and plots |
+| `tools/` | schematic typer, datasheet typer, finger merger, rule measurement, layout pictures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of our own code, test cases and planted faults |
 | `doc/` | datasheet, design review, design failures |
