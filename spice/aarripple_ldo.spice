@@ -10,8 +10,10 @@ xss VIN VREF VREF_SS TAP_LIM SL NB VSS ldo_softstart
 xea VIN VREF_SS FB GATE_EA NB SL VSS ldo_ea
 xpass VIN GATE_PASS VOUT NW VSS ldo_pass
 * The pass device's n-well junction to the substrate, which Magic does not
-* extract: 1983 um2 and 224 um of edge in the drawn cell.
-xnwjunction NW VSS ddnwpsub w=22.05u l=89.95u
+* extract: 1983 um2 and 224 um of edge in the drawn cell, 0.25 pF at zero bias
+* and 0.11 pF at 2.5 V by the kit's ddnwpsub data. It is a capacitor here,
+* because that diode model stalled the fallback operating point at slow.
+xnwjunction NW VSS cparasitic C=0.2p
 xbff VIN VOUT NW IBFF NB VSS ldo_bff
 xdiv VOUT FB TAP_HI TAP_LO TAP_LIM VSS ldo_divider
 

@@ -7,6 +7,13 @@
 * point at ss and -40 C or with some mismatch draws falls back to a transient
 * one, which settled 7 mV high in a light-load sweep.
 .options rshunt=1e12 itl1=500
+* Where Newton still fails, ngspice falls back to a transient operating point
+* of only 10 us. The soft start and the in-rush limit's slow release need tens
+* of microseconds, so that fallback runs for 1 ms, or it stops before the
+* output has settled and a sweep starts from a wrong point.
+.control
+optran 1 1 1 1u 1m 0
+.endc
 
 * input and logic supply
 rvin vin_src vin 0.05
