@@ -103,6 +103,7 @@ N 860 330 900 330 {lab=CT}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l29 sig_type=std_logic lab=CT}
 N 860 300 900 300 {lab=VSS}
 C {devices/lab_pin.sym} 900 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {weak inversion at 0.5 uA, a few mV of offset is plenty here} 800 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MCB model=sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 270 1320 270 {lab=LIMF}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l31 sig_type=std_logic lab=LIMF}
@@ -112,6 +113,7 @@ N 1280 330 1320 330 {lab=CT}
 C {devices/lab_pin.sym} 1320 330 0 0 {name=l33 sig_type=std_logic lab=CT}
 N 1280 300 1320 300 {lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {matches MCA, pulls LIMF down with the whole tail} 1220 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 300 0 0 {name=MCD model=sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 330 1740 330 {lab=CD}
 C {devices/lab_pin.sym} 1740 330 0 0 {name=l35 sig_type=std_logic lab=CD}
@@ -121,6 +123,7 @@ N 1700 270 1740 270 {lab=VIN}
 C {devices/lab_pin.sym} 1740 270 0 0 {name=l37 sig_type=std_logic lab=VIN}
 N 1700 300 1740 300 {lab=VIN}
 C {devices/lab_pin.sym} 1740 300 0 0 {name=l38 sig_type=std_logic lab=VIN}
+T {mirror diode, long for low current} 1640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MCM model=sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2120 330 2160 330 {lab=LIMF}
 C {devices/lab_pin.sym} 2160 330 0 0 {name=l39 sig_type=std_logic lab=LIMF}
@@ -160,6 +163,7 @@ N 860 630 900 630 {lab=VSS}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l53 sig_type=std_logic lab=VSS}
 N 860 600 900 600 {lab=VSS}
 C {devices/lab_pin.sym} 900 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {as long as MIP} 800 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MLD model=sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 570 1320 570 {lab=LIM}
 C {devices/lab_pin.sym} 1320 570 0 0 {name=l55 sig_type=std_logic lab=LIM}
@@ -189,6 +193,7 @@ N 2120 570 2160 570 {lab=VIN}
 C {devices/lab_pin.sym} 2160 570 0 0 {name=l65 sig_type=std_logic lab=VIN}
 N 2120 600 2160 600 {lab=VIN}
 C {devices/lab_pin.sym} 2160 600 0 0 {name=l66 sig_type=std_logic lab=VIN}
+T {diode for MSLOW, one to one} 2060 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSLOW model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 930 60 930 {lab=LIMS}
 C {devices/lab_pin.sym} 60 930 0 0 {name=l67 sig_type=std_logic lab=LIMS}
@@ -208,6 +213,7 @@ N 440 870 480 870 {lab=LIMS}
 C {devices/lab_pin.sym} 480 870 0 0 {name=l73 sig_type=std_logic lab=LIMS}
 N 440 900 480 900 {lab=VIN}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l74 sig_type=std_logic lab=VIN}
+T {switch, off while the limit is on} 380 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 900 0 0 {name=CLIM model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 N 840 870 840 830 {lab=LIM}
 C {devices/lab_pin.sym} 840 830 3 0 {name=l75 sig_type=std_logic lab=LIM}

@@ -4,23 +4,51 @@ aarripple-ldo datasheet
 The regulator is a two-stage error amplifier driving a 1.5 mm sg13_hv PMOS
 pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
-OTA with an NMOS pair on a 6 uA tail, turned round by an NMOS mirror to VSS. Its
-output is tied through a 960 kOhm rppd resistor to the turn-round diode, which
-sets a stage gain of about 31 at typical (V1 moves 187 mV while FB moves 6 mV
-from 0.1 to 10 mA in the ea_headroom and line_load runs). Stage two is a wide NMOS near weak inversion that loads the
-mirror diode, so the pass gate follows VIN through a low impedance and the loop
-crossover scales with load. In the last sign-off run the crossover was 6.4 to
-16 kHz at 0.1 mA and 0.50 to 0.96 MHz at 10 mA over the three corners.
+OTA with an 80/2 NMOS pair on a 6 uA tail, turned round by an NMOS mirror to
+VSS whose diode runs at the current density of stage two at the 1 mA point, so
+the amplifier has no built-in offset there. Its output is tied through a
+600 kOhm rppd resistor to the turn-round diode, which sets the stage gain.
+Stage two is a wide NMOS near weak inversion that loads the mirror diode, so
+the pass gate follows VIN through a low impedance and the loop crossover
+scales with load.
 
-The pass device sits in its own n-well. The well is tied to VIN through
-140 kOhm while VIN is the higher, and to VOUT by a comparator-driven PMOS when
-VOUT is the higher. A permanent 1.4 MOhm tie to VIN holds it while the input is
-below a threshold on start-up. A PMOS sensing VIN against a 6 kHz filtered copy of its
-own gate pushes the ripple current into the well through a 2.4 pF capacitor,
-so the well moves about 1.07 times the input ripple at 100 kHz (psrr bench,
-``well_k_100k`` at tt) and the body effect cancels the channel's own ripple
-current. The rejection curve from ``make plots`` shows the cancellation notch
-near 300 kHz.
+The pass device sits in its own n-well, NW. The well tie in ldo_bff keeps NW
+at the higher of VIN and VOUT. A 140 kOhm tie to VIN sets it at DC while VIN
+leads by a threshold, so the injection still moves it at 100 kHz. A clamp from
+VIN, held just below its threshold and driven by a comparator with about 8 mV
+of offset, catches fast input edges. A selector biased from VOUT, and a PMOS
+from VOUT gated by VIN, take the well to VOUT when VOUT leads, with or without
+IBIAS. A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes
+the ripple current into the well through a 2.4 pF capacitor, so the body
+effect cancels part of the channel's own ripple current.
+
+Start-up and the power-up order
+-------------------------------
+
+The amplifier sees VREF through a 4 MOhm, 10 pF soft start, which is emptied
+while IBIAS is absent. Stage two returns to VSS through SL, where a 60 uA
+source from the bias holds the pass current near 30 mA through the 1:500
+mirror. A comparator lets the limit go once VOUT passes 1.04 V (TAP_LIM,
+115/120 of VOUT, against VREF), and the bypass then opens over tens of
+microseconds, so the loop has brought VOUT into regulation on the limited
+current before the limit goes. The input current therefore stays near 30 mA,
+a little over three times the rated load and under the 50 mA that the pass
+device's metal is drawn for, in every order of arrival:
+
+* VIN first, then IBIAS and VREF in either order, is the normal order. With
+  IBIAS present the output starts as soon as VREF arrives, over the soft start
+  (about 40 us at typical).
+* VREF late (0 to 1.0 V in 1 us) or IBIAS late (150 us after VIN): rows
+  inrush_vref_peak and inrush_bias_peak.
+* VIN ramped with VREF and IBIAS present, a brown-out to 1.0 V and back, and
+  an output short and its release: rows startup_inrush, brownout_inrush,
+  short_held and short_release.
+
+With IBIAS lost the amplifier stops, the pass device turns off and the output
+decays with its load, while the well tie holds NW at the higher rail from the
+rails alone (row nobias_well_forward). At the instant an output short begins,
+the input current rises for about a microsecond until the limit takes hold;
+no row bounds that edge.
 
 The test mode adds a 0.1 or 5 mA sink with its own 20 uA reference, two
 continuous-time comparators on the divider taps, and the sequencer. An
@@ -32,7 +60,9 @@ Results
 
 Every figure below is worst case over the corners its row runs at (tt 2.5 V
 27 C; slow ss 1.6 V -40 C with wcs passives; fast ff 3.3 V 125 C with bcs
-passives), and comes from the schematic with estimated wire loads.
+passives). The note above each table says which cells were simulated from
+their layouts and which from the schematic, where the remaining cells carry
+estimated wire loads.
 
 .. results begin
 
@@ -388,6 +418,25 @@ Curves
 .. image:: plots/load_step.png
 
 The three plots are made by ``make plots`` from the line_load, psrr and
-load_step benches at typical, on the schematic.
+load_step benches at typical, with the three drawn cells extracted.
 
-Area is not reported yet, because no block is drawn.
+Layout
+------
+
+The error amplifier, the feedforward driver and the pass device are drawn by
+one Magic script each in ``layout/``. Their areas, wiring capacitance, DRC and
+LVS are in the second table above. The pictures below are made by ``make
+layout-plots`` from the GDS that the scripts write.
+
+.. image:: plots/layout_ldo_ea.png
+.. image:: plots/layout_ldo_bff.png
+.. image:: plots/layout_ldo_pass.png
+
+The amplifier's input pair is a common-centroid A B B A row with a dummy at
+each end, its loads are mirrored about the row's centre, and the turn-round
+mirror is laid out as MN2, MND, MN2. The pass device is ten 15-finger units in
+one n-well around the mirror diode, which sits at the array's centre in a well
+of its own tied to VIN. The regulator simulates each drawn cell from its
+capacitance-only extraction with the parallel fingers merged. Magic does not
+extract the pass device's n-well junction to the substrate, so the regulator
+netlist carries it as a 0.2 pF capacitor.

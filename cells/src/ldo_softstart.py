@@ -24,21 +24,21 @@ DEVICES = [
 
     # limit comparator, TAP_LIM against VREF
     mos("MCT", NMOS, "CT", "NB", "VSS", "VSS", 2, 2, note="1 uA tail"),
-    mos("MCA", NMOS, "CD", "TAP_LIM", "CT", "VSS", 4, 2),
-    mos("MCB", NMOS, "LIMF", "VREF", "CT", "VSS", 4, 2),
-    mos("MCD", PMOS, "CD", "CD", "VIN", "VIN", 2, 2),
+    mos("MCA", NMOS, "CD", "TAP_LIM", "CT", "VSS", 4, 2, note="weak inversion at 0.5 uA, a few mV of offset is plenty here"),
+    mos("MCB", NMOS, "LIMF", "VREF", "CT", "VSS", 4, 2, note="matches MCA, pulls LIMF down with the whole tail"),
+    mos("MCD", PMOS, "CD", "CD", "VIN", "VIN", 2, 2, note="mirror diode, long for low current"),
     mos("MCM", PMOS, "LIMF", "CD", "VIN", "VIN", 2, 2, note="LIMF rises once TAP_LIM is above VREF"),
     mos("MCOFF", NMOS, "LIMF", "RSTG", "VSS", "VSS", 1, 1, note="holds the limit on while the bias is absent"),
     mos("MIP", PMOS, "LIMB", "LIMF", "VIN", "VIN", 0.5, 2, note="long, so the inverter draws little while LIMF sits at the tail"),
-    mos("MIN", NMOS, "LIMB", "LIMF", "VSS", "VSS", 0.5, 2),
+    mos("MIN", NMOS, "LIMB", "LIMF", "VSS", "VSS", 0.5, 2, note="as long as MIP"),
 
     # The bypass closes at once but opens over tens of microseconds, so the
     # loop, which is still saturated when VOUT passes 1.04 V, brings VOUT into
     # regulation on the limited current before the limit goes.
     mos("MLD", NMOS, "LIM", "LIMB", "VSS", "VSS", 2, 0.5, note="closes the bypass in well under a microsecond"),
     mos("MSB", NMOS, "PBS", "NB", "VSS", "VSS", 0.5, 8, note="about 60 nA, a sixteenth of a bias unit"),
-    mos("MSBD", PMOS, "PBS", "PBS", "VIN", "VIN", 0.5, 2),
+    mos("MSBD", PMOS, "PBS", "PBS", "VIN", "VIN", 0.5, 2, note="diode for MSLOW, one to one"),
     mos("MSLOW", PMOS, "LIMS", "PBS", "VIN", "VIN", 0.5, 2, note="60 nA into CLIM: about 25 mV/us on the bypass gate"),
-    mos("MSW", PMOS, "LIM", "LIMB", "LIMS", "VIN", 0.5, 0.5),
+    mos("MSW", PMOS, "LIM", "LIMB", "LIMS", "VIN", 0.5, 0.5, note="switch, off while the limit is on"),
     cmim("CLIM", "LIM", "VSS", 36, 36, note="about 2 pF with the bypass gate"),
 ]
