@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review later added
-two cases (R10, R11). Each finding below has the case that fails, its severity,
+two cases (R10, R11). The first transistor-level circuit was reviewed next
+(R12 to R17), and the revised well tie and the in-rush bound that answer R12,
+R16 and R17 were reviewed once more, before the core was drawn, by trying to
+break them with short runs (R18 to R22). Each finding below has the case that fails, its severity,
 the fix in the design, the run that covers it and its figure today. Today's
-figures come from ``signoff run signoff/ldo.toml`` on the schematic (worst over
-the corners the row runs at) unless the entry says otherwise.
+figures come from ``signoff run signoff/ldo.toml`` with ldo_ea, ldo_bff and
+ldo_pass extracted from their layouts (worst over the corners the row runs at)
+unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +118,103 @@ the corners the row runs at) unless the entry says otherwise.
      - trips at 1.2384 V and 1.1663 V at worst (own limits 6 mV); with IBIAS
        cut both outputs read out; WIN_HI and WIN_LO assert and PASS is 0 at
        every corner
+   * - R12
+     - The well followed VIN through 140 kOhm into a few pF. An input step
+       from 1.6 to 3.3 V in 1 us at 10 mA forward-biased it by 105 mV at tt
+       and 187 mV at slow.
+     - breaks the well rule in any line transient
+     - A clamp from VIN to the well, held just below its threshold and driven
+       by a comparator with about 8 mV of offset, beside the 140 kOhm DC tie.
+     - ldo_bff (row bff_well_forward); line_step at every corner (rows
+       line_step_well, line_step_excursion)
+     - FIG_R12
+   * - R13
+     - With the injection removed, PSRR at 100 kHz falls by only 0.5 to
+       2.4 dB, so another path sets the floor near 62 dB.
+     - a datasheet would credit the technique with all of it
+     - The model splits PSRR into its paths and shows the feedforward's share.
+     - the model bench (not built yet)
+     - open until the model is built
+   * - R14
+     - Irregular leaf cells are typed out as label-connected grids that a
+       designer cannot read or edit in xschem.
+     - maintainability
+     - Drawn xschem schematics as the source, a script only for regular
+       arrays.
+     - LVS of each drawn block against its schematic
+     - open: the cells are still typed out by ``tools/schgen.py``
+   * - R15
+     - Over 30 mismatch samples at three corners the trip points spread over
+       1.2284 to 1.2456 V and 1.1575 to 1.1766 V.
+     - window accuracy
+     - Every matched comparator device at 42/4.2, 8 uA of comparator bias,
+       trip rows run with 30 samples at every corner.
+     - window with ``samples = 30`` at tt, slow and fast
+     - FIG_R15
+   * - R16
+     - The selector needed IBIAS to pick VOUT, so with IBIAS cut as the input
+       fell the well was pulled 300 to 670 mV below VOUT.
+     - breaks the well rule; latch-up trigger
+     - A selector biased from VOUT and a PMOS from VOUT gated by VIN, both
+       alive without IBIAS; the clamp held off whenever VOUT leads.
+     - startup_nobias at every corner and both loads (row
+       nobias_well_forward)
+     - FIG_R16
+   * - R17
+     - With VREF or IBIAS late the loop charged 1 uF at 62 to 369 mA.
+     - in-rush of 20 to 38 times the rated load
+     - Soft start on the amplifier's reference, reset while the bias is
+       absent, and a 60 uA limit on stage two (30 mA of pass current) that
+       lets go over tens of microseconds once VOUT passes 1.04 V.
+     - inrush_vref, inrush_bias at every corner and both loads
+     - FIG_R17
+   * - R18
+     - The first in-rush limit let go within a microsecond once VOUT passed
+       1.04 V, with the loop still saturated: 145 mA on the start-up ramp,
+       309 mA after a brown-out and 170 mA after a short, at tt.
+     - the bound held only in the two benches that start from an empty soft
+       start
+     - The bypass closes at once and opens from a 60 nA source into 2 pF.
+     - startup, brownout and short at every corner (rows startup_inrush,
+       brownout_inrush, short_held, short_release)
+     - FIG_R18
+   * - R19
+     - The selector misfired while VIN led VOUT (SELG fell as its bias from
+       VOUT settled): 113 mV at the end of the 100 us ramp at tt, 97 mV on a
+       1 us ramp in regulation.
+     - breaks the well rule in normal start-up
+     - FIX_R19
+     - startup (hidden by the larger ramp-up figure), ldo_bff bench
+     - FIG_R19
+   * - R20
+     - Fast rising edges: a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges
+       gave 67 mV at tt, 0.1 us steps 98 mV.
+     - breaks the well rule on fast input edges
+     - FIX_R20
+     - brownout at every corner (row brownout_well)
+     - FIG_R20
+   * - R21
+     - The well sagged 55 to 57 mV at fast while the pass device carried the
+       limit current at full VIN, and 114 mV at the onset of an output short.
+     - breaks the well rule under a short
+     - FIX_R21
+     - short at every corner (row short_well)
+     - FIG_R21
+   * - R22
+     - The well start-up row misses on the ramp up: below one PMOS threshold
+       nothing ties the well to VIN (about 200 mV at tt).
+     - breaks the well rule for about 10 us of every power-up
+     - none yet; a permanent VIN tie breaks R16 again
+     - startup (row well_forward_startup, pending)
+     - FIG_R22
+
+   * - R23
+     - Where Newton failed, ngspice's 10 us transient operating point stopped
+       before the soft start and the output had settled, and the run printed
+       figures from a regulator that was still starting (VOUT 0.815 V in a
+       slow line sweep, 21 mA of quiescent current).
+     - false figures in any bench
+     - The fixture runs that fallback for 1 ms. The headroom bench prints only
+       when VOUT is inside 1.15 to 1.25 V.
+     - line_load at slow with 30 samples; ea_headroom
+     - every slow sample converges to a regulating point

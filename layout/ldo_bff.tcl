@@ -1,4 +1,4 @@
-# ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below
+# ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below and CW above
 
 # drawing helpers, coordinates in um
 proc rect {layer x1 y1 x2 y2} {
@@ -79,6 +79,19 @@ proc tap {x y net} {
     via1 $x $y
     gate $x $y $net
 }
+# From the island the gate bar of MSO, which carries M2, is crossed on M4: M2
+# down to yk, a jog on M3 to xv and M4 to the track.
+proc gate4 {x y net yk xv} {
+    global track reach
+    vwire m2 $x $y $yk
+    via2 $x $yk
+    hwire m3 $yk $x $xv
+    vwire m3 $xv [expr {$yk - 0.15}] [expr {$yk + 0.15}]
+    via3 $xv $yk
+    vwire m4 $xv $yk $track($net)
+    via3 $xv $track($net)
+    lappend reach($net) $xv
+}
 # Tap diffusion 0.5 wide, so its thick-oxide band reaches TGO.f's 0.86 um.
 proc widen {type x1 y1 x2 y2} {
     foreach side {-1 1} {
@@ -101,10 +114,13 @@ proc device {name kind params} {
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
 device ldo_bff_p2l1 sg13_hv_pmos {w 2 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
+device ldo_bff_p2x4 sg13_hv_pmos {w 2 l 0.4 nf 4 topc 0 botc 1}
+device ldo_bff_p5x4 sg13_hv_pmos {w 5 l 0.4 nf 4 topc 0 botc 1}
+device ldo_bff_p10x2 sg13_hv_pmos {w 10 l 0.4 nf 2 topc 0 botc 1}
 device ldo_bff_p4x2 sg13_hv_pmos {w 4 l 0.4 nf 2 topc 0 botc 1}
-device ldo_bff_p2 sg13_hv_pmos {w 2 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p8x2 sg13_hv_pmos {w 8 l 0.4 nf 2 topc 0 botc 1}
 device ldo_bff_p25l1 sg13_hv_pmos {w 2.5 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p05l2 sg13_hv_pmos {w 0.5 l 2 nf 1 topc 0 botc 1}
 device ldo_bff_p05l80 sg13_hv_pmos {w 0.5 l 80 nf 1 topc 0 botc 1}
 device ldo_bff_p10l1 sg13_hv_pmos {w 10 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4l1 sg13_hv_pmos {w 4 l 1 nf 1 topc 0 botc 1}
@@ -112,6 +128,7 @@ device ldo_bff_n05l5 sg13_hv_nmos {w 0.5 l 5 nf 1 topc 1 botc 0}
 device ldo_bff_n1l5 sg13_hv_nmos {w 1 l 5 nf 1 topc 1 botc 0}
 device ldo_bff_n1l2 sg13_hv_nmos {w 1 l 2 nf 1 topc 1 botc 0}
 device ldo_bff_n2l2 sg13_hv_nmos {w 2 l 2 nf 1 topc 1 botc 0}
+device ldo_bff_n15l2x2 sg13_hv_nmos {w 1.5 l 2 nf 2 topc 1 botc 0}
 device ldo_bff_n1l4 sg13_hv_nmos {w 1 l 4 nf 1 topc 1 botc 0}
 
 # RF is 20 bars of 50 um in series, RW two of 25 um
@@ -136,20 +153,31 @@ load ldo_bff_draw -silent
 place ldo_bff_p05l16 10.96 0
 place ldo_bff_p2l1 22.38 0
 place ldo_bff_p2l1 26.30 0
-place ldo_bff_p4 29.92 0
 place ldo_bff_p4x2 33.63 0
 place ldo_bff_p4 37.34 0
-place ldo_bff_p2 40.66 0
 place ldo_bff_p4x2 43.98 0
 place ldo_bff_p8x2 47.69 0
-place ldo_bff_p25l1 58.90 0
 place ldo_bff_p2l1 62.82 0
 place ldo_bff_p10l1 66.74 0
 place ldo_bff_p4l1 70.66 0
 place ldo_bff_p05l80 114.08 0
 
+# MCW above MSI, under the CW row
+place ldo_bff_p10x2 92.5 7.0
+
+# NW island above MSO: MSEL, MCL and MPX
+set yi 16.7
+place ldo_bff_p2x4 6.0 $yi
+place ldo_bff_p5x4 11.6 $yi
+place ldo_bff_p25l1 16.2 $yi
+place ldo_bff_p05l2 21.8 $yi
+
 # NMOS row under the long MSI, clear of its three stubs
 set yn -37.8
+# MNTB, MNBA and MNBB west of the first row, under MPY, MREF and MF
+place ldo_bff_n2l2 57.0 $yn
+place ldo_bff_n2l2 61.3 $yn
+place ldo_bff_n15l2x2 66.8 $yn
 place ldo_bff_n05l5 79.11 $yn
 place ldo_bff_n05l5 86.33 $yn
 place ldo_bff_n1l5 93.55 $yn
@@ -176,21 +204,29 @@ foreach x {97.0 120.0} {
     }
 }
 
-# n-wells and their rings: NW on the left, VIN on the right
-foreach {x1 x2} {0.8 50.44 56.24 156.24} {
-    box values ${x1}um -6.2um ${x2}um 7.4um
+# CW as one row of CF-sized units above the PMOS rows
+set ycw 31.0
+foreach x {36.5 64.5 92.5 120.5 148.5} {
+    place ldo_bff_cf $x $ycw
+}
+
+# n-wells and their rings: NW on the left and above MSO, VIN on the right
+foreach {x1 y1 x2 y2} {0.8 -6.2 50.44 7.4 2.6 12.0 24.6 22.6 56.24 -6.2 156.24 15.4} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     sg13g2::hvnwell_draw
-    widen hvnsd $x1 -6.2 $x2 7.4
-    rect nwell [expr {$x1 - 0.9}] -7.1 [expr {$x2 + 0.9}] 8.3
+    widen hvnsd $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
 }
 
 # substrate ring round the NMOS row
-box values 74.8um -40.8um 135.1um -35.6um
+box values 54.0um -40.8um 135.1um -35.6um
 sg13g2::hvsubconn_guard_draw
-widen hvpsd 74.8 -40.8 135.1 -35.6
+widen hvpsd 54.0 -40.8 135.1 -35.6
 
 # well and substrate taps
 tap 50.0 -6.2 NW
+via1 18.2 12.0
+gate4 18.2 12.0 NW 10.6 18.2
 tap 155.0 -6.2 VIN
 tap 75.5 -35.6 VSS
 
@@ -205,10 +241,7 @@ sd 25.61 1.025 1 -1 VIN
 sd 26.99 1.025 1 1 SELG
 gate 26.30 -1.125 CX
 
-# MSEL, MXB, MXA
-sd 29.53 2.025 1 -1 VOUT
-sd 30.31 2.025 1 1 NW
-gate 29.92 -2.125 SELG
+# MXB, MXA
 sd 32.85 2.025 1 -1 VOUT
 sd 34.41 2.025 1 1 VOUT
 sd 33.63 2.025 1 0 NW
@@ -217,10 +250,7 @@ sd 36.95 2.025 1 -1 VIN
 sd 37.73 2.025 1 1 RWT
 gate 37.34 -2.125 VOUT
 
-# MCL, MCU, MPD
-sd 40.27 1.025 1 -1 VIN
-sd 41.05 1.025 1 1 NW
-gate 40.66 -1.125 CLG
+# MCU, MPD
 sd 43.20 2.025 1 -1 VOUT
 sd 44.76 2.025 1 1 VOUT
 sd 43.98 2.025 1 0 CLG
@@ -230,10 +260,7 @@ sd 48.47 4.025 1 1 CLP
 sd 47.69 4.025 1 0 CLG
 gate 48.08 -4.125 CLG
 
-# MPX, MPY, MREF, MF, MSI
-sd 58.21 1.275 1 -1 VIN
-sd 59.59 1.275 1 1 CLP
-gate 58.90 -1.375 CLY
+# MPY, MREF, MF, MSI
 sd 62.13 1.025 1 -1 VIN
 sd 63.51 1.025 1 1 CLY
 gate 62.82 -1.125 CLY
@@ -247,12 +274,78 @@ sd 73.89 0.275 1 -1 VIN
 sd 154.27 0.275 1 1 NSI
 gate 114.08 -0.375 VSS
 
+# MSEL, MCL and MPX on the island
+set y [expr {$yi + 1.025}]
+sd 4.44 $y 1 -1 VOUT
+sd 5.22 $y 1 0 NW
+sd 6.00 $y 1 0 VOUT
+sd 6.78 $y 1 0 NW
+sd 7.56 $y 1 1 VOUT
+gate4 6.39 [expr {$yi - 1.125}] SELG 10.6 8.8
+set y [expr {$yi + 2.525}]
+sd 10.04 $y 1 -1 VIN
+sd 10.82 $y 1 0 NW
+sd 11.60 $y 1 0 VIN
+sd 12.38 $y 1 0 NW
+sd 13.16 $y 1 1 VIN
+gate4 11.99 [expr {$yi - 2.625}] CLG 10.0 14.33
+sd 15.51 [expr {$yi + 1.275}] 1 -1 NW
+sd 16.89 [expr {$yi + 1.275}] 1 1 CLP
+gate4 16.20 [expr {$yi - 1.375}] CLY 10.6 16.2
+
+# MCK: source up to the island ring, drain down on M3 onto the CLG riser of MCL,
+# gate over from MCB's drain on M2
+set y [expr {$yi + 0.275}]
+vwire m1 20.61 $y 22.6
+vwire m1 22.99 $y [expr {$y + 0.4}]
+via1 22.99 [expr {$y + 0.4}]
+vwire m2 22.99 [expr {$y + 0.25}] [expr {$y + 0.55}]
+via2 22.99 [expr {$y + 0.4}]
+vwire m3 22.99 9.4 [expr {$y + 0.4}]
+hwire m3 9.4 14.33 22.99
+vwire m3 14.33 9.4 10.0
+vwire m2 26.99 1.425 15.5
+hwire m2 15.5 21.8 26.99
+vwire m2 21.8 15.5 [expr {$yi - 0.375}]
+
+# MCW: its middle strip climbs straight to TopMetal1 and the CW top plates
+sd 91.72 12.025 1 -1 VIN
+sd 93.28 12.025 1 1 VIN
+gate 92.89 1.875 VSS
+vwire m1 92.5 12.025 12.425
+via1 92.5 12.425
+vwire m2 92.5 12.425 12.925
+via2 92.5 12.925
+vwire m3 92.5 12.925 13.425
+via3 92.5 13.425
+via4 92.5 13.425
+rect m4 92.2 13.125 92.8 13.725
+rect m5 90.5 12.6 94.5 16.4
+rect via5 91.9 14.6 93.1 15.8
+rect m6 91.5 14.2 93.5 19.5
+
 # NMOS: source on the left strip, drain on the right
 foreach {x drain g} {79.11 NS NS 86.33 CX NS 100.77 NSI NSI 107.99 CLS NSI} {
     sd [expr {$x - 2.69}] [expr {$yn - 0.275}] -1 -1 VSS
     sd [expr {$x + 2.69}] [expr {$yn - 0.275}] -1 1 $drain
     gate $x [expr {$yn + 0.375}] $g
 }
+
+# MNTB, MNBA and MNBB
+set yw [expr {$yn - 1.025}]
+set yg [expr {$yn + 1.125}]
+sd 55.81 $yw -1 -1 VSS
+sd 58.19 $yw -1 1 CLS
+gate 57.00 $yg NB
+sd 60.11 $yw -1 1 VSS
+sd 62.49 $yw -1 -1 CX
+gate 61.30 $yg NB
+set yw [expr {$yn - 0.775}]
+sd 64.42 $yw -1 1 VSS
+sd 66.80 $yw -1 0 SELG
+sd 69.18 $yw -1 1 VSS
+gate 67.99 [expr {$yn + 0.875}] NB
+
 set ysd [expr {$yn - 0.525}]
 sd 90.86 $ysd -1 -1 VSS
 sd 96.24 $ysd -1 1 SELG
@@ -326,6 +419,16 @@ via4 100.0 -39.6
 vwire m4 100.0 -39.6 $track(DF)
 via3 100.0 $track(DF)
 lappend reach(DF) 100.0
+
+# CW: bottom plates on one M5 sheet (NW), top plates strapped on TopMetal1 (CWB)
+rect m5 23.4 17.9 161.6 44.1
+foreach x {48.8 76.8 104.8 132.8} {
+    rect m6 $x [expr {$ycw - 1.0}] [expr {$x + 3.4}] [expr {$ycw + 1.0}]
+}
+via4 134.5 25.0
+vwire m4 134.5 25.0 $track(NW)
+via3 134.5 $track(NW)
+lappend reach(NW) 134.5
 
 # each track runs from its first stub to its last, ports out to the left edge
 foreach net $nets {

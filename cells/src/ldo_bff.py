@@ -13,24 +13,33 @@ DEVICES = [
     mos("MCA", PMOS, "CX", "CX", "VOUT", "NW", 2, 1, note="comparator diode on VOUT, long for matching"),
     mos("MCB", PMOS, "SELG", "CX", "VIN", "NW", 2, 1, note="matches MCA, SELG falls when VOUT passes VIN"),
     mos("MNCA", NMOS, "CX", "NS", "VSS", "VSS", 0.5, 5, note="0.14 uA tail, matches MNS"),
-    mos("MNCB", NMOS, "SELG", "NS", "VSS", "VSS", 1, 5, note="twice MNCA, so SELG falls in time on a sagging VOUT; VIN leads by 20 mV to keep it high"),
-    mos("MSEL", PMOS, "NW", "SELG", "VOUT", "NW", 4, 0.4, note="ties NW to VOUT when the selector picks VOUT"),
+    mos("MNCB", NMOS, "SELG", "NS", "VSS", "VSS", 1, 5, note="twice MNCA, so SELG falls in time on a sagging VOUT without IBIAS"),
+    mos("MNBA", NMOS, "CX", "NB", "VSS", "VSS", 2, 2, note="1 uA from IBIAS beside MNCA, since NW drags NS below ground on a fast fall"),
+    mos("MNBB", NMOS, "SELG", "NB", "VSS", "VSS", 3, 2, ng=2, note="1.5 times MNBA, so SELG rises once VIN leads by about 15 mV, within tens of ns"),
+    mos("MSEL", PMOS, "NW", "SELG", "VOUT", "NW", 8, 0.4, ng=4, note="ties NW to VOUT when the selector picks VOUT, against CW on a 2.3 V/us fall; no wider, as it fights MCL until SELG rises"),
     mos("MXB", PMOS, "NW", "VIN", "VOUT", "NW", 8, 0.4, ng=2, note="ties NW to VOUT once VIN is a threshold below it, where the selector is too slow"),
     mos("MXA", PMOS, "RWT", "VOUT", "VIN", "NW", 4, 0.4, note="DC tie to VIN once VIN leads VOUT by a threshold, no bias needed"),
     rhigh("RW", "RWT", "NW", 0.5, 50, note="about 140 kOhm, so the injection sets the well above 0.4 MHz"),
 
     # clamp from VIN, off until VIN is a few mV above the well
-    mos("MCL", PMOS, "NW", "CLG", "VIN", "NW", 2, 0.4, note="pulls the well up to VIN, 1 V/us into a few pF"),
+    mos("MCL", PMOS, "NW", "CLG", "VIN", "NW", 20, 0.4, ng=4, note="pulls the well up to VIN, and carries the pass well current at 30 mA and 3.3 V"),
     mos("MCU", PMOS, "CLG", "VIN", "VOUT", "NW", 8, 0.4, ng=2, note="holds the clamp off once VOUT leads VIN, wide for the leakage at -40 C"),
-    mos("MPD", PMOS, "CLG", "CLG", "CLP", "NW", 16, 0.4, ng=2, note="holds CLG a threshold below VIN, the clamp just off; 8 times MCL"),
-    mos("MPX", PMOS, "CLP", "CLY", "VIN", "VIN", 2.5, 1, note="1.25 times MPY, trips about 8 mV above the well"),
+    mos("MCK", PMOS, "CLG", "SELG", "NW", "NW", 0.5, 2, note="holds the clamp off while the selector picks VOUT, or clamp and selector feed VOUT from VIN at light load; weak, so the rising crossing still clamps"),
+    mos("MPD", PMOS, "CLG", "CLG", "CLP", "NW", 16, 0.4, ng=2, note="holds CLG a threshold below CLP, the clamp just off"),
+    mos("MPX", PMOS, "CLP", "CLY", "NW", "NW", 2.5, 1, note="1.25 times MPY, trips about 8 mV above the well; fed from NW so that MCL stays off when NW is above VIN"),
     mos("MPY", PMOS, "CLY", "CLY", "VIN", "VIN", 2, 1, note="mirror diode of the clamp comparator"),
     mos("MNI", NMOS, "CLG", "VIN", "CLS", "VSS", 1, 2, note="input on VIN, long for offset"),
     mos("MNW", NMOS, "CLY", "NW", "CLS", "VSS", 1, 2, note="input on the well, matches MNI"),
-    mos("MNT", NMOS, "CLS", "NB", "VSS", "VSS", 2, 2, note="1 uA tail, one bias unit, slews CLG in tens of ns"),
+    mos("MNT", NMOS, "CLS", "NB", "VSS", "VSS", 2, 2, note="1 uA tail, one bias unit"),
+    mos("MNTB", NMOS, "CLS", "NB", "VSS", "VSS", 2, 2, note="second tail unit, 2 uA in all to slew the wider clamp gate"),
     mos("MNTS", NMOS, "CLS", "NSI", "VSS", "VSS", 0.5, 5, note="keeps the clamp alive without IBIAS, slowly"),
     mos("MSI", PMOS, "NSI", "VSS", "VIN", "VIN", 0.5, 80, note="0.3 uA at 2.5 V, none below a threshold"),
     mos("MNSI", NMOS, "NSI", "NSI", "VSS", "VSS", 0.5, 5, note="diode for MNTS, one to one"),
+
+    # CW couples the well to VIN on fast edges, through MCW, which lets go below one
+    # threshold of VIN so that CW cannot drag the well below a VOUT held by its capacitor
+    mos("MCW", PMOS, "CWB", "VSS", "VIN", "VIN", 20, 0.4, ng=2, note="on from a threshold of VIN, 20 uA at 1 V and slow"),
+    *[cmim(f"CW{index}", "CWB", "NW", 25, 25, note="one fifth of CW, about 4.7 pF") for index in range(1, 6)],
 
     # ripple transconductor
     mos("MREF", PMOS, "IBFF", "IBFF", "VIN", "VIN", 10, 1, note="diode for the 2 uA IBFF"),
