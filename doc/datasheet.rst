@@ -12,15 +12,22 @@ Stage two is a wide NMOS near weak inversion that loads the mirror diode, so
 the pass gate follows VIN through a low impedance and the loop crossover
 scales with load.
 
-The pass device sits in its own n-well, NW. The well tie in ldo_bff keeps NW
-at the higher of VIN and VOUT. A 140 kOhm tie to VIN sets it at DC while VIN
-leads by a threshold, so the injection still moves it at 100 kHz. A clamp from
-VIN, held just below its threshold and driven by a comparator with about 8 mV
-of offset, catches fast input edges. A selector biased from VOUT, and a PMOS
-from VOUT gated by VIN, take the well to VOUT when VOUT leads, with or without
-IBIAS. A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes
-the ripple current into the well through a 2.4 pF capacitor, so the body
-effect cancels part of the channel's own ripple current.
+The pass device sits in its own n-well, NW, which must never sit more than
+50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
+
+* a 140 kOhm tie to VIN sets NW at DC while VIN leads by a threshold, so the
+  injection below still moves it at 100 kHz;
+* a clamp from VIN, held just below its threshold and driven by a comparator
+  with about 8 mV of offset, catches fast input edges, and 4.7 pF from NW to
+  VIN carries the well over the steepest ones;
+* a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
+  VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the
+  clamp is held off while they do.
+
+A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
+ripple current into the well through a 2.4 pF capacitor, so the body effect
+cancels part of the channel's own ripple current. How much of the rejection
+that gives is left to the model, which is not built yet.
 
 Start-up and the power-up order
 -------------------------------

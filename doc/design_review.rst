@@ -183,21 +183,24 @@ unless the entry says otherwise.
        VOUT settled): 113 mV at the end of the 100 us ramp at tt, 97 mV on a
        1 us ramp in regulation.
      - breaks the well rule in normal start-up
-     - FIX_R19
+     - Selector tails from IBIAS beside the ones from VOUT, and MCK to hold
+       the clamp off while the selector picks VOUT (it had also latched VOUT
+       up to VIN at light load).
      - startup (hidden by the larger ramp-up figure), ldo_bff bench
      - FIG_R19
    * - R20
      - Fast rising edges: a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges
        gave 67 mV at tt, 0.1 us steps 98 mV.
      - breaks the well rule on fast input edges
-     - FIX_R20
+     - CW, 4.7 pF from the well to VIN behind MCW, carries the well over
+       fast edges; MSEL at 8 um.
      - brownout at every corner (row brownout_well)
      - FIG_R20
    * - R21
      - The well sagged 55 to 57 mV at fast while the pass device carried the
        limit current at full VIN, and 114 mV at the onset of an output short.
      - breaks the well rule under a short
-     - FIX_R21
+     - The clamp widened from 2/0.4 to 20/0.4.
      - short at every corner (row short_well)
      - FIG_R21
    * - R22

@@ -196,3 +196,43 @@ well while VIN is under one PMOS threshold (0.3 to 0.6 V). The old permanent
 1.4 MOhm tie brought start-up to 56.8 mV at tt and 51.7 mV at slow, but it
 pulled the well to a falling VIN once the bias was gone (112 mV at tt and
 332 mV at slow on startup_nobias), so it was not kept.
+
+Faults the review of the new tie found
+--------------------------------------
+
+A review that tried to break the tie with short runs found four faults. The
+fixes, each on the drawn and extracted driver in the regulator:
+
+* **Selector bias dragged below ground.** On a 2.3 V/us fall the well couples
+  the selector bias NS below ground through a few fF, and the 0.14 uA tails
+  from VOUT took about 0.35 us to recover, so NW followed VIN under VOUT
+  (134 mV at slow). Tails from IBIAS beside them (MNBA, MNBB) fixed it.
+* **Clamp conducting the wrong way.** At VIN near 1.0 V (slow) the clamp
+  comparator has no headroom and CLG sits a threshold below VIN, so once NW
+  was above VIN the clamp pulled it down to VIN. MPX is now fed from NW, which
+  moves the clamp's off level with the well.
+* **Rising crossing.** As VIN passes a sagging VOUT, MSEL holds NW to VOUT
+  until SELG rises about 50 ns later. CW, about 4.7 pF from NW to VIN, carries
+  the well over that edge, and MSEL is 8 um (16 um fought the clamp). CW is cut
+  off by MCW below one threshold of VIN, because at the end of the ramp down,
+  with VOUT also under a threshold, a permanent CW dragged NW to VIN (108 mV at
+  slow). A permanent CW did meet the start-up row at tt (45.6 mV) and slow
+  (47.1 mV), the fourth recorded attempt on that row.
+* **Well sag under the in-rush limit.** The 2/0.4 clamp could not carry the
+  pass device's well current at 30 mA and 3.3 V (57 mV at fast). It is now
+  20/0.4.
+
+Clamp and selector latched VOUT up to VIN
+-----------------------------------------
+
+With those fixes the whole self-test failed at tt and fast: its operating
+point, at light load, had VOUT at 2.47 V with VIN at 2.5 V. The selector's
+bias from VOUT (MSO) grows with VOUT, its tail on SELG is twice the one on CX,
+so with VOUT within about 30 mV of VIN the selector picked VOUT, MSEL joined
+NW to VOUT, and the clamp, seeing NW under VIN, fed VOUT from VIN through the
+well. A weaker tail ratio (1.25) moved the latch but did not remove it, and
+swapping the ratio broke the brown-out (56 mV at tt, 90 mV at slow). MCK, a
+weak PMOS that holds the clamp off while SELG picks VOUT, breaks the loop: the
+self-test passes at every corner and the regulator's well rows stay met. It
+costs the driver's own brown-out at fast, 59.5 mV against 50 (38.8 mV
+without it), which stays open. A 0.5/4 MCK left the latch in place.

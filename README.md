@@ -120,11 +120,17 @@ Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPE
 | window_fail_safe | both outputs read out of window once IBIAS is cut in test mode | at least 1 | 1 | tt | met |
 <!-- results end -->
 
-The main curves at typical (2.5 V, 27 C), from `make plots`:
+The main curves at typical (2.5 V, 27 C) with the three drawn cells extracted, from `make plots`:
 
 | output against input | supply rejection | load step 0.1 to 10 mA |
 |---|---|---|
 | ![VOUT against VIN](doc/plots/vout_vs_vin.png) | ![PSRR](doc/plots/psrr.png) | ![load step](doc/plots/load_step.png) |
+
+The drawn cells, from `make layout-plots`:
+
+| ldo_ea | ldo_bff | ldo_pass |
+|---|---|---|
+| ![ldo_ea](doc/plots/layout_ldo_ea.png) | ![ldo_bff](doc/plots/layout_ldo_bff.png) | ![ldo_pass](doc/plots/layout_ldo_pass.png) |
 
 ## Getting started
 
