@@ -73,7 +73,7 @@ estimated wire loads.
 
 .. results begin
 
-Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict OPEN). Every figure is from the schematic: no block is drawn and no model is built yet.
+Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict OPEN). ldo_ea, ldo_pass, ldo_bff are simulated from their layouts' extraction (capacitance only, parallel fingers merged) and ldo_softstart, ldo_divider, ldo_bias, ldo_sink, ldo_comp from the schematic. The model is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -100,78 +100,90 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - clock cycles from reset release to the pass bit
      - at most 100 cycles
      - 73.5 cycles
-     - slow
+     - fast
      - met
    * - vout_low
      - lowest output over the line and load range, 1.20 V less 2%
      - at least 1.176 V
-     - 1.189 V
-     - tt sample 9
+     - 1.193 V
+     - tt sample 25
      - met
    * - vout_high
      - highest output over the line and load range, 1.20 V plus 2%
      - at most 1.224 V
-     - 1.21 V
-     - tt sample 13
+     - 1.206 V
+     - tt sample 18
+     - met
+   * - vout_low_mismatch
+     - lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners
+     - at least 1.176 V
+     - 1.191 V
+     - fast sample 25
+     - met
+   * - vout_high_mismatch
+     - highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners
+     - at most 1.224 V
+     - 1.209 V
+     - fast sample 18
      - met
    * - dropout
      - dropout at 10 mA, at both ends of the temperature range
      - at most 300 mV
-     - 137.4 mV
+     - 127.1 mV
      - slow temp=125
      - met
    * - undershoot
      - output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends
      - at most 40 mV
-     - 11.75 mV
+     - 12.17 mV
      - fast esr=0.01
      - met
    * - phase_margin
      - regulation loop phase margin
      - at least 50 deg
-     - 57.71 deg
+     - 51.87 deg
      - slow esr=0.01 iload=0.01 vdd=3.3
      - met
    * - psrr_100k
      - supply rejection at 100 kHz from a 20 mV tone, 10 mA load
      - at least 40 dB
-     - 60.34 dB
+     - 48.23 dB
      - fast vdd=2.5
      - met
    * - well_forward_tone
      - most forward bias of the pass n-well against the higher of VIN and VOUT during the tone
      - at most 50 mV
-     - 3.629 mV
-     - slow vdd=2.5
+     - 4.371 mV
+     - fast vdd=2.5
      - met
    * - well_forward_startup
      - most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down
      - at most 50 mV
-     - 335.5 mV
-     - slow iload=0.01
+     - 278.2 mV
+     - slow iload=0.0001
      - open
    * - quiescent
      - ground current with test mode off, from a transient
      - at most 60 uA
-     - 49.24 uA
+     - 55.29 uA
      - tt iload=0.01 vdd=1.6
      - met
    * - startup_overshoot
      - output overshoot above 1.20 V during start-up
      - at most 5 %
-     - 0.1662 %
-     - tt iload=0.01
+     - 0.6042 %
+     - tt iload=0.0001
      - met
    * - startup_settled_low
      - output 100 us after the ramp ends, 1.20 V less 2%
      - at least 1.176 V
-     - 1.197 V
-     - slow iload=0.01
+     - 1.195 V
+     - fast iload=0.01
      - met
    * - startup_settled_high
      - output 100 us after the ramp ends, 1.20 V plus 2%
      - at most 1.224 V
-     - 1.21 V
+     - 1.208 V
      - fast iload=0.0001
      - met
    * - model_agreement
@@ -219,56 +231,122 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - vout_low_corners
      - lowest output over the line and load range, nominal devices
      - at least 1.176 V
-     - 1.196 V
+     - 1.193 V
      - fast
      - met
    * - vout_high_corners
      - highest output over the line and load range, nominal devices
      - at most 1.224 V
-     - 1.21 V
+     - 1.207 V
      - fast
      - met
    * - load_regulation
      - output change from 0.1 to 10 mA at 2.5 V input
      - at most 6 mV
-     - 11.59 mV
+     - 11.93 mV
      - fast
      - open
    * - ea_supply_rejection
      - stage-one output against VIN at 100 kHz
      - at most -30 dB
-     - -34.46 dB
+     - -33.39 dB
      - fast vdd=2.5
      - met
    * - ea_margin_light
      - least saturation margin in the error amplifier at 0.1 mA
      - at least 50 mV
-     - 67.84 mV
-     - slow
+     - 100.2 mV
+     - fast
      - met
    * - ea_margin_full
      - least saturation margin in the error amplifier at 10 mA
      - at least 50 mV
-     - 66.03 mV
+     - 112 mV
      - slow
      - met
    * - dropout_gate
      - pass gate at the 24 mV dropout point
      - at most 0.1 V
-     - 0.0891 V
+     - 0.02912 V
      - fast temp=125
      - met
    * - well_forward_low_tone
      - forward bias of the pass n-well with a 20 mV tone on 1.6 V
      - at most 50 mV
-     - 3.4 mV
-     - slow
+     - 4.072 mV
+     - fast
      - met
    * - well_forward_low_rise
      - forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us
      - at most 50 mV
-     - 8.043 mV
+     - 4.273 mV
+     - fast
+     - met
+   * - line_step_excursion
+     - output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band
+     - at most 24 mV
+     - 6.692 mV
+     - fast
+     - met
+   * - line_step_well
+     - forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA
+     - at most 50 mV
+     - 9.627 mV
      - slow
+     - met
+   * - nobias_well_forward
+     - forward bias of the pass n-well on the ramp down with IBIAS cut as it begins
+     - at most 50 mV
+     - 24.27 mV
+     - slow iload=0.01
+     - met
+   * - inrush_vref_peak
+     - peak input current while VREF steps from 0 to 1.0 V in 1 us
+     - at most 50 mA
+     - 30.68 mA
+     - fast iload=0.01
+     - met
+   * - inrush_bias_peak
+     - peak input current when IBIAS arrives 150 us after the input
+     - at most 50 mA
+     - 30.68 mA
+     - fast iload=0.01
+     - met
+   * - startup_inrush
+     - peak input current on the 100 us ramp up
+     - at most 50 mA
+     - 28.9 mA
+     - fast iload=0.01
+     - met
+   * - brownout_inrush
+     - peak input current once the input returns from 1.0 to 3.3 V in 1 us, 10 mA
+     - at most 50 mA
+     - 32.79 mA
+     - fast
+     - met
+   * - brownout_well
+     - forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA
+     - at most 50 mV
+     - 44.36 mV
+     - fast
+     - met
+   * - short_held
+     - input current with the output shorted through 1 Ohm, once the limit holds
+     - at most 50 mA
+     - 31.05 mA
+     - fast
+     - met
+   * - short_release
+     - peak input current after an output short is released
+     - at most 50 mA
+     - 31.04 mA
+     - fast
+     - met
+   * - short_well
+     - forward bias of the pass n-well through an output short and its release
+     - at most 50 mV
+     - 27.75 mV
+     - fast
      - met
    * - selftest_sink_low_min
      - sink current in a low phase of the self-test
@@ -291,7 +369,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - selftest_sink_high_max
      - sink current in a high phase of the self-test
      - at most 5.5 mA
-     - 5.177 mA
+     - 5.176 mA
      - fast
      - met
    * - selftest_detect_high
@@ -303,9 +381,9 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - selftest_detect_low
      - WIN_LO asserts while the input sags to 1.0 V
      - at least 1
-     - 1
-     - tt
-     - met
+     - 0
+     - slow
+     - open
    * - selftest_detect_done
      - the sequence still completes after excursions
      - at least 1
@@ -321,13 +399,13 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - sink_edge
      - 10-90 % edge of the sink current, worst of the 0.1 to 5 mA steps both ways
      - at most 500 ns
-     - 280.6 ns
+     - 280.1 ns
      - fast
      - met
    * - sink_settle
      - time from a SINK_HI edge until the current stays within 10 % of its final value
      - at most 2 us
-     - 0.3337 us
+     - 0.3332 us
      - fast
      - met
    * - sink_low_min
@@ -357,49 +435,49 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - sink_bias_dip
      - largest dip of NB while the sink steps
      - at most 5 %
-     - 0.001051 %
+     - 0.0008658 %
      - slow
      - met
    * - sink_off
      - sink current with TM_EN low, SINK_HI low and high
      - at most 1 uA
-     - 0.01577 uA
+     - 0.01581 uA
      - fast
      - met
    * - window_trip_high_low
      - VOUT at which WIN_HI rises, 1.236 V less 6 mV
      - at least 1.23 V
-     - 1.238 V
-     - slow
+     - 1.236 V
+     - slow sample 19
      - met
    * - window_trip_high_high
      - VOUT at which WIN_HI rises, 1.236 V plus 6 mV
      - at most 1.242 V
-     - 1.238 V
-     - fast
+     - 1.241 V
+     - fast sample 5
      - met
    * - window_trip_low_low
      - VOUT at which WIN_LO falls, 1.164 V less 6 mV
      - at least 1.158 V
-     - 1.166 V
-     - slow
+     - 1.164 V
+     - slow sample 10
      - met
    * - window_trip_low_high
      - VOUT at which WIN_LO falls, 1.164 V plus 6 mV
      - at most 1.17 V
-     - 1.166 V
-     - fast
+     - 1.17 V
+     - fast sample 25
      - met
    * - window_hysteresis_min
      - comparator hysteresis referred to VOUT, smaller of the two
      - at least 1 mV
-     - 1.742 mV
+     - 3.167 mV
      - slow
      - met
    * - window_hysteresis_max
      - comparator hysteresis referred to VOUT, larger of the two
      - at most 5 mV
-     - 2.61 mV
+     - 4.085 mV
      - fast
      - met
    * - window_off
@@ -414,6 +492,47 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - 1
      - tt
      - met
+
+The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layout (DRC, LVS, extraction and its one row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring
+     - drc
+     - lvs
+     - its row
+     - verdict
+   * - ldo_ea
+     - 5888 um2
+     - 400 fF
+     - pass
+     - pass
+     - ea_offset_low: -2.8988 mV; ea_offset_high: 1.289 mV
+     - PASS
+   * - ldo_bff
+     - 27546 um2
+     - 594 fF
+     - pass
+     - pass
+     - bff_well_forward: 59.54991 mV
+     - OPEN
+   * - ldo_pass
+     - 2378 um2
+     - 749 fF
+     - pass
+     - pass
+     - pass_drop: 87.96296 mV
+     - PASS
+   * - total
+     - 35812 um2
+     - 
+     - 
+     - 
+     - 
+     - 
 
 .. results end
 

@@ -30,7 +30,9 @@ unless the entry says otherwise.
        no current flows in R1 at balance.
      - psrr (``stage_one_100k_db``, row ea_supply_rejection), line_load
      - -34.5 dB at fast (limit -30). Output 1.1959 to 1.2095 V over the range
-       at all corners, 1.1892 to 1.2098 V over 30 mismatch samples at tt.
+       at all corners, 1.1892 to 1.2098 V over 30 mismatch samples at tt
+       (first circuit). Today 1.1910 to 1.2094 V over 30 samples at each of
+       tt, slow and fast (rows vout_low_mismatch and vout_high_mismatch).
    * - R2
      - Stage one cannot swing low enough to throttle stage two to 0.1 uA at
        fast, 3.3 V, 0.1 mA.
@@ -39,15 +41,15 @@ unless the entry says otherwise.
        below it through R1. Stage two is wide (40/0.5) and near weak inversion.
      - ea_headroom at every corner, 0.1 and 10 mA (rows ea_margin_light and
        ea_margin_full); line_load
-     - V1 at 0.24 V at fast, 0.1 mA. Least saturation margin 66 mV at slow
-       (own limit 50). vout_high_corners 1.2095 V.
+     - Least saturation margin 100 mV at fast (own limit 50).
+       vout_high_corners 1.2070 V.
    * - R3
      - Pass device sized at VSG = 1.5 V gives 301 to 313 mV of dropout at ss.
      - blocks dropout
      - 1.5 mm in 150 fingers of 10 um, sized at VIN = 1.43 V with the gate at
        0.1 V.
      - dropout at every corner and both temperature ends
-     - 137.4 mV at slow, 125 C (limit 300)
+     - 127.1 mV at slow, 125 C (limit 300)
    * - R4
      - Stage two cannot pull the gate to 0.1 V in dropout.
      - blocks dropout
@@ -55,7 +57,7 @@ unless the entry says otherwise.
        range. A helper NMOS, with its source lifted one Vgs, adds pull-down
        only then.
      - dropout (``gate_v``, row dropout_gate); loop
-     - gate at 89 mV at fast, 125 C (own limit 0.1 V)
+     - gate at 29 mV at fast, 125 C (own limit 0.1 V)
    * - R5
      - Load regulation of a mirror-output loop at 150 to 300 kHz crossover is
        11 to 34 mV.
@@ -63,23 +65,23 @@ unless the entry says otherwise.
      - Crossover 0.6 to 0.9 MHz at 10 mA, a 6 uA tail for more stage-one gain,
        R1 in rppd.
      - line_load (``load_reg_mv``, row load_regulation); loop
-     - 11.6 mV at fast, 7.2 mV at tt (own limit 6, open). Phase margin
-       57.7 degrees at worst.
+     - 11.9 mV at fast, 7.1 mV at tt (own limit 6, open). Phase margin
+       51.9 degrees at worst (slow, 3.3 V, 10 mA, 10 mOhm).
    * - R6
      - Well tied to VIN with RC = 2 us lags a 100 us ramp by up to 66 mV.
      - blocks well_forward_startup
      - RW of 140 kOhm (under 0.5 us with the well), AC injection through a
        coupling capacitor, zero at DC.
      - startup at every corner, both loads; psrr tone
-     - tone 3.6 mV at slow. Startup 58.5 mV at tt, open (see R10).
+     - tone 4.4 mV at fast. Start-up open (see R22).
    * - R7
      - On the ramp down the drain forward-biases into a VIN-tied well.
      - breaks the well rule unseen
      - Comparator-driven selector to VOUT, VIN tie switched off when VOUT
        leads; figure is max(VIN, VOUT) - NW.
      - startup ramp down
-     - under 1 mV while VOUT is above 0.8 V; 335 mV at slow, 10 mA, at the
-       end of the ramp (open)
+     - the ramp down is now held by the tie of R16; the start-up figure
+       comes from the ramp up (R22)
    * - R8
      - Sink leg mirrored 4900:1 from 1 uA has 3 to 20 us edges and starves the
        amplifier's bias.
@@ -87,7 +89,7 @@ unless the entry says otherwise.
      - Sink with its own 20 uA reference, legs switched in their sources,
        gates biased throughout test mode.
      - sink at every corner
-     - edge 281 ns (limit 500), settled in 0.33 us, NB dip 0.001 %
+     - edge 280 ns at worst (limit 500)
    * - R9
      - A DVDD-driven switch cannot pass a bias level at 1.08 V, -40 C, so the
        sink never turns on and the self-test passes blind.
@@ -105,8 +107,8 @@ unless the entry says otherwise.
        140 kOhm tie to VIN and a permanent 1.4 MOhm tie for inputs under a
        threshold.
      - well (tone on 1.6 V, 1.6 to 1.8 V rise); startup
-     - 3.4 mV with the tone and 8.0 mV on the rise at slow. Start-up still
-       58.5 to 334 mV (open, three structures tried).
+     - 4.1 mV with the tone and 4.3 mV on the rise at fast. The structure
+       was replaced by the tie of R12 and R16; start-up is R22.
    * - R11
      - A dead window comparator reads as inside the window, so the self-test
        passes a regulator it cannot check.
@@ -115,9 +117,9 @@ unless the entry says otherwise.
        mode. Trip points held to rows, and the whole macro is pushed out of
        its window in both directions.
      - window at every corner; selftest_detect at every corner
-     - trips at 1.2384 V and 1.1663 V at worst (own limits 6 mV); with IBIAS
-       cut both outputs read out; WIN_HI and WIN_LO assert and PASS is 0 at
-       every corner
+     - trips within R15's figures; with IBIAS cut both outputs read out;
+       WIN_HI asserts and PASS is 0 at every corner, WIN_LO does not assert
+       at slow in the 12 us sag (open, in the pending list)
    * - R12
      - The well followed VIN through 140 kOhm into a few pF. An input step
        from 1.6 to 3.3 V in 1 us at 10 mA forward-biased it by 105 mV at tt
@@ -127,7 +129,7 @@ unless the entry says otherwise.
        by a comparator with about 8 mV of offset, beside the 140 kOhm DC tie.
      - ldo_bff (row bff_well_forward); line_step at every corner (rows
        line_step_well, line_step_excursion)
-     - FIG_R12
+     - line_step_well 7.1 to 9.6 mV and the output within 6.7 mV of its value at the three corners; the driver's own row 28.7 mV at tt, 59.5 mV at fast (open, see R19)
    * - R13
      - With the injection removed, PSRR at 100 kHz falls by only 0.5 to
        2.4 dB, so another path sets the floor near 62 dB.
@@ -150,7 +152,7 @@ unless the entry says otherwise.
      - Every matched comparator device at 42/4.2, 8 uA of comparator bias,
        trip rows run with 30 samples at every corner.
      - window with ``samples = 30`` at tt, slow and fast
-     - FIG_R15
+     - trips 1.2365 to 1.2408 V and 1.1644 to 1.1698 V over 30 samples at each corner (own limits 1.230 to 1.242 and 1.158 to 1.170 V)
    * - R16
      - The selector needed IBIAS to pick VOUT, so with IBIAS cut as the input
        fell the well was pulled 300 to 670 mV below VOUT.
@@ -159,7 +161,7 @@ unless the entry says otherwise.
        alive without IBIAS; the clamp held off whenever VOUT leads.
      - startup_nobias at every corner and both loads (row
        nobias_well_forward)
-     - FIG_R16
+     - 3.9 to 24.3 mV at the three corners and both loads (limit 50)
    * - R17
      - With VREF or IBIAS late the loop charged 1 uF at 62 to 369 mA.
      - in-rush of 20 to 38 times the rated load
@@ -167,7 +169,7 @@ unless the entry says otherwise.
        absent, and a 60 uA limit on stage two (30 mA of pass current) that
        lets go over tens of microseconds once VOUT passes 1.04 V.
      - inrush_vref, inrush_bias at every corner and both loads
-     - FIG_R17
+     - 25.8 to 30.7 mA at the three corners and both loads (own limit 50 mA, five times the rated load)
    * - R18
      - The first in-rush limit let go within a microsecond once VOUT passed
        1.04 V, with the loop still saturated: 145 mA on the start-up ramp,
@@ -177,7 +179,7 @@ unless the entry says otherwise.
      - The bypass closes at once and opens from a 60 nA source into 2 pF.
      - startup, brownout and short at every corner (rows startup_inrush,
        brownout_inrush, short_held, short_release)
-     - FIG_R18
+     - start-up 24.4 to 28.9 mA, brown-out 28.8 to 32.8 mA, short held 25.0 to 31.0 mA and after release 25.0 to 31.0 mA (own limit 50 mA)
    * - R19
      - The selector misfired while VIN led VOUT (SELG fell as its bias from
        VOUT settled): 113 mV at the end of the 100 us ramp at tt, 97 mV on a
@@ -187,7 +189,7 @@ unless the entry says otherwise.
        the clamp off while the selector picks VOUT (it had also latched VOUT
        up to VIN at light load).
      - startup (hidden by the larger ramp-up figure), ldo_bff bench
-     - FIG_R19
+     - the self-test passes at every corner; the driver's own brown-out at fast is 59.5 mV against 50 because MCK delays the clamp (open)
    * - R20
      - Fast rising edges: a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges
        gave 67 mV at tt, 0.1 us steps 98 mV.
@@ -195,21 +197,21 @@ unless the entry says otherwise.
      - CW, 4.7 pF from the well to VIN behind MCW, carries the well over
        fast edges; MSEL at 8 um.
      - brownout at every corner (row brownout_well)
-     - FIG_R20
+     - brownout_well 25.0 to 44.4 mV at the three corners (own limit 50)
    * - R21
      - The well sagged 55 to 57 mV at fast while the pass device carried the
        limit current at full VIN, and 114 mV at the onset of an output short.
      - breaks the well rule under a short
      - The clamp widened from 2/0.4 to 20/0.4.
      - short at every corner (row short_well)
-     - FIG_R21
+     - short_well 10.6 to 27.7 mV at the three corners (own limit 50)
    * - R22
      - The well start-up row misses on the ramp up: below one PMOS threshold
        nothing ties the well to VIN (about 200 mV at tt).
      - breaks the well rule for about 10 us of every power-up
      - none yet; a permanent VIN tie breaks R16 again
      - startup (row well_forward_startup, pending)
-     - FIG_R22
+     - 53.5 mV at fast, 191 mV at tt, 278 mV at slow (open after four attempts on this tie)
 
    * - R23
      - Where Newton failed, ngspice's 10 us transient operating point stopped

@@ -236,3 +236,24 @@ weak PMOS that holds the clamp off while SELG picks VOUT, breaks the loop: the
 self-test passes at every corner and the regulator's well rows stay met. It
 costs the driver's own brown-out at fast, 59.5 mV against 50 (38.8 mV
 without it), which stays open. A 0.5/4 MCK left the latch in place.
+
+Amplifier offset over mismatch
+------------------------------
+
+The drawn amplifier first missed its locked offset row (6.98 mV at tt and
+8.55 mV at fast over 30 samples, limit 6.7 mV). It had +1.5 mV built in at the
+1 mA point, because the turn-round diode matched stage two's density at 6 uA,
+and sigma near 2.5 mV. Splitting the mismatch by device group showed the
+turn-round mirror, deep in weak inversion, giving as much as the pair. The pair
+went to 80/2, the loads to W/L 4 and the turn-round to 240/1 at stage two's
+density at 2 uA: sigma is now 1.1 mV and the row holds at every corner.
+
+* The wider pair lifted the tail by about 60 mV, so at VIN near 1.3 V the pair
+  stopped steering and the gate rose to 0.36 V at the dropout point (fast,
+  125 C). Loads at W/L 4 lift DA about 50 mV and the gate is back at 0.03 V.
+* The extra capacitance at V1 cut the phase margin at slow to 36 degrees. R1
+  went from 960 to 600 kOhm to lift the V1 pole: 53.8 degrees on the
+  schematic, 51.9 with all three cells extracted. Longer loads cost 3 to 6
+  degrees more and were dropped.
+* The lower stage gain costs supply rejection: 48 to 50 dB at 100 kHz at the
+  three corners, against about 60 dB with the first amplifier.

@@ -60,7 +60,8 @@ def drawn_cells():
             raise SystemExit(f"datasheet: no {path.relative_to(ROOT)}; run `signoff run signoff/{cell}.toml` first")
         report = json.loads(path.read_text())
         figures, checks = report["figures"], report["checks"]
-        rows = [f"{item['name']}: {item['text'].split(' (')[0]}" for item in checks["spec"]["items"]]
+        rows = [f"{item['name']}: {item['text'].split(' (')[0]}" for item in checks["spec"]["items"]
+                if item["name"] != "corners"]
         lines.append((cell, f"{figures[cell + '.area_um2']:.0f} um2", f"{figures[cell + '.wiring_fF']:.0f} fF",
                       checks["drc"]["status"], checks["lvs"]["status"], "; ".join(rows), report["verdict"]))
     total = sum(float(line[1].split()[0]) for line in lines)
