@@ -44,17 +44,22 @@ crossings`` (``tools/crossings.py`` writes the configuration into
 Results
 -------
 
-The last ``make crossings`` on the schematic met every row that is met at the
-locked corners. The two rows that are open at the locked corners are open here
-too, and neither got a new failure mode:
+The last ``make crossings`` ran with ldo_ea, ldo_bff and ldo_pass extracted
+from their layouts (``signoff run build/crossings.toml``, 235 runs). It met
+every row that is met at the locked corners, and the three rows that are open
+at the locked corners are open here too:
 
-* load_regulation, 11.6 mV at ff_hot_low (own limit 6 mV), the same figure as
-  at fast.
-* well_forward_startup, 366 mV at ss_passive_low with 10 mA, from the end of
-  the ramp down as at slow. It is 48 to 70 mV elsewhere.
+* load_regulation, 11.93 mV at ff_hot_low (own limit 6 mV), the same figure
+  as at fast.
+* well_forward_startup, 39 to 274 mV, worst at ss_passive_low with 0.1 mA,
+  from the ramp up as at slow.
+* selftest_detect_low, which fails at ss_hot and ss_passive_low as at slow:
+  WIN_LO does not assert within the 12 us sag of the input to 1.0 V.
 
-The worst figures of the other rows there were: output 1.1946 to 1.2095 V,
-dropout 141.4 mV, undershoot 11.9 mV, phase margin 62.4 degrees, 60.3 dB of
-supply rejection at 100 kHz, quiescent current 50.5 uA, the least saturation
-margin in the amplifier 66 mV, the pass gate at 89 mV at the dropout point,
-sink edges 287 ns, and window trip points within 2.5 mV of their targets.
+The worst figures of the other rows there were: output 1.1921 to 1.2070 V,
+dropout 128.1 mV, undershoot 12.3 mV, phase margin 57.6 degrees, 48.2 dB of
+supply rejection at 100 kHz, quiescent current 56.9 uA, the least saturation
+margin in the amplifier 99.7 mV, the pass gate at 29 mV at the dropout point,
+peak input current 32.8 mA (brown-out), well forward bias 44.4 mV (brown-out)
+and 28.0 mV (short), sink edges 287 ns, and window trip points within 3.1 mV
+of their targets.
