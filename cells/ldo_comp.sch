@@ -68,7 +68,7 @@ N 1280 30 1320 30 {lab=TAIL}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 N 1280 0 1320 0 {lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {weak inversion near 1.0 V common mode, 176 um2 for a trip spread near 1 mV} 1220 90 0 0 0.2 0.2 {}
+T {weak inversion near 1.0 V common mode, 176 um2, about 1 mV of trip sigma at VOUT} 1220 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MINN model=sg13_hv_nmos w=42u l=4.2u ng=1 m=1 as=1.428e-11 ad=1.428e-11 ps=8.468e-05 pd=8.468e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 -30 1740 -30 {lab=P2}
 C {devices/lab_pin.sym} 1740 -30 0 0 {name=l17 sig_type=std_logic lab=P2}

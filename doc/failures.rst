@@ -257,3 +257,14 @@ density at 2 uA: sigma is now 1.1 mV and the row holds at every corner.
   degrees more and were dropped.
 * The lower stage gain costs supply rejection: 48 to 50 dB at 100 kHz at the
   three corners, against about 60 dB with the first amplifier.
+
+Fallback operating point too short
+----------------------------------
+
+With the soft start and the in-rush limit in place, Newton failed on some
+operating points at slow, and ngspice's fallback transient operating point,
+10 us by default, stopped while the output was still starting. A line sweep
+at slow read 0.815 V at 1.65 V and 10 mA, and two mismatch samples gave no
+figure at all. The fixture now runs that fallback for 1 ms. The pass well's
+junction was first added as the kit's ddnwpsub diode, which stalled that
+fallback at slow (timestep too small), so it is now a 0.2 pF capacitor.

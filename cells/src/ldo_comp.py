@@ -17,7 +17,7 @@ DEVICES = [
     mos("MOFF", NMOS, "ICMP", "TM_B", "VSS", "VSS", 1, 0.5, note="holds the bias at VSS with TM_EN low"),
 
     # input pair and loads with positive feedback
-    mos("MINP", NMOS, "P1", "INP", "TAIL", "VSS", 42, 4.2, note="weak inversion near 1.0 V common mode, 176 um2 for a trip spread near 1 mV"),
+    mos("MINP", NMOS, "P1", "INP", "TAIL", "VSS", 42, 4.2, note="weak inversion near 1.0 V common mode, 176 um2, about 1 mV of trip sigma at VOUT"),
     mos("MINN", NMOS, "P2", "INN", "TAIL", "VSS", 42, 4.2, note="matches MINP"),
     mos("MD1", PMOS, "P1", "P1", "VIN", "VIN", 42, 4.2, note="diode load, as large as the pair"),
     mos("MD2", PMOS, "P2", "P2", "VIN", "VIN", 42, 4.2, note="diode load, as large as the pair"),
