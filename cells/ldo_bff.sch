@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 480 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 N 440 0 480 0 {lab=VSS}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {diode for the selector tails, one to one} 380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MCA model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MCA model=sg13_hv_pmos w=8u l=1u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 30 900 30 {lab=CX}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l9 sig_type=std_logic lab=CX}
 N 820 0 780 0 {lab=CX}
@@ -52,8 +52,8 @@ N 860 -30 900 -30 {lab=VOUT}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=VOUT}
 N 860 0 900 0 {lab=NW}
 C {devices/lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=NW}
-T {comparator diode on VOUT, long for matching} 800 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MCB model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {comparator diode on VOUT, long for matching, wide so MCB slews SELG fast} 800 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MCB model=sg13_hv_pmos w=8u l=1u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1280 30 1320 30 {lab=SELG}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l13 sig_type=std_logic lab=SELG}
 N 1240 0 1200 0 {lab=CX}
@@ -62,7 +62,7 @@ N 1280 -30 1320 -30 {lab=VIN}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l15 sig_type=std_logic lab=VIN}
 N 1280 0 1320 0 {lab=NW}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=NW}
-T {matches MCA, SELG falls when VOUT passes VIN} 1220 90 0 0 0.2 0.2 {}
+T {matches MCA, SELG falls when VOUT passes VIN; 8 um lifts SELG within tens of ns as VIN passes VOUT at 2.3 V/us} 1220 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MNCA model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1700 -30 1740 -30 {lab=CX}
 C {devices/lab_pin.sym} 1740 -30 0 0 {name=l17 sig_type=std_logic lab=CX}

@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2160 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 N 2120 300 2160 300 {lab=VSS}
 C {devices/lab_pin.sym} 2160 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {mirror diode, long for match} 2060 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MB model=sg13_hv_nmos w=8.4u l=4.2u ng=1 m=1 as=2.856e-12 ad=2.856e-12 ps=1.748e-05 pd=1.748e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MB model=sg13_hv_nmos w=4.2u l=4.2u ng=1 m=1 as=1.428e-12 ad=1.428e-12 ps=9.08e-06 pd=9.08e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 570 60 570 {lab=B}
 C {devices/lab_pin.sym} 60 570 0 0 {name=l49 sig_type=std_logic lab=B}
 N -20 600 -60 600 {lab=Q}
@@ -158,7 +158,7 @@ N 20 630 60 630 {lab=VSS}
 C {devices/lab_pin.sym} 60 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
 N 20 600 60 600 {lab=VSS}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {matches MQ} -40 690 0 0 0.2 0.2 {}
+T {half of MQ, so equal inputs read out of window} -40 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MOD model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 440 570 480 570 {lab=X}
 C {devices/lab_pin.sym} 480 570 0 0 {name=l53 sig_type=std_logic lab=X}

@@ -36,7 +36,7 @@ The amplifier sees VREF through a 4 MOhm, 10 pF soft start, which is emptied
 while IBIAS is absent. Stage two returns to VSS through SL, where a 60 uA
 source from the bias holds the pass current near 30 mA through the 1:500
 mirror. A comparator lets the limit go once VOUT passes 1.04 V (TAP_LIM,
-115/120 of VOUT, against VREF), and the bypass then opens over tens of
+173/180 of VOUT, against VREF), and the bypass then opens over tens of
 microseconds, so the loop has brought VOUT into regulation on the limited
 current before the limit goes. The input current therefore stays near 30 mA,
 a little over three times the rated load and under the 50 mA that the pass

@@ -141,6 +141,31 @@ hysteresis and moved both trips up. The bias was raised from 2 to 8 uA and the
 cross-coupled loads made equal to the diodes, and the trip rows then hold at
 all three corners with 0.3 to 0.7 mV to spare on the upper WIN_LO limit.
 
+Window blind at a starved input
+-------------------------------
+
+selftest_detect sags the input to 1.0 V for 12 us. After the amplifier was
+resized and the in-rush limit added, VOUT fell only to 1.166 V in that time at
+slow, against a WIN_LO edge near 1.167 V, so WIN_LO never rose. At a 1.0 V
+input the comparator has no headroom: its loads cannot carry the tail, P1 and
+P2 sit together near 0.19 V, and with MB equal to MQ the output stage rested
+in window. MB is now half of MQ, so a comparator with equal P1 and P2 reads
+out of window, as one without bias already did. WIN_LO then rises as soon as
+the input sags.
+
+The lean moved each window edge by about 0.4 mV towards out of window, and
+the upper WIN_LO row, which had 0.24 mV to spare, failed at fast sample 25
+(1.1701 V). MB at three quarters of MQ held that row with 0.09 mV to spare,
+too little to keep. Fewer cross-coupled loads (40 against 42 um) cut the apparent
+hysteresis to 1 mV but left the WIN_LO edge where it was, and failed the
+hysteresis row at slow. The edges lay 2 to 3 mV above their taps' crossings
+(the latch's delay on the ramp), with taps at 97 and 103 of 120 units. The
+divider now has 180 units of 1.33 kOhm, the same 240 kOhm, with FB at 150,
+TAP_HI at 146 and TAP_LO at 155, so each tap sits about 2 mV below its edge's
+target. Over 30 samples at each corner the edges are now 1.2321 to 1.2372 V
+and 1.1614 to 1.1649 V (``signoff sim signoff/ldo.toml window --samples 30``
+at tt, slow and fast).
+
 Extracted pass device slowed every bench
 ----------------------------------------
 
@@ -235,7 +260,26 @@ swapping the ratio broke the brown-out (56 mV at tt, 90 mV at slow). MCK, a
 weak PMOS that holds the clamp off while SELG picks VOUT, breaks the loop: the
 self-test passes at every corner and the regulator's well rows stay met. It
 costs the driver's own brown-out at fast, 59.5 mV against 50 (38.8 mV
-without it), which stays open. A 0.5/4 MCK left the latch in place.
+without it). A 0.5/4 MCK left the latch in place.
+
+Rising crossing held back by a slow selector
+--------------------------------------------
+
+On the driver's own brown-out, VIN climbs from 1.0 to 3.3 V in 1 us and passes
+VOUT at 2.3 V/us. Until SELG rises, MSEL holds NW at VOUT and MCK holds the
+clamp off, so NW lagged VIN by 59.5 mV at fast. SELG took about 50 ns to rise
+because MCB, 2/1, gave only a few uA to the 60 fF on SELG. The attempts, each
+on the extracted driver at fast with its netlist edited by hand:
+
+#. The IBIAS tails MNBA and MNBB doubled: 60.3 mV. MCA's diode sat lower with
+   them and MCB gained nothing.
+#. 50 fF from VIN to SELG, to kick it up on a rising edge: 70.2 mV.
+#. MSEL halved, so that CW carries NW further against it: 40.3 mV, but MSEL
+   then has less in hand against CW on the falling edge.
+#. MCA and MCB at 8/1: 40.8 mV. The wider MCB lifts SELG within tens of ns,
+   and the comparator's offset is unchanged since MCA scales with it. This is
+   the design now: drawn and extracted, the row reads 30.4 mV at tt, 33.8 mV
+   at slow and 41.4 mV at fast (``signoff run signoff/ldo_bff.toml``).
 
 Amplifier offset over mismatch
 ------------------------------

@@ -1,38 +1,7 @@
 # ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below and CW above
 
-# drawing helpers, coordinates in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-proc via {cut lower upper x y} {
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-proc via1 {x y} { via via1 m1 m2 $x $y }
-proc via2 {x y} { via via2 m2 m3 $x $y }
-proc via3 {x y} { via via3 m3 m4 $x $y }
-proc via4 {x y} { via via4 m4 m5 $x $y }
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-proc pin {name index layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
+# shared helpers: rect, hwire, vwire, via1 to via4, place, pin, widen, device
+source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
 
 # channel tracks on M3, one a net, quiet nets between the moving ones
 set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT CLP NSI CLY DF IBFF GF}
@@ -92,27 +61,11 @@ proc gate4 {x y net yk xv} {
     via3 $xv $track($net)
     lappend reach($net) $xv
 }
-# Tap diffusion 0.5 wide, so its thick-oxide band reaches TGO.f's 0.86 um.
-proc widen {type x1 y1 x2 y2} {
-    foreach side {-1 1} {
-        set inner [expr {0.15 * $side}]
-        set outer [expr {0.25 * $side}]
-        rect $type [expr {$x1 - 0.25}] [expr {$y1 + $inner}] [expr {$x2 + 0.25}] [expr {$y1 + $outer}]
-        rect $type [expr {$x1 - 0.25}] [expr {$y2 + $inner}] [expr {$x2 + 0.25}] [expr {$y2 + $outer}]
-        rect $type [expr {$x1 + $inner}] [expr {$y1 - 0.25}] [expr {$x1 + $outer}] [expr {$y2 + 0.25}]
-        rect $type [expr {$x2 + $inner}] [expr {$y1 - 0.25}] [expr {$x2 + $outer}] [expr {$y2 + 0.25}]
-    }
-}
-
 # devices, one cell each, no rings or ports of their own
-proc device {name kind params} {
-    load $name -silent
-    box values 0 0 0 0
-    set base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $base $params]
-}
+set device_base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
 device ldo_bff_p2l1 sg13_hv_pmos {w 2 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p2x4 sg13_hv_pmos {w 2 l 0.4 nf 4 topc 0 botc 1}
 device ldo_bff_p5x4 sg13_hv_pmos {w 5 l 0.4 nf 4 topc 0 botc 1}
@@ -151,8 +104,8 @@ load ldo_bff_draw -silent
 
 # PMOS row at y = 0: well-tied devices on the left, VIN-tied on the right
 place ldo_bff_p05l16 10.96 0
-place ldo_bff_p2l1 22.38 0
-place ldo_bff_p2l1 26.30 0
+place ldo_bff_p8l1 22.38 0
+place ldo_bff_p8l1 26.30 0
 place ldo_bff_p4x2 33.63 0
 place ldo_bff_p4 37.34 0
 place ldo_bff_p4x2 43.98 0
@@ -234,12 +187,12 @@ tap 75.5 -35.6 VSS
 sd 2.77 0.275 1 -1 VOUT
 sd 19.15 0.275 1 1 NS
 gate 10.96 -0.375 VSS
-sd 21.69 1.025 1 -1 VOUT
-sd 23.07 1.025 1 1 CX
-gate 22.38 -1.125 CX
-sd 25.61 1.025 1 -1 VIN
-sd 26.99 1.025 1 1 SELG
-gate 26.30 -1.125 CX
+sd 21.69 4.025 1 -1 VOUT
+sd 23.07 4.025 1 1 CX
+gate 22.38 -4.125 CX
+sd 25.61 4.025 1 -1 VIN
+sd 26.99 4.025 1 1 SELG
+gate 26.30 -4.125 CX
 
 # MXB, MXA
 sd 32.85 2.025 1 -1 VOUT
@@ -304,7 +257,7 @@ via2 22.99 [expr {$y + 0.4}]
 vwire m3 22.99 9.4 [expr {$y + 0.4}]
 hwire m3 9.4 14.33 22.99
 vwire m3 14.33 9.4 10.0
-vwire m2 26.99 1.425 15.5
+vwire m2 26.99 4.425 15.5
 hwire m2 15.5 21.8 26.99
 vwire m2 21.8 15.5 [expr {$yi - 0.375}]
 

@@ -1,28 +1,7 @@
 # ldo_ea: error amplifier, common-centroid input pair, drawn with the kit's device procedures
 
-# drawing helpers, coordinates in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc hwire {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-proc vwire {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
+# shared helpers: rect, hwire, vwire, via1 to via4, place, pin, widen, device
+source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
 
 # A source or drain strip is 0.26 wide: run it down to a track and drop a via there.
 proc strip {x ytop ybottom} {
@@ -37,36 +16,8 @@ proc tap {x ytop y} {
 proc gatebar {x1 x2 y} {
     rect m2 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
 }
-# Tap diffusion 0.5 wide, so its thick-oxide band reaches TGO.f's 0.86 um.
-proc widen {type x1 y1 x2 y2} {
-    foreach side {-1 1} {
-        set inner [expr {0.15 * $side}]
-        set outer [expr {0.25 * $side}]
-        rect $type [expr {$x1 - 0.25}] [expr {$y1 + $inner}] [expr {$x2 + 0.25}] [expr {$y1 + $outer}]
-        rect $type [expr {$x1 - 0.25}] [expr {$y2 + $inner}] [expr {$x2 + 0.25}] [expr {$y2 + $outer}]
-        rect $type [expr {$x1 + $inner}] [expr {$y1 - 0.25}] [expr {$x1 + $outer}] [expr {$y2 + 0.25}]
-        rect $type [expr {$x2 + $inner}] [expr {$y1 - 0.25}] [expr {$x2 + $outer}] [expr {$y2 + 0.25}]
-    }
-}
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-proc pin {name index layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 # devices, one cell each, no rings of their own and no source or drain vias
-proc device {name kind params} {
-    load $name -silent
-    box values 0 0 0 0
-    set base {guard 0 viasrc 0 viadrn 0 gate_ring 0 doports 0 conn_gates 1 topc 1 botc 0 viagate 100}
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $base $params]
-}
+set device_base {guard 0 viasrc 0 viadrn 0 gate_ring 0 doports 0 conn_gates 1 topc 1 botc 0 viagate 100}
 device ldo_ea_pair4 sg13_hv_nmos {w 10 l 2 nf 4 botc 1}
 device ldo_ea_pair8 sg13_hv_nmos {w 10 l 2 nf 8 botc 1}
 device ldo_ea_dummy sg13_hv_nmos {w 10 l 2 nf 1 botc 1 viagate 0}

@@ -1,5 +1,8 @@
 # ldo_pass: ten 15-finger units round the mirror diode, in one n-well NW
 
+# shared helpers: rect and the rest
+source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
+
 # unit grid
 set unit_pitch_y 11.18
 set column_offset 10.86
@@ -24,10 +27,6 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 getcell ldo_pass_mirror child 0 0 parent 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 # pass well across the centre column, clear of the mirror island
 rect nwell -3.73 5.59 3.73 28.72
@@ -125,16 +124,16 @@ foreach y {3.3 29.7} {
 }
 
 # ports
-proc pin {name layer x1 y1 x2 y2 index} {
+proc pinbox {name layer x1 y1 x2 y2 index} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $index
 }
-pin VIN m5 -0.3 26.0 0.3 28.0 1
-pin GATE m2 1.1 30.0 1.5 31.0 2
-pin VOUT m5 -0.3 -28.0 0.3 -26.0 3
-pin NW m2 -3.6 30.0 -3.2 31.0 4
-pin VSS m1 -18.0 -29.78 18.0 -29.62 5
+pinbox VIN m5 -0.3 26.0 0.3 28.0 1
+pinbox GATE m2 1.1 30.0 1.5 31.0 2
+pinbox VOUT m5 -0.3 -28.0 0.3 -26.0 3
+pinbox NW m2 -3.6 30.0 -3.2 31.0 4
+pinbox VSS m1 -18.0 -29.78 18.0 -29.62 5
 
 gds write ldo_pass.gds
 quit -noprompt

@@ -15,7 +15,7 @@ $(patsubst %,layout-%,$(LAYOUT_CELLS)): layout-%: build/layout/%.gds
 # adds them. RHIGH_CELLS_<cell> lists the subcells that hold rhigh resistors.
 RHIGH_CELLS_ldo_bff := ldo_bff
 
-build/layout/%.gds: layout/%.tcl | build/layout
+build/layout/%.gds: layout/%.tcl layout/lib/draw.tcl | build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || \
 	  { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }

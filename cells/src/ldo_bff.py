@@ -10,8 +10,8 @@ DEVICES = [
     mos("MNS", NMOS, "NS", "NS", "VSS", "VSS", 0.5, 5, note="diode for the selector tails, one to one"),
 
     # well selector
-    mos("MCA", PMOS, "CX", "CX", "VOUT", "NW", 2, 1, note="comparator diode on VOUT, long for matching"),
-    mos("MCB", PMOS, "SELG", "CX", "VIN", "NW", 2, 1, note="matches MCA, SELG falls when VOUT passes VIN"),
+    mos("MCA", PMOS, "CX", "CX", "VOUT", "NW", 8, 1, note="comparator diode on VOUT, long for matching, wide so MCB slews SELG fast"),
+    mos("MCB", PMOS, "SELG", "CX", "VIN", "NW", 8, 1, note="matches MCA, SELG falls when VOUT passes VIN; 8 um lifts SELG within tens of ns as VIN passes VOUT at 2.3 V/us"),
     mos("MNCA", NMOS, "CX", "NS", "VSS", "VSS", 0.5, 5, note="0.14 uA tail, matches MNS"),
     mos("MNCB", NMOS, "SELG", "NS", "VSS", "VSS", 1, 5, note="twice MNCA, so SELG falls in time on a sagging VOUT without IBIAS"),
     mos("MNBA", NMOS, "CX", "NB", "VSS", "VSS", 2, 2, note="1 uA from IBIAS beside MNCA, since NW drags NS below ground on a fast fall"),

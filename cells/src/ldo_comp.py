@@ -28,7 +28,11 @@ DEVICES = [
     mos("MO1", PMOS, "Q", "P2", "VIN", "VIN", 42, 4.2, note="copies the INN side"),
     mos("MO2", PMOS, "B", "P1", "VIN", "VIN", 42, 4.2, note="copies the INP side"),
     mos("MQ", NMOS, "Q", "Q", "VSS", "VSS", 8.4, 4.2, note="mirror diode, long for match"),
-    mos("MB", NMOS, "B", "Q", "VSS", "VSS", 8.4, 4.2, note="matches MQ"),
+    # MB is half of MQ: with P1 and P2 equal, as when VIN is too low for the
+    # loads to carry the tail, B rises and the comparator reads out of window.
+    # Once the latch has switched, P1 and P2 are far apart and the ratio moves
+    # the trip by little.
+    mos("MB", NMOS, "B", "Q", "VSS", "VSS", 4.2, 4.2, note="half of MQ, so equal inputs read out of window"),
 
     # Open-drain output to the DVDD domain. The pull-up on X is mirrored from
     # ICMP, so a comparator that has lost its bias lets the weak pull-down win
