@@ -60,7 +60,11 @@ no row bounds that edge.
 The test mode adds a 0.1 or 5 mA sink with its own 20 uA reference, two
 continuous-time comparators on the divider taps, and the sequencer. An
 unbiased comparator reads as out of window, so a dead window fails the
-self-test instead of passing it.
+self-test instead of passing it, and so does a comparator whose input has
+sagged too low for its loads to carry their tail (about 1.0 V at slow): the
+self-test fails while the input cannot hold the output. The window edges sit
+about 2 mV above the taps' crossings, so the taps are at 1.2329 and 1.1613 V
+of VOUT for edges near 1.236 and 1.164 V.
 
 Results
 -------
@@ -112,7 +116,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - highest output over the line and load range, 1.20 V plus 2%
      - at most 1.224 V
      - 1.206 V
-     - tt sample 18
+     - tt sample 13
      - met
    * - vout_low_mismatch
      - lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners
@@ -124,7 +128,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners
      - at most 1.224 V
      - 1.209 V
-     - fast sample 18
+     - fast sample 13
      - met
    * - dropout
      - dropout at 10 mA, at both ends of the temperature range
@@ -141,7 +145,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - phase_margin
      - regulation loop phase margin
      - at least 50 deg
-     - 51.87 deg
+     - 51.77 deg
      - slow esr=0.01 iload=0.01 vdd=3.3
      - met
    * - psrr_100k
@@ -153,25 +157,25 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - well_forward_tone
      - most forward bias of the pass n-well against the higher of VIN and VOUT during the tone
      - at most 50 mV
-     - 4.371 mV
+     - 4.37 mV
      - fast vdd=2.5
      - met
    * - well_forward_startup
      - most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down
      - at most 50 mV
-     - 278.2 mV
+     - 280.4 mV
      - slow iload=0.0001
      - open
    * - quiescent
      - ground current with test mode off, from a transient
      - at most 60 uA
-     - 55.29 uA
+     - 55.25 uA
      - tt iload=0.01 vdd=1.6
      - met
    * - startup_overshoot
      - output overshoot above 1.20 V during start-up
      - at most 5 %
-     - 0.6042 %
+     - 0.6046 %
      - tt iload=0.0001
      - met
    * - startup_settled_low
@@ -249,13 +253,13 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - ea_supply_rejection
      - stage-one output against VIN at 100 kHz
      - at most -30 dB
-     - -33.39 dB
+     - -33.4 dB
      - fast vdd=2.5
      - met
    * - ea_margin_light
      - least saturation margin in the error amplifier at 0.1 mA
      - at least 50 mV
-     - 100.2 mV
+     - 100.3 mV
      - fast
      - met
    * - ea_margin_full
@@ -273,31 +277,31 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - well_forward_low_tone
      - forward bias of the pass n-well with a 20 mV tone on 1.6 V
      - at most 50 mV
-     - 4.072 mV
+     - 4.07 mV
      - fast
      - met
    * - well_forward_low_rise
      - forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us
      - at most 50 mV
-     - 4.273 mV
+     - 4.271 mV
      - fast
      - met
    * - line_step_excursion
      - output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band
      - at most 24 mV
-     - 6.692 mV
+     - 6.693 mV
      - fast
      - met
    * - line_step_well
      - forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA
      - at most 50 mV
-     - 9.627 mV
+     - 9.608 mV
      - slow
      - met
    * - nobias_well_forward
      - forward bias of the pass n-well on the ramp down with IBIAS cut as it begins
      - at most 50 mV
-     - 24.27 mV
+     - 29.88 mV
      - slow iload=0.01
      - met
    * - inrush_vref_peak
@@ -327,8 +331,8 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - brownout_well
      - forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA
      - at most 50 mV
-     - 44.36 mV
-     - fast
+     - 42.63 mV
+     - slow
      - met
    * - short_held
      - input current with the output shorted through 1 Ohm, once the limit holds
@@ -345,7 +349,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - short_well
      - forward bias of the pass n-well through an output short and its release
      - at most 50 mV
-     - 27.75 mV
+     - 27.74 mV
      - fast
      - met
    * - selftest_sink_low_min
@@ -381,9 +385,9 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - selftest_detect_low
      - WIN_LO asserts while the input sags to 1.0 V
      - at least 1
-     - 0
-     - slow
-     - open
+     - 1
+     - tt
+     - met
    * - selftest_detect_done
      - the sequence still completes after excursions
      - at least 1
@@ -447,37 +451,37 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - window_trip_high_low
      - VOUT at which WIN_HI rises, 1.236 V less 6 mV
      - at least 1.23 V
-     - 1.236 V
+     - 1.232 V
      - slow sample 19
      - met
    * - window_trip_high_high
      - VOUT at which WIN_HI rises, 1.236 V plus 6 mV
      - at most 1.242 V
-     - 1.241 V
-     - fast sample 5
+     - 1.237 V
+     - tt sample 22
      - met
    * - window_trip_low_low
      - VOUT at which WIN_LO falls, 1.164 V less 6 mV
      - at least 1.158 V
-     - 1.164 V
-     - slow sample 10
+     - 1.161 V
+     - slow sample 5
      - met
    * - window_trip_low_high
      - VOUT at which WIN_LO falls, 1.164 V plus 6 mV
      - at most 1.17 V
-     - 1.17 V
-     - fast sample 25
+     - 1.165 V
+     - fast sample 18
      - met
    * - window_hysteresis_min
      - comparator hysteresis referred to VOUT, smaller of the two
      - at least 1 mV
-     - 3.167 mV
+     - 3.157 mV
      - slow
      - met
    * - window_hysteresis_max
      - comparator hysteresis referred to VOUT, larger of the two
      - at most 5 mV
-     - 4.085 mV
+     - 4.054 mV
      - fast
      - met
    * - window_off
@@ -514,17 +518,17 @@ The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layo
      - PASS
    * - ldo_bff
      - 27546 um2
-     - 594 fF
+     - 597 fF
      - pass
      - pass
-     - bff_well_forward: 59.54991 mV
-     - OPEN
+     - bff_well_forward: 41.35868 mV
+     - PASS
    * - ldo_pass
      - 2378 um2
      - 749 fF
      - pass
      - pass
-     - pass_drop: 87.96296 mV
+     - pass_drop: 87.96295 mV
      - PASS
    * - total
      - 35812 um2

@@ -114,12 +114,12 @@ unless the entry says otherwise.
        passes a regulator it cannot check.
      - main function silently blind
      - Fail-safe output: an unbiased comparator reads out of window in test
-       mode. Trip points held to rows, and the whole macro is pushed out of
-       its window in both directions.
+       mode, and so does one whose input is too low for its loads to carry
+       the tail (MB half of MQ). Trip points held to rows, and the whole macro
+       is pushed out of its window in both directions.
      - window at every corner; selftest_detect at every corner
      - trips within R15's figures; with IBIAS cut both outputs read out;
-       WIN_HI asserts and PASS is 0 at every corner, WIN_LO does not assert
-       at slow in the 12 us sag (open, in the pending list)
+       WIN_HI and WIN_LO assert and PASS is 0 at every corner
    * - R12
      - The well followed VIN through 140 kOhm into a few pF. An input step
        from 1.6 to 3.3 V in 1 us at 10 mA forward-biased it by 105 mV at tt
@@ -129,7 +129,7 @@ unless the entry says otherwise.
        by a comparator with about 8 mV of offset, beside the 140 kOhm DC tie.
      - ldo_bff (row bff_well_forward); line_step at every corner (rows
        line_step_well, line_step_excursion)
-     - line_step_well 7.1 to 9.6 mV and the output within 6.7 mV of its value at the three corners; the driver's own row 28.7 mV at tt, 59.5 mV at fast (open, see R19)
+     - line_step_well 7.1 to 9.6 mV and the output within 6.7 mV of its value at the three corners; the driver's own row 30.4 to 41.4 mV at the three corners (``signoff run signoff/ldo_bff.toml``)
    * - R13
      - With the injection removed, PSRR at 100 kHz falls by only 0.5 to
        2.4 dB, so another path sets the floor near 62 dB.
@@ -150,9 +150,10 @@ unless the entry says otherwise.
        1.2284 to 1.2456 V and 1.1575 to 1.1766 V.
      - window accuracy
      - Every matched comparator device at 42/4.2, 8 uA of comparator bias,
-       trip rows run with 30 samples at every corner.
+       trip rows run with 30 samples at every corner, and the divider's taps
+       placed about 2 mV below the edges' targets (180 units).
      - window with ``samples = 30`` at tt, slow and fast
-     - trips 1.2365 to 1.2408 V and 1.1644 to 1.1698 V over 30 samples at each corner (own limits 1.230 to 1.242 and 1.158 to 1.170 V)
+     - trips 1.2321 to 1.2372 V and 1.1614 to 1.1649 V over 30 samples at each corner (own limits 1.230 to 1.242 and 1.158 to 1.170 V)
    * - R16
      - The selector needed IBIAS to pick VOUT, so with IBIAS cut as the input
        fell the well was pulled 300 to 670 mV below VOUT.
@@ -161,7 +162,7 @@ unless the entry says otherwise.
        alive without IBIAS; the clamp held off whenever VOUT leads.
      - startup_nobias at every corner and both loads (row
        nobias_well_forward)
-     - 3.9 to 24.3 mV at the three corners and both loads (limit 50)
+     - 3.9 to 29.9 mV at the three corners and both loads (limit 50)
    * - R17
      - With VREF or IBIAS late the loop charged 1 uF at 62 to 369 mA.
      - in-rush of 20 to 38 times the rated load
@@ -187,9 +188,10 @@ unless the entry says otherwise.
      - breaks the well rule in normal start-up
      - Selector tails from IBIAS beside the ones from VOUT, and MCK to hold
        the clamp off while the selector picks VOUT (it had also latched VOUT
-       up to VIN at light load).
+       up to VIN at light load). MCA and MCB at 8/1, so that SELG rises in
+       time on a 2.3 V/us rising crossing despite MCK.
      - startup (hidden by the larger ramp-up figure), ldo_bff bench
-     - the self-test passes at every corner; the driver's own brown-out at fast is 59.5 mV against 50 because MCK delays the clamp (open)
+     - the self-test passes at every corner; the driver's own brown-out 30.4 to 41.4 mV at the three corners (limit 50)
    * - R20
      - Fast rising edges: a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges
        gave 67 mV at tt, 0.1 us steps 98 mV.
@@ -197,7 +199,7 @@ unless the entry says otherwise.
      - CW, 4.7 pF from the well to VIN behind MCW, carries the well over
        fast edges; MSEL at 8 um.
      - brownout at every corner (row brownout_well)
-     - brownout_well 25.0 to 44.4 mV at the three corners (own limit 50)
+     - brownout_well 19.9 to 42.6 mV at the three corners (own limit 50)
    * - R21
      - The well sagged 55 to 57 mV at fast while the pass device carried the
        limit current at full VIN, and 114 mV at the onset of an output short.
@@ -211,7 +213,7 @@ unless the entry says otherwise.
      - breaks the well rule for about 10 us of every power-up
      - none yet; a permanent VIN tie breaks R16 again
      - startup (row well_forward_startup, pending)
-     - 53.5 mV at fast, 191 mV at tt, 278 mV at slow (open after four attempts on this tie)
+     - 54.4 mV at fast, 193 mV at tt, 280 mV at slow (open after four attempts on this tie)
 
    * - R23
      - Where Newton failed, ngspice's 10 us transient operating point stopped
