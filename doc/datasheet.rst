@@ -38,13 +38,14 @@ source from the bias holds the pass current near 30 mA through the 1:500
 mirror. A comparator lets the limit go once VOUT passes 1.04 V (TAP_LIM,
 173/180 of VOUT, against VREF), and the bypass then opens over tens of
 microseconds, so the loop has brought VOUT into regulation on the limited
-current before the limit goes. The input current therefore stays near 30 mA,
+current before the limit goes. The input current therefore stays near 30 mA
+(24 to 33 mA in the rows below, from ``signoff run signoff/ldo.toml``),
 a little over three times the rated load and under the 50 mA that the pass
 device's metal is drawn for, in every order of arrival:
 
 * VIN first, then IBIAS and VREF in either order, is the normal order. With
   IBIAS present the output starts as soon as VREF arrives, over the soft start
-  (about 40 us at typical).
+  (its time constant, 4 MOhm by 10 pF, is about 40 us).
 * VREF late (0 to 1.0 V in 1 us) or IBIAS late (150 us after VIN): rows
   inrush_vref_peak and inrush_bias_peak.
 * VIN ramped with VREF and IBIAS present, a brown-out to 1.0 V and back, and
@@ -61,10 +62,11 @@ The test mode adds a 0.1 or 5 mA sink with its own 20 uA reference, two
 continuous-time comparators on the divider taps, and the sequencer. An
 unbiased comparator reads as out of window, so a dead window fails the
 self-test instead of passing it, and so does a comparator whose input has
-sagged too low for its loads to carry their tail (about 1.0 V at slow): the
-self-test fails while the input cannot hold the output. The window edges sit
-about 2 mV above the taps' crossings, so the taps are at 1.2329 and 1.1613 V
-of VOUT for edges near 1.236 and 1.164 V.
+sagged too low for its loads to carry their tail: the self-test fails while
+the input cannot hold the output (row selftest_detect_low, with the input
+sagged to 1.0 V, at every corner). The window edges sit about 2 mV above the
+taps' crossings (the window bench, 30 samples at each corner), so the taps
+are at 1.2329 and 1.1613 V of VOUT for edges near 1.236 and 1.164 V.
 
 Results
 -------

@@ -213,7 +213,7 @@ unless the entry says otherwise.
      - breaks the well rule for about 10 us of every power-up
      - none yet; a permanent VIN tie breaks R16 again
      - startup (row well_forward_startup, pending)
-     - 54.4 mV at fast, 193 mV at tt, 280 mV at slow (open after four attempts on this tie)
+     - 54.4 mV at fast, 193 mV at tt, 280 mV at slow (open after three attempts on this tie, in doc/failures.rst)
 
    * - R23
      - Where Newton failed, ngspice's 10 us transient operating point stopped

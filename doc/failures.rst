@@ -25,7 +25,9 @@ With R1 in rhigh, load regulation was 19.8 mV at the fast corner against our own
 #. R1 moved to rppd, whose resistance is nearly flat over temperature: 14.0 mV
    at fast.
 #. Tail raised from 4 to 6 uA: 11.6 mV at fast, 7.2 mV at tt, 5.4 mV at slow,
-   with the worst phase margin 57.7 degrees. This is the design today.
+   with the worst phase margin 57.7 degrees. The tail is still 6 uA; after the
+   resize for offset (below) the row reads 11.9 mV at fast, 7.1 mV at tt and
+   5.0 mV at slow (``signoff run signoff/ldo.toml``).
 #. Tail at 8 uA: 10.5 mV at fast and 6.6 mV at tt, but the quiescent current
    at 10 mA rose to 55 uA against the 60 uA limit, so it was not kept.
 
@@ -40,7 +42,8 @@ At ss and -40 C the crossover at 10 mA reached 0.95 MHz and the margin was
 mirror diode ran at 10 uA and had too little gm for 3.5 pF of gate. The mirror
 ratio is now 1:500, which doubles its gm and leaves the loop gain unchanged
 because stage two is in weak inversion. Shrinking the pull-down helper gave
-another 2 degrees. With R1 in rppd and a 6 uA tail the worst margin is 57.7 degrees.
+another 2 degrees. With R1 in rppd and a 6 uA tail the worst margin was then
+57.7 degrees; after the resize for offset (below) it is 51.8 degrees.
 
 Operating point falls back to a transient
 -----------------------------------------
@@ -114,8 +117,8 @@ lets go. Two ways of letting go were tried:
    at tt. A longer device held on longer (39 mA) but dropped 30 to 45 mV at
    the dropout point, which lifted the gate to 0.118 to 0.135 V at fast,
    125 C, against the 0.1 V row.
-#. The same wide bypass driven by a comparator of TAP_LIM (115/120 of VOUT)
-   against VREF, so it lets go once VOUT passes 1.04 V. The peak is 26 to
+#. The same wide bypass driven by a comparator of TAP_LIM (then 115/120 of
+   VOUT, now 173/180) against VREF, so it lets go once VOUT passes 1.04 V. The peak is 26 to
    34 mA at the three corners and the gate at the dropout point moves by
    3 mV.
 
@@ -217,10 +220,16 @@ cells that hold rhigh for tools/gds_markers.py to add nSD, or LVS reads them
 as rppd.
 
 The start-up row stays open. On the ramp up nothing conducts from VIN to the
-well while VIN is under one PMOS threshold (0.3 to 0.6 V). The old permanent
-1.4 MOhm tie brought start-up to 56.8 mV at tt and 51.7 mV at slow, but it
-pulled the well to a falling VIN once the bias was gone (112 mV at tt and
-332 mV at slow on startup_nobias), so it was not kept.
+well while VIN is under one PMOS threshold (0.3 to 0.6 V). The attempts on
+this tie recorded here, on the startup bench:
+
+#. The old permanent 1.4 MOhm tie kept beside it: 56.8 mV at tt and 51.7 mV
+   at slow, but it pulled the well to a falling VIN once the bias was gone
+   (112 mV at tt and 332 mV at slow on startup_nobias), so it was not kept.
+#. CW from the well to VIN without MCW (below): 45.6 mV at tt and 47.1 mV at
+   slow, but 108 mV at slow at the end of the ramp down.
+#. CW behind MCW, the design today: 54.4 mV at fast, 193 mV at tt and 280 mV
+   at slow, all on the ramp up (``signoff run signoff/ldo.toml``).
 
 Faults the review of the new tie found
 --------------------------------------
@@ -242,7 +251,7 @@ fixes, each on the drawn and extracted driver in the regulator:
   off by MCW below one threshold of VIN, because at the end of the ramp down,
   with VOUT also under a threshold, a permanent CW dragged NW to VIN (108 mV at
   slow). A permanent CW did meet the start-up row at tt (45.6 mV) and slow
-  (47.1 mV), the fourth recorded attempt on that row.
+  (47.1 mV), the second attempt on that row listed above.
 * **Well sag under the in-rush limit.** The 2/0.4 clamp could not carry the
   pass device's well current at 30 mA and 3.3 V (57 mV at fast). It is now
   20/0.4.
@@ -297,7 +306,7 @@ density at 2 uA: sigma is now 1.1 mV and the row holds at every corner.
   125 C). Loads at W/L 4 lift DA about 50 mV and the gate is back at 0.03 V.
 * The extra capacitance at V1 cut the phase margin at slow to 36 degrees. R1
   went from 960 to 600 kOhm to lift the V1 pole: 53.8 degrees on the
-  schematic, 51.9 with all three cells extracted. Longer loads cost 3 to 6
+  schematic, 51.9 with all three cells extracted (51.8 since the selector change). Longer loads cost 3 to 6
   degrees more and were dropped.
 * The lower stage gain costs supply rejection: 48 to 50 dB at 100 kHz at the
   three corners, against about 60 dB with the first amplifier.

@@ -227,20 +227,18 @@ sd 73.89 0.275 1 -1 VIN
 sd 154.27 0.275 1 1 NSI
 gate 114.08 -0.375 VSS
 
-# MSEL, MCL and MPX on the island
-set y [expr {$yi + 1.025}]
-sd 4.44 $y 1 -1 VOUT
-sd 5.22 $y 1 0 NW
-sd 6.00 $y 1 0 VOUT
-sd 6.78 $y 1 0 NW
-sd 7.56 $y 1 1 VOUT
+# MSEL, MCL and MPX on the island. A four-finger PMOS has five strips 0.78
+# apart: the outer net on both ends and the middle, the inner net between.
+proc fingers4 {x y outer inner} {
+    sd $x $y 1 -1 $outer
+    foreach k {1 2 3} net [list $inner $outer $inner] {
+        sd [expr {$x + 0.78 * $k}] $y 1 0 $net
+    }
+    sd [expr {$x + 3.12}] $y 1 1 $outer
+}
+fingers4 4.44 [expr {$yi + 1.025}] VOUT NW
 gate4 6.39 [expr {$yi - 1.125}] SELG 10.6 8.8
-set y [expr {$yi + 2.525}]
-sd 10.04 $y 1 -1 VIN
-sd 10.82 $y 1 0 NW
-sd 11.60 $y 1 0 VIN
-sd 12.38 $y 1 0 NW
-sd 13.16 $y 1 1 VIN
+fingers4 10.04 [expr {$yi + 2.525}] VIN NW
 gate4 11.99 [expr {$yi - 2.625}] CLG 10.0 14.33
 sd 15.51 [expr {$yi + 1.275}] 1 -1 NW
 sd 16.89 [expr {$yi + 1.275}] 1 1 CLP
