@@ -15,6 +15,31 @@ DRAWN = ["ldo_ea", "ldo_bff", "ldo_pass"]
 ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<bound>at (?:least|most) [^)]+)\) at (?P<where>[^;]+)")
 
 
+# What each run reads; a report older than any of these describes another design.
+REGULATOR_SOURCES = ["cells/src/*.py", "layout/*.tcl", "layout/lib/*.tcl", "spice/*.spice", "benches/*.sp",
+                     "benches/include/*.sp", "signoff/ldo.toml", "signoff/ldo.limits.toml", "rtl/*.sv"]
+
+
+def cell_sources(cell):
+    return [f"cells/src/{cell}.py", f"layout/{cell}.tcl", "layout/lib/*.tcl", "benches/*.sp",
+            f"signoff/{cell}.toml", f"signoff/{cell}.limits.toml"]
+
+
+def newer_sources(report, patterns, root=None):
+    """Sources changed after the report was written, so its figures are stale."""
+    root = root or ROOT
+    written = report.stat().st_mtime
+    return sorted(str(path.relative_to(root)) for pattern in patterns for path in root.glob(pattern)
+                  if path.stat().st_mtime > written)
+
+
+def fresh(report, patterns, run):
+    newer = newer_sources(report, patterns)
+    if newer:
+        raise SystemExit(f"datasheet: {report.relative_to(ROOT)} is older than {', '.join(newer[:3])}; "
+                         f"run `{run}` again")
+
+
 def rows():
     found = {}
     for path in CONFIGS:
@@ -58,6 +83,7 @@ def drawn_cells():
         path = ROOT / f"build/signoff/{cell}/report.json"
         if not path.exists():
             raise SystemExit(f"datasheet: no {path.relative_to(ROOT)}; run `signoff run signoff/{cell}.toml` first")
+        fresh(path, cell_sources(cell), f"signoff run signoff/{cell}.toml")
         report = json.loads(path.read_text())
         figures, checks = report["figures"], report["checks"]
         rows = [f"{item['name']}: {item['text'].split(' (')[0]}" for item in checks["spec"]["items"]
@@ -107,6 +133,7 @@ def replace(path, begin, end, body):
 def main():
     if not REPORT.exists():
         raise SystemExit(f"datasheet: no {REPORT.relative_to(ROOT)}; run `{RUN}` first")
+    fresh(REPORT, REGULATOR_SOURCES, RUN)
     report = json.loads(REPORT.read_text())
     lines = table_rows(report, rows())
     cells = drawn_cells()
