@@ -60,16 +60,29 @@ clean:
 -include mk/*.mk
 
 # datasheet curves at typical, from the benches' own data files
-PLOT_RUNS := build/signoff/ldo.sim.plots/spec
+PLOT_OUT := build/signoff/ldo.sim.plots
+PLOT_RUNS := $(PLOT_OUT)/spec
+MODEL_OUT := build/signoff/ldo.sim.model
+MODEL_RUN := $(MODEL_OUT)/spec/model/tt
+PLOT_JOBS ?= 2
 
 # A missed row makes signoff sim exit 1; the plots need only its data files,
-# and each plot fails on its own if a file is missing.
+# and each plot fails on its own if a file is missing. Old runs are removed
+# first so that a bench that writes nothing cannot leave an old file to plot.
+# The model runs on its own last, so a failing model bench stops the target
+# only after the transistor curves are made.
 plots: setup all
-	-signoff sim signoff/ldo.toml line_load psrr load_step --corner tt --samples 0 --out build/signoff/ldo.sim.plots
+	rm -rf $(PLOT_OUT) $(MODEL_OUT)
+	-signoff sim signoff/ldo.toml line_load psrr load_step line_step startup --corner tt --samples 0 --out $(PLOT_OUT) -j $(PLOT_JOBS)
 	mkdir -p doc/plots
 	$(PYTHON) -m ldo_tools.plot line $(PLOT_RUNS)/line_load/tt/line_full.txt doc/plots/vout_vs_vin.png
 	$(PYTHON) -m ldo_tools.plot psrr $(PLOT_RUNS)/psrr/tt_vdd_2.5/psrr_ac.txt doc/plots/psrr.png
 	$(PYTHON) -m ldo_tools.plot step $(PLOT_RUNS)/load_step/tt_esr_0.01/load_step.txt doc/plots/load_step.png
+	$(PYTHON) -m ldo_tools.plot line_well $(PLOT_RUNS)/line_step/tt/line_step.txt doc/plots/line_well.png
+	$(PYTHON) -m ldo_tools.plot startup_well $(PLOT_RUNS)/startup/tt_iload_0.01/startup.txt doc/plots/startup_well.png
+	-signoff sim signoff/ldo.toml model --corner tt --samples 0 --out $(MODEL_OUT) -j $(PLOT_JOBS)
+	$(PYTHON) -m ldo_tools.plot psrr_model $(MODEL_RUN)/psrr_model.txt doc/plots/psrr_model.png
+	$(PYTHON) -m ldo_tools.plot noise $(MODEL_RUN)/noise_model.txt doc/plots/noise.png
 
 datasheet:
 	$(PYTHON) tools/datasheet.py

@@ -10,6 +10,7 @@ rload vout 0 {1.2/iload}
 set num_threads=1
 save v(vin) v(vout) v(xdut.xcore.nw)
 tran 20n 120u
+wrdata line_step.txt v(vin) v(vout) v(xdut.xcore.nw)
 
 * output excursion from its value before the first step
 meas tran before_v find v(vout) at=19u

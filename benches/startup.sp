@@ -10,6 +10,7 @@ rload vout 0 {1.2/iload}
 set num_threads=1
 save v(vin) v(vout) v(xdut.xcore.nw) i(vvin)
 tran 50n 320u
+wrdata startup.txt v(vin) v(vout) v(xdut.xcore.nw) i(vvin)
 meas tran settled_v find v(vout) at=200u
 meas tran peak max v(vout) from=0 to=200u
 let overshoot_pct = 100 * (peak - settled_v) / settled_v
