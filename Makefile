@@ -6,9 +6,11 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-CELL_SOURCES := $(wildcard cells/src/*.py)
-CELLS := $(patsubst cells/src/%.py,%,$(CELL_SOURCES))
-SCHEMATICS := $(patsubst %,cells/%.sch,$(CELLS))
+# Leaf cells are drawn in xschem. The divider, a regular array, is typed out
+# from cells/src/ by tools/schgen.py and committed.
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+TYPED_CELLS := $(patsubst cells/src/%.py,%,$(wildcard cells/src/*.py))
+TYPED_SCHEMATICS := $(patsubst %,cells/%.sch,$(TYPED_CELLS))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
@@ -16,15 +18,15 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 all: netlist sequencer-cosim
 
-# schematics are typed out from their descriptions and committed
-schematics: $(SCHEMATICS)
+schematics: $(TYPED_SCHEMATICS)
 
-cells/%.sch: cells/src/%.py tools/schgen.py
+$(TYPED_SCHEMATICS): cells/%.sch: cells/src/%.py tools/schgen.py
 	$(PYTHON) tools/schgen.py $< $@
 
 check-schematics:
 	@mkdir -p build
-	@for cell in $(CELLS); do \
+	@test -n "$(TYPED_CELLS)" || { echo "no typed-out schematic to check"; exit 1; }
+	@for cell in $(TYPED_CELLS); do \
 	  $(PYTHON) tools/schgen.py cells/src/$$cell.py build/$$cell.sch.check || exit 1; \
 	  cmp -s build/$$cell.sch.check cells/$$cell.sch || { echo "cells/$$cell.sch differs from cells/src/$$cell.py: run make schematics"; exit 1; }; \
 	done

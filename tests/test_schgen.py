@@ -1,6 +1,5 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -9,7 +8,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "tools"))
 import schgen  # noqa: E402
 
-SOURCES = sorted((ROOT / "cells" / "src").glob("*.py"))
+TYPED = sorted((ROOT / "cells" / "src").glob("*.py"))
 
 
 # junction areas from the finger layout
@@ -36,9 +35,13 @@ def test_many_fingers_share_strips():
     assert area_d == pytest.approx(10 * 75 * 0.38e-12)
 
 
-# committed schematics are the generator's output
+# the divider is the only typed-out schematic
 
-@pytest.mark.parametrize("source", SOURCES, ids=lambda path: path.stem)
+def test_only_the_divider_is_typed_out():
+    assert [path.stem for path in TYPED] == ["ldo_divider"]
+
+
+@pytest.mark.parametrize("source", TYPED, ids=lambda path: path.stem)
 def test_schematic_matches_its_description(source, tmp_path):
     output = tmp_path / f"{source.stem}.sch"
     subprocess.run([sys.executable, str(ROOT / "tools" / "schgen.py"), str(source), str(output)], check=True)
@@ -46,13 +49,11 @@ def test_schematic_matches_its_description(source, tmp_path):
     assert committed.read_text() == output.read_text(), f"run make schematics for {source.stem}"
 
 
-def test_every_device_has_a_size_reason():
-    for source in SOURCES:
-        description = schgen.load(source)
-        for device in description["DEVICES"]:
-            if device["symbol"].endswith("cap_cpara.sym") or source.stem == "ldo_divider":
-                continue
-            assert device.get("note"), f"{source.stem}: {device['name']} has no size reason"
+def test_divider_units_are_separate_instances():
+    description = schgen.load(ROOT / "cells" / "src" / "ldo_divider.py")
+    units = [device for device in description["DEVICES"] if device["symbol"].endswith("rppd.sym")]
+    assert len(units) == 182
+    assert all(device["attrs"]["m"] == "1" for device in units)
 
 
 def test_unknown_symbol_fails():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out an xschem schematic from a cell description in cells/src/."""
+"""Types out the schematic of a regular array, the divider, from its description in cells/src/."""
 
 import argparse
 import importlib.util
@@ -18,7 +18,7 @@ SHARED_UM = 0.38
 
 
 def junctions(width_um, fingers):
-    """as, ad, ps, pd for a fingered MOS with the source on the outer strips."""
+    """as, ad, ps, pd for a fingered MOS with the source on the outer strips, as every drawn MOS carries them."""
     finger = width_um / fingers
     sources = fingers // 2 + 1
     drains = (fingers + 1) // 2
@@ -35,32 +35,10 @@ def junctions(width_um, fingers):
     return area_s * 1e-12, area_d * 1e-12, perim_s * 1e-6, perim_d * 1e-6
 
 
-def mos(name, model, d, g, s, b, w, l, ng=1, note=""):
-    """One MOS. w and l in um. Junction areas are written out from the finger layout."""
-    area_s, area_d, perim_s, perim_d = junctions(w, ng)
-    return {"symbol": f"{PDK_SYMBOLS}/{model}.sym", "name": name, "pins": {"D": d, "G": g, "S": s, "B": b},
-            "attrs": {"model": model, "w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng), "m": "1",
-                      "as": f"{area_s:.4g}", "ad": f"{area_d:.4g}", "ps": f"{perim_s:.4g}", "pd": f"{perim_d:.4g}",
-                      "spiceprefix": "X",
-                      "format": "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"},
-            "note": note}
-
-
 def rppd(name, a, b, w, l, note="", body="VSS"):
     return {"symbol": f"{PDK_SYMBOLS}/rppd.sym", "name": name, "pins": {"P": a, "M": b},
             "attrs": {"model": "rppd", "w": f"{w:g}e-6", "l": f"{l:g}e-6", "b": "0", "m": "1", "body": body, "spiceprefix": "X"},
             "note": note}
-
-
-def rhigh(name, a, b, w, l, note="", body="VSS"):
-    return {"symbol": f"{PDK_SYMBOLS}/rhigh.sym", "name": name, "pins": {"P": a, "M": b},
-            "attrs": {"model": "rhigh", "w": f"{w:g}e-6", "l": f"{l:g}e-6", "b": "0", "m": "1", "body": body, "spiceprefix": "X"},
-            "note": note}
-
-
-def cmim(name, a, b, w, l, note=""):
-    return {"symbol": f"{PDK_SYMBOLS}/cap_cmim.sym", "name": name, "pins": {"c0": a, "c1": b},
-            "attrs": {"model": "cap_cmim", "w": f"{w:g}e-6", "l": f"{l:g}e-6", "m": "1", "spiceprefix": "X"}, "note": note}
 
 
 def wire(name, a, b, farads, note="wire estimate"):
