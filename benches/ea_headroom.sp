@@ -13,7 +13,7 @@ iload vout 0 {iload}
 * Replicas of the amplifier devices that must stay saturated (the diodes
 * always are). An extracted amplifier renumbers its devices, so each one's
 * vdss is read from its replica here, biased at the device's own vgs, vds and
-* vbs with the source grounded. The sizes follow cells/src/ldo_ea.py.
+* vbs with the source grounded. The sizes follow cells/ldo_ea.sch.
 xrm1a rm1a_d rm1a_g 0 rm1a_b sg13_hv_nmos w=80u l=2u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05
 xrm1b rm1b_d rm1b_g 0 rm1b_b sg13_hv_nmos w=80u l=2u ng=8 m=1 as=1.82e-11 ad=1.52e-11 ps=0.0001036 pd=8.304e-05
 xrmtail rmtail_d rmtail_g 0 rmtail_b sg13_hv_nmos w=12u l=2u ng=6 m=1 as=2.88e-12 ad=2.28e-12 ps=1.888e-05 pd=1.428e-05

@@ -1,6 +1,88 @@
 aarripple-ldo datasheet
 =======================
 
+aarripple-ldo is a 1.20 V low-dropout regulator hard macro for IHP SG13G2. It
+runs from a 1.6 to 3.3 V input and delivers 0.1 to 10 mA into an external
+1 uF capacitor. The pass device's isolated n-well is driven with a scaled copy
+of the input ripple (body feedforward), so that its body effect works against
+the ripple current that leaks through the channel. A test mode adds a load
+sink, a window comparator at +-3 % and a sequencer that steps the sink and
+returns a pass bit.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - kind
+     - level
+     - use
+   * - VIN
+     - supply
+     - 1.6 to 3.3 V
+     - input and pass-device source
+   * - VOUT
+     - output
+     - 1.20 V
+     - regulated output, 1 uF external
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VREF
+     - input
+     - 1.0 V
+     - reference, drives gates only
+   * - IBIAS
+     - input
+     - 1 uA into the pin
+     - bias for every block
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the test interface
+   * - TM_EN
+     - input
+     - DVDD logic
+     - test mode: sink and comparators on
+   * - SINK_HI
+     - input
+     - DVDD logic
+     - sink level, 1 is 5 mA and 0 is 0.1 mA
+   * - WIN_HI, WIN_LO
+     - output
+     - DVDD logic
+     - VOUT above +3 % or below -3 %, low with TM_EN low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - input VIN
+     - 1.6 to 3.3 V
+   * - load current
+     - 0.1 to 10 mA
+   * - output capacitor
+     - 1 uF with 10 to 100 mOhm ESR
+   * - reference VREF
+     - 1.0 V, through up to 1 kOhm
+   * - bias IBIAS
+     - 1 uA
+   * - temperature
+     - -40 to 125 C
+
+The sign-off corners are typical (tt, 2.5 V, 27 C), slow (ss, 1.6 V, -40 C,
+worst-case passives) and fast (ff, 3.3 V, 125 C, best-case passives).
+
+Design
+------
+
 The regulator is a two-stage error amplifier driving a 1.5 mm sg13_hv PMOS
 pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
@@ -545,12 +627,54 @@ The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layo
 Curves
 ------
 
+The curves are made by ``make plots`` at typical (tt, 27 C, 2.5 V unless
+stated), with ldo_ea, ldo_pass and ldo_bff simulated from their extraction
+and the other cells from the schematic. The model's curves come from the
+model bench at the same corner.
+
 .. image:: plots/vout_vs_vin.png
-.. image:: plots/psrr.png
+
+VOUT against VIN from 1.6 to 3.3 V at 10 mA (line_load bench).
+
 .. image:: plots/load_step.png
 
-The three plots are made by ``make plots`` from the line_load, psrr and
-load_step benches at typical, with the three drawn cells extracted.
+VOUT through a 0.1 to 10 mA load step and back, ESR 10 mOhm (load_step bench).
+
+.. image:: plots/psrr.png
+
+Supply rejection of the extracted regulator from its AC sweep at 10 mA
+(psrr bench).
+
+.. image:: plots/psrr_model.png
+
+Supply rejection from 10 Hz to 10 MHz three ways: the extracted regulator's
+AC sweep, the model with the body feedforward, and the model with the well
+tied to VIN, which is the regulator without the cancellation (model bench).
+
+.. image:: plots/line_well.png
+
+VIN stepping from 1.6 to 3.3 V and back with 1 us edges at 10 mA (line_step
+bench). The panels are VIN and the pass n-well NW, VOUT in mV from its value
+before the first step, and the well's forward bias against the higher of VIN
+and VOUT. In this run VOUT moves by 6.2 mV and the well is at most 7.4 mV
+forward, on the falling edge at 70 us.
+
+.. image:: plots/startup_well.png
+
+A 100 us ramp of VIN to 2.5 V, a 100 us hold and a 100 us ramp down at 10 mA,
+with the input current below (startup bench). While VIN is under about 0.5 V
+the well lags it, and in this run the forward bias peaks at 193 mV at 14 us
+with VIN at 0.34 V (row well_forward_startup, open). The input current peaks
+at 27.8 mA on the ramp up. On the ramp down it reverses to about -3 mA once
+VIN falls below VOUT, and at 0.1 mA of load it reaches -9.2 mA (the same
+bench at 0.1 mA, ``signoff sim signoff/ldo.toml startup --corner tt``). No row
+bounds this reverse current.
+
+.. image:: plots/noise.png
+
+Output noise density from 10 Hz to 100 kHz, built by the model from the
+blocks' ``.noise`` runs, with its integral over that band in the legend
+(model bench).
 
 Layout
 ------

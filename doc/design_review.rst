@@ -5,7 +5,8 @@ The plan was reviewed before any design work, and a second review later added
 two cases (R10, R11). The first transistor-level circuit was reviewed next
 (R12 to R17), and the revised well tie and the in-rush bound that answer R12,
 R16 and R17 were reviewed once more, before the core was drawn, by trying to
-break them with short runs (R18 to R22). Each finding below has the case that fails, its severity,
+break them with short runs (R18 to R22). R23 and R24 were found later, in
+the benches' own runs. Each finding below has the case that fails, its severity,
 the fix in the design, the run that covers it and its figure today. Today's
 figures come from ``signoff run signoff/ldo.toml`` with ldo_ea, ldo_bff and
 ldo_pass extracted from their layouts (worst over the corners the row runs at)
@@ -141,10 +142,14 @@ unless the entry says otherwise.
      - Irregular leaf cells are typed out as label-connected grids that a
        designer cannot read or edit in xschem.
      - maintainability
-     - Drawn xschem schematics as the source, a script only for regular
-       arrays.
-     - LVS of each drawn block against its schematic
-     - open: the cells are still typed out by ``tools/schgen.py``
+     - Every irregular leaf cell is drawn in xschem in signal-flow order, with
+       wires and the reason for each size beside its device. Only the
+       divider, a regular array, is typed out by its script.
+     - LVS of ldo_ea, ldo_bff and ldo_pass against the drawn schematics
+       (``signoff run signoff/CELL.toml``); a test of our own checks the
+       junction areas and m= of every schematic
+     - done: the three drawn blocks match their schematics (LVS pass in each
+       cell's own run)
    * - R15
      - Over 30 mismatch samples at three corners the trip points spread over
        1.2284 to 1.2456 V and 1.1575 to 1.1766 V.
@@ -225,3 +230,12 @@ unless the entry says otherwise.
        when VOUT is inside 1.15 to 1.25 V.
      - line_load at slow with 30 samples; ea_headroom
      - every slow sample converges to a regulating point
+   * - R24
+     - On the start-up bench's ramp down VIN falls below the VOUT held by the
+       1 uF, and current flows back out of VIN: -3.0 mA at 10 mA of load and
+       -9.2 mA at 0.1 mA, at tt.
+     - a supply that cannot sink current sees the output capacitor's charge
+     - none yet; the datasheet states it
+     - startup at tt (``signoff sim signoff/ldo.toml startup --corner tt``),
+       no row
+     - -3.0 mA at 10 mA, -9.2 mA at 0.1 mA

@@ -321,3 +321,17 @@ at slow read 0.815 V at 1.65 V and 10 mA, and two mismatch samples gave no
 figure at all. The fixture now runs that fallback for 1 ms. The pass well's
 junction was first added as the kit's ddnwpsub diode, which stalled that
 fallback at slow (timestep too small), so it is now a 0.2 pF capacitor.
+
+Drawn schematics that netlisted differently
+-------------------------------------------
+
+When the leaf cells were first drawn in xschem, a net drawn with wires alone
+came out as ``net1`` in the netlist, because a ``lab=`` attribute on a wire
+does not name a net. Every internal net now carries a ``lab_wire`` label, and
+each drawn cell's netlist was compared with the typed-out one, instance by
+instance and net by net, before the typed-out descriptions were removed.
+
+The test of junction areas first passed a wrong ``as``: ``pytest.approx``
+adds an absolute tolerance of 1e-12, which is the size of a junction area in
+square metres. The test now compares with a relative tolerance only, and a
+schematic with one wrong area fails it.

@@ -18,16 +18,16 @@ def make(root, name, mtime):
 
 
 def test_report_newer_than_sources_is_fresh(tmp_path):
-    make(tmp_path, "cells/src/ldo_ea.py", 1000)
+    make(tmp_path, "cells/ldo_ea.sch", 1000)
     report = make(tmp_path, "build/report.json", 2000)
-    assert datasheet.newer_sources(report, ["cells/src/*.py"], root=tmp_path) == []
+    assert datasheet.newer_sources(report, ["cells/*.sch"], root=tmp_path) == []
 
 
 def test_source_changed_after_report_is_named(tmp_path):
-    make(tmp_path, "cells/src/ldo_ea.py", 1000)
+    make(tmp_path, "cells/ldo_ea.sch", 1000)
     make(tmp_path, "layout/ldo_ea.tcl", 3000)
     report = make(tmp_path, "build/report.json", 2000)
-    assert datasheet.newer_sources(report, ["cells/src/*.py", "layout/*.tcl"], root=tmp_path) == ["layout/ldo_ea.tcl"]
+    assert datasheet.newer_sources(report, ["cells/*.sch", "layout/*.tcl"], root=tmp_path) == ["layout/ldo_ea.tcl"]
 
 
 def test_stale_report_stops_the_datasheet(tmp_path, monkeypatch):

@@ -16,12 +16,12 @@ ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<bound>at (?:lea
 
 
 # What each run reads; a report older than any of these describes another design.
-REGULATOR_SOURCES = ["cells/src/*.py", "layout/*.tcl", "layout/lib/*.tcl", "spice/*.spice", "benches/*.sp",
+REGULATOR_SOURCES = ["cells/*.sch", "cells/src/*.py", "model/**/*.py", "model/**/*.sp", "layout/*.tcl", "layout/lib/*.tcl", "spice/*.spice", "benches/*.sp",
                      "benches/include/*.sp", "signoff/ldo.toml", "signoff/ldo.limits.toml", "rtl/*.sv"]
 
 
 def cell_sources(cell):
-    return [f"cells/src/{cell}.py", f"layout/{cell}.tcl", "layout/lib/*.tcl", "benches/*.sp",
+    return [f"cells/{cell}.sch", f"layout/{cell}.tcl", "layout/lib/*.tcl", "benches/*.sp",
             f"signoff/{cell}.toml", f"signoff/{cell}.limits.toml"]
 
 
@@ -68,11 +68,15 @@ def table_rows(report, specs):
         status = {"pass": "met", "fail": "open" if item.get("pending") else "missed"}.get(item["status"], item["status"])
         if row.get("stretch"):
             status = "stretch, " + status
-        lines.append((item["name"], row.get("about", ""), limit, today, where, status))
+        bench = row["figure"].split(".")[0]
+        lines.append((item["name"], row.get("about", ""), limit, today, where, SOURCES.get(bench, "transistors"),
+                      bench, status))
     return lines
 
 
-HEADINGS = ("row", "what", "limit", "worst today", "where", "status")
+# where a bench's figures come from; every other bench simulates the regulator's transistors
+SOURCES = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "flow"}
+HEADINGS = ("row", "what", "limit", "worst today", "where", "source", "bench", "status")
 CELL_HEADINGS = ("cell", "area", "wiring", "drc", "lvs", "its row", "verdict")
 
 
@@ -118,7 +122,8 @@ def sources():
     if not extracted:
         return "Every figure is from the schematic."
     return (f"{', '.join(extracted)} are simulated from their layouts' extraction (capacitance only, parallel "
-            f"fingers merged) and {', '.join(schematic)} from the schematic. The model is not built yet.")
+            f"fingers merged) and {', '.join(schematic)} from the schematic. The model takes its parameters from "
+            f"the same cells at the same corner.")
 
 
 def replace(path, begin, end, body):

@@ -183,14 +183,14 @@ runs `make test` and prints the pending list.
 
 | folder | contents |
 |---|---|
-| `cells/src/` | leaf-cell descriptions, with the reason for each size |
-| `cells/` | xschem schematics typed out from them by `tools/schgen.py` (`make schematics`) |
+| `cells/` | leaf-cell schematics drawn in xschem, with the reason for each size beside its device; the divider, a regular array, is typed out by `tools/schgen.py` (`make schematics`) |
+| `cells/src/` | the divider's description |
 | `spice/` | hand-written netlists above the leaf cells: `ldo_window`, `aarripple_ldo` |
 | `layout/` | one Magic script per drawn cell, with shared drawing helpers in `layout/lib/`; GDS and extraction are written under `build/` |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
 | `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches, its OpenROAD flow script |
 | `ldo_tools/` | our own measurements (tone amplitude, Tian loop gain, phase margin) and plots |
-| `tools/` | schematic typer, datasheet typer, finger merger, rule measurement, layout pictures |
+| `tools/` | divider typer, datasheet typer, finger merger, rule measurement, layout pictures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tests of our own code, test cases and planted faults |
 | `doc/` | datasheet, design review, design failures |
