@@ -1,0 +1,1 @@
+"""Small-signal and DC model of the aarripple-ldo regulator."""

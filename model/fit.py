@@ -1,0 +1,106 @@
+"""Model parameters from the block simulations' recorded outputs."""
+
+import numpy as np
+
+from . import equations
+
+
+class FitError(ValueError):
+    pass
+
+
+def rational(frequency, response, zeros, poles, iterations=8):
+    """Gain, zeros and poles in Hz of a response, gain * prod(1 + s/wz) / prod(1 + s/wp).
+
+    Sanathanan-Koerner iterations on the linearised form N - H D = 0, with
+    every point weighted by 1/|H D| so that each decade counts alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(frequency) < zeros + poles + 2:
+        raise FitError(f"{len(frequency)} points for {zeros} zeros and {poles} poles")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise FitError("response not finite or zero")
+    scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
+    s = 1j * 2 * np.pi * frequency / scale
+    weight = 1 / np.abs(response)
+    for _ in range(iterations):
+        # unknowns: n0..n_zeros, d1..d_poles, with d0 = 1
+        columns = [s ** order for order in range(zeros + 1)]
+        columns += [-response * s ** order for order in range(1, poles + 1)]
+        matrix = np.array(columns).T * weight[:, None]
+        target = response * weight
+        stacked = np.vstack([matrix.real, matrix.imag])
+        solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+        numerator = solution[:zeros + 1]
+        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        weight = 1 / np.abs(response * np.polyval(denominator[::-1], s))
+    gain = numerator[0]
+    if gain == 0:
+        raise FitError("fitted gain is zero")
+    return float(gain), _corners(numerator, scale), _corners(denominator, scale)
+
+
+def _corners(coefficients, scale):
+    # roots of sum c_n (s/scale)^n, as frequencies w/(2 pi) with 1 + s/w factors
+    if len(coefficients) < 2:
+        return ()
+    roots = np.roots(coefficients[::-1]) * scale
+    corners = []
+    for root in roots:
+        corner = -root / (2 * np.pi)
+        corners.append(float(corner.real) if abs(corner.imag) < 1e-9 * abs(corner) else complex(corner))
+    return tuple(sorted(corners, key=abs))
+
+
+def fit_error_db(frequency, response, gain, zeros_hz, poles_hz):
+    """Largest magnitude error of a fit against its data, in dB."""
+    fitted = equations.pole_zero(equations.laplace(frequency), gain, zeros_hz, poles_hz)
+    return float(np.max(np.abs(20 * np.log10(np.abs(fitted / response)))))
+
+
+def low_frequency(frequency, response, below):
+    """Real part of a transfer, averaged over the points under a frequency."""
+    frequency = np.asarray(frequency)
+    chosen = frequency < below
+    if not np.any(chosen):
+        raise FitError(f"no point below {below:g} Hz")
+    return float(np.mean(np.real(np.asarray(response)[chosen])))
+
+
+def crossing(scale, values, target):
+    """Scale at which values pass through target, exactly once."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    side = np.sign(values - target)
+    changes = np.nonzero(side[:-1] * side[1:] < 0)[0]
+    exact = np.nonzero(side == 0)[0]
+    if len(changes) + len(exact) != 1:
+        raise FitError(f"{target:g} is crossed {len(changes) + len(exact)} times in the sweep, expected once")
+    if len(exact):
+        return float(scale[exact[0]])
+    index = changes[0]
+    fraction = (target - values[index]) / (values[index + 1] - values[index])
+    return float(scale[index] + fraction * (scale[index + 1] - scale[index]))
+
+
+def pass_conductances(frequency, drain_per_gate, drain_per_well, drain_per_drain, below=1e3):
+    """gm, gmb and gds of the pass device from its drain current per volt on each terminal.
+
+    The drain current is taken into VOUT, so each transfer is negative for a
+    PMOS whose source is VIN.
+    """
+    return {
+        "gm": -low_frequency(frequency, drain_per_gate, below),
+        "gmb": -low_frequency(frequency, drain_per_well, below),
+        "gds": -low_frequency(frequency, drain_per_drain, below),
+    }
+
+
+def block_response(params, name, frequency, response, zeros, poles):
+    """Fit one transfer and store it in params under name, name_zeros_hz and name_poles_hz."""
+    gain, zeros_hz, poles_hz = rational(frequency, response, zeros, poles)
+    params[name] = gain
+    params[f"{name}_zeros_hz"] = zeros_hz
+    params[f"{name}_poles_hz"] = poles_hz
+    return fit_error_db(frequency, response, gain, zeros_hz, poles_hz)
