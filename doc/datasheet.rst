@@ -108,8 +108,9 @@ The pass device sits in its own n-well, NW, which must never sit more than
 
 A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
 ripple current into the well through a 2.4 pF capacitor, so the body effect
-cancels part of the channel's own ripple current. How much of the rejection
-that gives is left to the model, which is not built yet.
+is meant to cancel part of the channel's own ripple current. Today it gives
+no measurable share of the rejection, for the reason given under the model's
+figures below.
 
 Start-up and the power-up order
 -------------------------------
@@ -623,6 +624,67 @@ The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layo
      - 
 
 .. results end
+
+Supply rejection, noise and spread from the model
+-------------------------------------------------
+
+The Python model in ``model/`` takes the regulator apart into the currents
+that a volt on VIN drives into VOUT before the loop acts, one per path:
+
+* VIN into VREF_SS. The input pair's drains follow VIN through their diode
+  loads, so M1A's gate-drain capacitance couples VIN into the soft start's
+  output, which only its 10 pF holds at 100 kHz. The loop then follows a
+  reference that moves.
+* VIN into FB, the same coupling through M1B against the divider and the
+  window comparators on its taps.
+* The gate against VIN through the 1:500 mirror, gm (1 - a).
+* The amplifier's own supply path into stage one's output.
+* gds of the pass device.
+* gmb with the injection, -gmb (k - 1), where k is the well's response to VIN.
+
+The sum, divided by the output admittance and by one plus the loop gain, is
+the supply gain. The same fitted blocks give the loop gain and its phase
+margin at both ESR ends, the nominal output and its spread from the amplifier's
+offset and the divider's mismatch (30 samples of each block), line and load
+regulation, and the output noise from the blocks' ``.noise`` runs shaped by the
+closed loop. The model bench (``model`` in ``signoff/ldo.toml``) simulates each
+block at the corner with its real neighbours as loads, fits the parameters,
+runs the model and runs the whole regulator's AC at the same point beside it.
+
+.. model begin
+.. model end
+
+The model agrees with the extracted transistors within 0.2 dB at 100 kHz at
+every corner, and the PSRR sweep over line and load (``make psrr-sweep``,
+recorded in ``doc/psrr_sweep.rst``) agrees within 2.1 dB from 10 Hz to
+10 MHz at all 27 points.
+
+The body feedforward gives no measurable share of the rejection today. At
+100 kHz the well follows VIN within 0.2 %, so the gmb path lies about 50 dB
+under the total. The cause is the clamp. Its comparator's mirror leg MPX is fed
+from NW and draws 1.2 uA there, while the 140 kOhm tie to VIN carries only
+28 nA, so the clamp MCL conducts at its trip point in steady state (NW sits
+3.9 mV under VIN) and its loop holds the well to VIN at 100 kHz. These three
+currents and the well's level come from the model bench's driver deck at tt,
+run by hand with a probe on MPX's source. With MCL's gate tied to VIN in the
+same deck, k rises to 1.04 at 100 kHz, but the well falls 113 mV under VIN at
+DC, which the well rule forbids. Making the injection work needs the clamp's
+comparator fed from elsewhere and a tie that carries the well's DC current
+without the clamp. That is later work, and until then the rejection must not
+be credited to the feedforward.
+
+The floor near 49 dB at 100 kHz is set by VIN reaching VREF_SS, and next by
+VIN reaching FB. Raising it needs those two nodes shielded from VIN (a cascode
+between the input pair and its loads, or more capacitance on VREF_SS) rather
+than a stronger injection. The stretch row psrr_100k_model (50 dB) is not met
+at any corner.
+
+The output noise is 27 to 37 uVrms from 10 Hz to 100 kHz, within the stretch
+row noise_model (60 uVrms). The largest part is the soft start's 4 MOhm
+resistor, whose noise the 10 pF filters only above 4 kHz. The amplifier comes
+next. The pass device's own channel noise is left out of the model. An
+estimate from its gm and the loop gain, not a simulation, puts it under
+10 pV/rtHz at the output.
 
 Curves
 ------

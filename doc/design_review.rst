@@ -135,9 +135,15 @@ unless the entry says otherwise.
      - With the injection removed, PSRR at 100 kHz falls by only 0.5 to
        2.4 dB, so another path sets the floor near 62 dB.
      - a datasheet would credit the technique with all of it
-     - The model splits PSRR into its paths and shows the feedforward's share.
-     - the model bench (not built yet)
-     - open until the model is built
+     - The model splits PSRR into its paths and shows the feedforward's share
+       in the datasheet. VIN reaching VREF_SS and FB through the input pair
+       sets today's floor near 49 dB. The feedforward's share is nil because
+       the clamp, whose comparator leg draws 1.2 uA from NW, conducts in
+       steady state and holds the well to VIN; making the injection work is
+       later work.
+     - the model bench at every corner (row model_agreement at tt)
+     - feedforward share -0.015 to -0.005 dB, model within 0.2 dB of the
+       transistors at 100 kHz at the three corners
    * - R14
      - Irregular leaf cells are typed out as label-connected grids that a
        designer cannot read or edit in xschem.

@@ -335,3 +335,35 @@ The test of junction areas first passed a wrong ``as``: ``pytest.approx``
 adds an absolute tolerance of 1e-12, which is the size of a junction area in
 square metres. The test now compares with a relative tolerance only, and a
 schematic with one wrong area fails it.
+
+Model missing the paths through the amplifier's inputs
+------------------------------------------------------
+
+The first model had four supply paths (the mirror, gds, the well and the
+amplifier's own supply) and read 61.6 dB at 100 kHz against 49.2 dB on
+transistors. VIN also reaches VREF_SS through the input pair against the soft
+start's 4 MOhm and 10 pF, which lets it through from about 1 kHz. A deck of the
+soft start with the amplifier as its load added that path. The model was then
+still 7 to 10 dB off above 300 kHz, because FB follows VIN the same way against
+the divider and the window comparators on its taps. With the amplifier and
+the window as the divider deck's loads the gap at 1 MHz fell from 10 dB to
+0.3 dB.
+
+In the mismatch deck the corner header's ``.option seed=1`` reseeded every
+reload of the kit's mismatch libraries, so all samples came out alike. The
+deck now drops that option and seeds once, and the bench fails if every sample
+is equal.
+
+Feedforward defeated by the well clamp
+--------------------------------------
+
+The model bench gives the body feedforward a share of -0.015 to -0.005 dB at
+100 kHz, with the well following VIN within 0.2 %. The clamp comparator's
+mirror leg MPX is fed from NW, so that the clamp stays off while NW is above
+VIN, and draws 1.2 uA there. The 140 kOhm tie to VIN cannot carry that, so the
+clamp MCL conducts at its trip point in steady state (NW 3.9 mV under VIN at
+tt) and its loop holds the well to VIN well past 100 kHz. With MCL's gate tied
+to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
+No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
+carries the well's DC current without the clamp, and every well row must still
+hold.

@@ -36,3 +36,38 @@ def test_stale_report_stops_the_datasheet(tmp_path, monkeypatch):
     report = make(tmp_path, "build/report.json", 2000)
     with pytest.raises(SystemExit, match="older than benches/iq.sp"):
         datasheet.fresh(report, ["benches/*.sp"], "signoff run signoff/ldo.toml")
+
+
+# the model bench's figures, one column a corner
+
+MODEL_LOG = ROOT / "tests" / "cases" / "datasheet_model_tt.log"
+
+
+def test_model_table_reads_each_corner_in_order(tmp_path):
+    other = tmp_path / "other.log"
+    other.write_text(MODEL_LOG.read_text().replace("psrr_100k_db = 49.2785", "psrr_100k_db = 47.5"))
+    lines = datasheet.model_figures([MODEL_LOG, other])
+    first = dict((line[0], line[1:]) for line in lines)
+    assert first["PSRR at 100 kHz, model (dB)"] == ("49.3", "47.5")
+    assert first["share of the body feedforward (dB)"] == ("-0.005", "-0.005")
+    assert first["output noise, 10 Hz to 100 kHz (uVrms)"][0] == "31.2"
+
+
+def test_model_table_needs_every_figure(tmp_path):
+    short = tmp_path / "short.log"
+    short.write_text("".join(line + "\n" for line in MODEL_LOG.read_text().splitlines()
+                             if not line.startswith("noise_uvrms")))
+    with pytest.raises(SystemExit, match="noise_uvrms"):
+        datasheet.model_figures([short])
+
+
+def test_model_table_refuses_a_garbled_figure(tmp_path):
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(MODEL_LOG.read_text().replace("agreement_db = 0.110675", "agreement_db = 0.11x"))
+    with pytest.raises(SystemExit, match="agreement_db"):
+        datasheet.model_figures([garbled])
+
+
+def test_model_table_refuses_a_missing_run(tmp_path):
+    with pytest.raises(SystemExit, match="did not run"):
+        datasheet.model_figures([MODEL_LOG, tmp_path / "absent.log"])

@@ -8,6 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.ngspice import SimulationError, one, printed  # noqa: E402
+
 REPORT = ROOT / "build/signoff/ldo/report.json"
 CONFIGS = [ROOT / "signoff/ldo.limits.toml", ROOT / "signoff/ldo.toml"]
 RUN = "signoff run signoff/ldo.toml"
@@ -126,6 +129,52 @@ def sources():
             f"the same cells at the same corner.")
 
 
+# the model bench's own figures, beyond those that rows judge
+MODEL_CORNERS = ("tt", "slow", "fast")
+MODEL_FIGURES = [
+    ("PSRR at 100 kHz, model", "psrr_100k_db", "dB", 1),
+    ("PSRR at 100 kHz, transistors", "transistor_psrr_100k_db", "dB", 1),
+    ("model against transistors", "agreement_db", "dB", 2),
+    ("share of the body feedforward", "feedforward_share_db", "dB", 3),
+    ("well per volt on VIN at 100 kHz (k)", "well_k_100k", "", 4),
+    ("path: VIN into VREF_SS", "share_reference_db", "dB", 1),
+    ("path: VIN into FB", "share_feedback_db", "dB", 1),
+    ("path: gate against VIN through the mirror", "share_mirror_db", "dB", 1),
+    ("path: amplifier's own supply", "share_amplifier_db", "dB", 1),
+    ("path: gds", "share_gds_db", "dB", 1),
+    ("path: gmb with the injection", "share_well_db", "dB", 1),
+    ("output noise, 10 Hz to 100 kHz", "noise_uvrms", "uVrms", 1),
+    ("of it, the soft start", "noise_softstart_uvrms", "uVrms", 1),
+    ("of it, the amplifier", "noise_amplifier_uvrms", "uVrms", 1),
+    ("of it, the divider", "noise_divider_uvrms", "uVrms", 1),
+    ("of it, the well", "noise_well_uvrms", "uVrms", 2),
+    ("nominal output", "vout_v", "V", 4),
+    ("output spread from offset and divider mismatch, sigma", "vout_sigma_mv", "mV", 2),
+    ("line regulation, 1.6 to 3.3 V", "line_reg_mv", "mV", 2),
+    ("load regulation, 0.1 to 10 mA", "load_reg_mv", "mV", 2),
+    ("phase margin, ESR 10 mOhm", "phase_margin_esr_10m_deg", "deg", 1),
+    ("phase margin, ESR 100 mOhm", "phase_margin_esr_100m_deg", "deg", 1),
+]
+MODEL_HEADINGS = ("figure", *MODEL_CORNERS)
+
+
+def model_figures(logs):
+    """One column of MODEL_FIGURES for each corner's command.log of the model bench."""
+    columns = []
+    for log in logs:
+        if not log.exists():
+            raise SystemExit(f"datasheet: no {log}; the model bench did not run at this corner")
+        try:
+            values = printed(log.read_text(errors="replace").splitlines(), log.name)
+            columns.append([one(values, name, str(log)) for _, name, _, _ in MODEL_FIGURES])
+        except SimulationError as error:
+            raise SystemExit(f"datasheet: {error}") from None
+    lines = []
+    for index, (label, _, unit, digits) in enumerate(MODEL_FIGURES):
+        lines.append((f"{label} ({unit})" if unit else label, *(f"{column[index]:.{digits}f}" for column in columns)))
+    return lines
+
+
 def replace(path, begin, end, body):
     text = path.read_text()
     if begin not in text or end not in text:
@@ -142,6 +191,8 @@ def main():
     report = json.loads(REPORT.read_text())
     lines = table_rows(report, rows())
     cells = drawn_cells()
+    logs = [REPORT.parent / "spec" / "model" / corner / "command.log" for corner in MODEL_CORNERS]
+    model_lines = model_figures(logs)
     note = f"Typed out by tools/datasheet.py from `{RUN}` (verdict {report['verdict']}). {sources()}"
     cell_note = ("The drawn cells, each from its own `signoff run signoff/CELL.toml` on the layout "
                  "(DRC, LVS, extraction and its one row):")
@@ -150,6 +201,11 @@ def main():
     replace(ROOT / "doc/datasheet.rst", ".. results begin", ".. results end",
             "\n" + note.replace("`", "``") + "\n\n" + rst(lines) + "\n\n" + cell_note.replace("`", "``") + "\n\n"
             + rst(cells, CELL_HEADINGS) + "\n")
+    model_note = (f"Typed out by tools/datasheet.py from the model bench's runs in ``{RUN}``, at each corner's "
+                  "own input with 10 mA and 10 mOhm of ESR. A path's share is its current into VOUT against the "
+                  "sum of all paths, before the loop.")
+    replace(ROOT / "doc/datasheet.rst", ".. model begin", ".. model end",
+            "\n" + model_note + "\n\n" + rst(model_lines, MODEL_HEADINGS) + "\n")
 
 
 if __name__ == "__main__":

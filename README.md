@@ -13,8 +13,13 @@ The error amplifier, the feedforward driver and the pass device are drawn in
 Magic, and the regulator's sign-off simulates them from their extracted
 layouts, with the other cells on the schematic. A soft start on the reference
 and a current limit on the amplifier's output stage hold the input current
-under 50 mA however the input, the reference and the bias arrive. The Python
-model and the last open rows are listed in `signoff/pending`.
+under 50 mA however the input, the reference and the bias arrive. A Python
+model in `model/`, with its parameters fitted to block simulations at each
+corner, splits the supply rejection into its paths and gives the output noise
+and spread; it agrees with the extracted regulator within 0.2 dB at 100 kHz.
+It also shows that the body feedforward adds no measurable rejection today,
+because the well clamp holds the well to VIN (see the datasheet). The rows
+still open are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -144,9 +149,13 @@ The drawn cells, each from its own `signoff run signoff/CELL.toml` on the layout
 
 The main curves at typical (2.5 V, 27 C) with the three drawn cells extracted, from `make plots`:
 
-| output against input | supply rejection | load step 0.1 to 10 mA |
+| output against input | load step 0.1 to 10 mA | supply rejection, transistors and model |
 |---|---|---|
-| ![VOUT against VIN](doc/plots/vout_vs_vin.png) | ![PSRR](doc/plots/psrr.png) | ![load step](doc/plots/load_step.png) |
+| ![VOUT against VIN](doc/plots/vout_vs_vin.png) | ![load step](doc/plots/load_step.png) | ![PSRR](doc/plots/psrr_model.png) |
+
+| line steps with the well | start-up with the well | output noise, model |
+|---|---|---|
+| ![line steps](doc/plots/line_well.png) | ![start-up](doc/plots/startup_well.png) | ![noise](doc/plots/noise.png) |
 
 The drawn cells, from `make layout-plots`:
 
@@ -167,6 +176,8 @@ module.
 make typical    # netlists the cells and runs every regulator bench at typical, printing its figures
 make test       # runs the project's own tests
 make rules      # our own LU.b and wide-metal spacing measurement on each drawn cell
+make plots      # the datasheet curves at typical, the model's among them
+make psrr-sweep # the model's PSRR over line, load and corner against the transistors (about 4 minutes on 3 cores)
 ```
 
 `make typical` exits non-zero while a row it runs is missed (today the load
@@ -189,6 +200,7 @@ runs `make test` and prints the pending list.
 | `layout/` | one Magic script per drawn cell, with shared drawing helpers in `layout/lib/`; GDS and extraction are written under `build/` |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
 | `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches, its OpenROAD flow script |
+| `model/` | the Python model, its block decks, its command bench and the PSRR sweep (`make psrr-sweep`) |
 | `ldo_tools/` | our own measurements (tone amplitude, Tian loop gain, phase margin) and plots |
 | `tools/` | divider typer, datasheet typer, finger merger, rule measurement, layout pictures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
