@@ -22,7 +22,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .measure import MeasureError  # noqa: E402
-from .wrdata import read_complex, read_real  # noqa: E402
+from .wrdata import numeric_rows, read_complex, read_real  # noqa: E402
 
 FIGURE_SIZE = (4.0, 3.0)
 DPI = 100
@@ -62,22 +62,7 @@ def read_table(path, header):
     if not first.startswith("#") or tuple(first[1:].split()) != header:
         raise MeasureError(f"{path}:1: header {first!r}, expected '# {' '.join(header)}'")
 
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value not finite: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows")
-
-    table = np.array(rows)
+    table = numeric_rows(path, enumerate(lines[1:], 2), len(header))
     frequency = table[:, 0]
     if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
         raise MeasureError(f"{path}: frequency is not positive and strictly rising")

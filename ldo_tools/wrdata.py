@@ -8,26 +8,31 @@ import numpy as np
 from .measure import MeasureError
 
 
+def numeric_rows(path, numbered_lines, columns):
+    """Rows of exactly columns finite numbers, from (line number, text) pairs."""
+    rows = []
+    for number, line in numbered_lines:
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value not finite: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows")
+    return np.array(rows)
+
+
 def _rows(path, columns):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    rows = []
     with path.open() as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if len(fields) != columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: value not finite: {line.strip()!r}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows")
-    return np.array(rows)
+        return numeric_rows(path, enumerate(handle, 1), columns)
 
 
 def _one_scale(path, table, stride):
