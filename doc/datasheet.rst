@@ -158,11 +158,16 @@ Every figure below is worst case over the corners its row runs at (tt 2.5 V
 27 C; slow ss 1.6 V -40 C with wcs passives; fast ff 3.3 V 125 C with bcs
 passives). The note above each table says which cells were simulated from
 their layouts and which from the schematic, where the remaining cells carry
-estimated wire loads.
+estimated wire loads. The source column says where a figure comes from:
+``transistors`` is the whole regulator in ngspice with the drawn cells
+extracted, ``model`` is the Python model fitted to block simulations of the
+same cells at the same corner, ``RTL`` is the sequencer in Icarus and ``flow``
+is its OpenROAD run. The second table gives each drawn cell's area from its
+layout and the total. Stretch rows are reported and gate nothing.
 
 .. results begin
 
-Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict OPEN). ldo_ea, ldo_pass, ldo_bff are simulated from their layouts' extraction (capacitance only, parallel fingers merged) and ldo_softstart, ldo_divider, ldo_bias, ldo_sink, ldo_comp from the schematic. The model is not built yet.
+Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict OPEN). ldo_ea, ldo_pass, ldo_bff are simulated from their layouts' extraction (capacitance only, parallel fingers merged) and ldo_softstart, ldo_divider, ldo_bias, ldo_sink, ldo_comp from the schematic. The model takes its parameters from the same cells at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -172,415 +177,577 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - limit
      - worst today
      - where
+     - source
+     - bench
      - status
    * - selftest_typical
      - self-test pass bit at the typical corner
      - at least 1
      - 1
      - tt
+     - transistors
+     - selftest
      - met
    * - selftest_pass
      - self-test pass bit, test mode on, 1 MHz clock
      - at least 1
      - 1
      - tt
+     - transistors
+     - selftest
      - met
    * - selftest_cycles
      - clock cycles from reset release to the pass bit
      - at most 100 cycles
      - 73.5 cycles
-     - fast
+     - tt
+     - transistors
+     - selftest
      - met
    * - vout_low
      - lowest output over the line and load range, 1.20 V less 2%
      - at least 1.176 V
      - 1.193 V
      - tt sample 25
+     - transistors
+     - line_load
      - met
    * - vout_high
      - highest output over the line and load range, 1.20 V plus 2%
      - at most 1.224 V
      - 1.206 V
      - tt sample 13
+     - transistors
+     - line_load
      - met
    * - vout_low_mismatch
      - lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners
      - at least 1.176 V
      - 1.191 V
      - fast sample 25
+     - transistors
+     - line_load
      - met
    * - vout_high_mismatch
      - highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners
      - at most 1.224 V
      - 1.209 V
      - fast sample 13
+     - transistors
+     - line_load
      - met
    * - dropout
      - dropout at 10 mA, at both ends of the temperature range
      - at most 300 mV
      - 127.1 mV
      - slow temp=125
+     - transistors
+     - dropout
      - met
    * - undershoot
      - output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends
      - at most 40 mV
      - 12.17 mV
      - fast esr=0.01
+     - transistors
+     - load_step
      - met
    * - phase_margin
      - regulation loop phase margin
      - at least 50 deg
      - 51.77 deg
      - slow esr=0.01 iload=0.01 vdd=3.3
+     - transistors
+     - loop
      - met
    * - psrr_100k
      - supply rejection at 100 kHz from a 20 mV tone, 10 mA load
      - at least 40 dB
      - 48.23 dB
      - fast vdd=2.5
+     - transistors
+     - psrr
      - met
    * - well_forward_tone
      - most forward bias of the pass n-well against the higher of VIN and VOUT during the tone
      - at most 50 mV
      - 4.37 mV
      - fast vdd=2.5
+     - transistors
+     - psrr
      - met
    * - well_forward_startup
      - most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down
      - at most 50 mV
      - 280.4 mV
      - slow iload=0.0001
+     - transistors
+     - startup
      - open
    * - quiescent
      - ground current with test mode off, from a transient
      - at most 60 uA
      - 55.25 uA
      - tt iload=0.01 vdd=1.6
+     - transistors
+     - iq
      - met
    * - startup_overshoot
      - output overshoot above 1.20 V during start-up
      - at most 5 %
      - 0.6046 %
      - tt iload=0.0001
+     - transistors
+     - startup
      - met
    * - startup_settled_low
      - output 100 us after the ramp ends, 1.20 V less 2%
      - at least 1.176 V
      - 1.195 V
      - fast iload=0.01
+     - transistors
+     - startup
      - met
    * - startup_settled_high
      - output 100 us after the ramp ends, 1.20 V plus 2%
      - at most 1.224 V
      - 1.208 V
      - fast iload=0.0001
+     - transistors
+     - startup
      - met
    * - model_agreement
      - model PSRR at 100 kHz against the transistor-level figure
      - at most 3 dB
-     - there is no [[bench]] named model yet
-     - 
-     - open
+     - 0.1107 dB
+     - tt
+     - model
+     - model
+     - met
    * - logic_bench
      - self-checking bench failures around the analog model
      - at most 0
      - 0
      - tt
+     - RTL
+     - logic
      - met
    * - logic_reset
      - outputs unknown after reset in Icarus
      - at most 0
      - 0
      - tt
+     - RTL
+     - reset
      - met
    * - flow_routed
      - violations after detailed routing
      - at most 0
      - 0
      - tt
+     - flow
+     - flow
      - met
    * - flow_derate
      - timing derate applied at both corners
      - at least 5 %
      - 5 %
      - tt
+     - flow
+     - flow
      - met
    * - flow_slack_slow
      - worst setup or hold slack at the slow corner
      - at least 0 ns
      - 0.3801 ns
      - tt
+     - flow
+     - flow
      - met
    * - flow_slack_fast
      - worst setup or hold slack at the fast corner
      - at least 0 ns
      - 0.0995 ns
      - tt
+     - flow
+     - flow
      - met
    * - vout_low_corners
      - lowest output over the line and load range, nominal devices
      - at least 1.176 V
      - 1.193 V
      - fast
+     - transistors
+     - line_load
      - met
    * - vout_high_corners
      - highest output over the line and load range, nominal devices
      - at most 1.224 V
      - 1.207 V
      - fast
+     - transistors
+     - line_load
      - met
    * - load_regulation
      - output change from 0.1 to 10 mA at 2.5 V input
      - at most 6 mV
      - 11.93 mV
      - fast
+     - transistors
+     - line_load
      - open
    * - ea_supply_rejection
      - stage-one output against VIN at 100 kHz
      - at most -30 dB
      - -33.4 dB
      - fast vdd=2.5
+     - transistors
+     - psrr
      - met
    * - ea_margin_light
      - least saturation margin in the error amplifier at 0.1 mA
      - at least 50 mV
      - 100.3 mV
      - fast
+     - transistors
+     - ea_headroom
      - met
    * - ea_margin_full
      - least saturation margin in the error amplifier at 10 mA
      - at least 50 mV
      - 112 mV
      - slow
+     - transistors
+     - ea_headroom
      - met
    * - dropout_gate
      - pass gate at the 24 mV dropout point
      - at most 0.1 V
      - 0.02912 V
      - fast temp=125
+     - transistors
+     - dropout
      - met
    * - well_forward_low_tone
      - forward bias of the pass n-well with a 20 mV tone on 1.6 V
      - at most 50 mV
      - 4.07 mV
      - fast
+     - transistors
+     - well
      - met
    * - well_forward_low_rise
      - forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us
      - at most 50 mV
      - 4.271 mV
      - fast
+     - transistors
+     - well
      - met
    * - line_step_excursion
      - output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band
      - at most 24 mV
      - 6.693 mV
      - fast
+     - transistors
+     - line_step
      - met
    * - line_step_well
      - forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA
      - at most 50 mV
      - 9.608 mV
      - slow
+     - transistors
+     - line_step
      - met
    * - nobias_well_forward
      - forward bias of the pass n-well on the ramp down with IBIAS cut as it begins
      - at most 50 mV
      - 29.88 mV
      - slow iload=0.01
+     - transistors
+     - startup_nobias
      - met
    * - inrush_vref_peak
      - peak input current while VREF steps from 0 to 1.0 V in 1 us
      - at most 50 mA
      - 30.68 mA
      - fast iload=0.01
+     - transistors
+     - inrush_vref
      - met
    * - inrush_bias_peak
      - peak input current when IBIAS arrives 150 us after the input
      - at most 50 mA
      - 30.68 mA
      - fast iload=0.01
+     - transistors
+     - inrush_bias
      - met
    * - startup_inrush
      - peak input current on the 100 us ramp up
      - at most 50 mA
      - 28.9 mA
      - fast iload=0.01
+     - transistors
+     - startup
      - met
    * - brownout_inrush
      - peak input current once the input returns from 1.0 to 3.3 V in 1 us, 10 mA
      - at most 50 mA
      - 32.79 mA
      - fast
+     - transistors
+     - brownout
      - met
    * - brownout_well
      - forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA
      - at most 50 mV
      - 42.63 mV
      - slow
+     - transistors
+     - brownout
      - met
    * - short_held
      - input current with the output shorted through 1 Ohm, once the limit holds
      - at most 50 mA
      - 31.05 mA
      - fast
+     - transistors
+     - short
      - met
    * - short_release
      - peak input current after an output short is released
      - at most 50 mA
      - 31.04 mA
      - fast
+     - transistors
+     - short
      - met
    * - short_well
      - forward bias of the pass n-well through an output short and its release
      - at most 50 mV
      - 27.74 mV
      - fast
+     - transistors
+     - short
      - met
    * - selftest_sink_low_min
      - sink current in a low phase of the self-test
      - at least 0.09 mA
      - 0.09678 mA
      - slow
+     - transistors
+     - selftest
      - met
    * - selftest_sink_low_max
      - sink current in a low phase of the self-test
      - at most 0.11 mA
      - 0.1052 mA
      - fast
+     - transistors
+     - selftest
      - met
    * - selftest_sink_high_min
      - sink current in a high phase of the self-test
      - at least 4.5 mA
      - 4.866 mA
      - slow
+     - transistors
+     - selftest
      - met
    * - selftest_sink_high_max
      - sink current in a high phase of the self-test
      - at most 5.5 mA
      - 5.176 mA
      - fast
+     - transistors
+     - selftest
      - met
    * - selftest_detect_high
      - WIN_HI asserts while 5 mA is pushed into VOUT
      - at least 1
      - 1
      - tt
+     - transistors
+     - selftest_detect
      - met
    * - selftest_detect_low
      - WIN_LO asserts while the input sags to 1.0 V
      - at least 1
      - 1
      - tt
+     - transistors
+     - selftest_detect
      - met
    * - selftest_detect_done
      - the sequence still completes after excursions
      - at least 1
      - 1
      - tt
+     - transistors
+     - selftest_detect
      - met
    * - selftest_detect_fails
      - pass bit after excursions above and below the window
      - at most 0
      - 0
      - tt
+     - transistors
+     - selftest_detect
      - met
    * - sink_edge
      - 10-90 % edge of the sink current, worst of the 0.1 to 5 mA steps both ways
      - at most 500 ns
      - 280.1 ns
      - fast
+     - transistors
+     - sink
      - met
    * - sink_settle
      - time from a SINK_HI edge until the current stays within 10 % of its final value
      - at most 2 us
      - 0.3332 us
      - fast
+     - transistors
+     - sink
      - met
    * - sink_low_min
      - sink current with SINK_HI low, 0.1 mA less 10 %
      - at least 0.09 mA
      - 0.09678 mA
      - slow
+     - transistors
+     - sink
      - met
    * - sink_low_max
      - sink current with SINK_HI low, 0.1 mA plus 10 %
      - at most 0.11 mA
      - 0.1052 mA
      - fast
+     - transistors
+     - sink
      - met
    * - sink_high_min
      - sink current with SINK_HI high, 5 mA less 10 %
      - at least 4.5 mA
      - 4.866 mA
      - slow
+     - transistors
+     - sink
      - met
    * - sink_high_max
      - sink current with SINK_HI high, 5 mA plus 10 %
      - at most 5.5 mA
      - 5.176 mA
      - fast
+     - transistors
+     - sink
      - met
    * - sink_bias_dip
      - largest dip of NB while the sink steps
      - at most 5 %
      - 0.0008658 %
      - slow
+     - transistors
+     - sink
      - met
    * - sink_off
      - sink current with TM_EN low, SINK_HI low and high
      - at most 1 uA
      - 0.01581 uA
      - fast
+     - transistors
+     - sink
      - met
    * - window_trip_high_low
      - VOUT at which WIN_HI rises, 1.236 V less 6 mV
      - at least 1.23 V
      - 1.232 V
-     - slow sample 19
+     - slow sample 4
+     - transistors
+     - window
      - met
    * - window_trip_high_high
      - VOUT at which WIN_HI rises, 1.236 V plus 6 mV
      - at most 1.242 V
      - 1.237 V
-     - tt sample 22
+     - tt sample 20
+     - transistors
+     - window
      - met
    * - window_trip_low_low
      - VOUT at which WIN_LO falls, 1.164 V less 6 mV
      - at least 1.158 V
-     - 1.161 V
-     - slow sample 5
+     - 1.162 V
+     - slow sample 18
+     - transistors
+     - window
      - met
    * - window_trip_low_high
      - VOUT at which WIN_LO falls, 1.164 V plus 6 mV
      - at most 1.17 V
-     - 1.165 V
-     - fast sample 18
+     - 1.166 V
+     - fast sample 5
+     - transistors
+     - window
      - met
    * - window_hysteresis_min
      - comparator hysteresis referred to VOUT, smaller of the two
      - at least 1 mV
      - 3.157 mV
      - slow
+     - transistors
+     - window
      - met
    * - window_hysteresis_max
      - comparator hysteresis referred to VOUT, larger of the two
      - at most 5 mV
      - 4.054 mV
      - fast
+     - transistors
+     - window
      - met
    * - window_off
      - WIN_HI or WIN_LO above DVDD/2 with TM_EN low
      - at most 0
      - 0
      - tt
+     - transistors
+     - window
      - met
    * - window_fail_safe
      - both outputs read out of window once IBIAS is cut in test mode
      - at least 1
      - 1
      - tt
+     - transistors
+     - window
      - met
+   * - model_vout_nominal
+     - nominal output from the model at 10 mA and the corner's input, (VREF + systematic offset) / beta
+     - at least 1.1915 V and at most 1.2005 V
+     - 1.195 V
+     - fast
+     - model
+     - model
+     - met
+   * - psrr_100k_model
+     - supply rejection at 100 kHz from the model
+     - at least 50 dB
+     - 47.72 dB
+     - slow
+     - model
+     - model
+     - stretch, not met
+   * - noise_model
+     - output noise 10 Hz to 100 kHz from the model, built from .noise
+     - at most 60 uVrms
+     - 37.14 uVrms
+     - fast
+     - model
+     - model
+     - stretch, met
 
 The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layout (DRC, LVS, extraction and its one row):
 
@@ -652,19 +819,118 @@ block at the corner with its real neighbours as loads, fits the parameters,
 runs the model and runs the whole regulator's AC at the same point beside it.
 
 .. model begin
+
+Typed out by tools/datasheet.py from the model bench's runs in ``signoff run signoff/ldo.toml``, at each corner's own input with 10 mA and 10 mOhm of ESR. A path's share is its current into VOUT against the sum of all paths, before the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - PSRR at 100 kHz, model (dB)
+     - 49.3
+     - 47.7
+     - 49.0
+   * - PSRR at 100 kHz, transistors (dB)
+     - 49.2
+     - 47.6
+     - 48.9
+   * - model against transistors (dB)
+     - 0.11
+     - 0.13
+     - 0.11
+   * - share of the body feedforward (dB)
+     - -0.005
+     - -0.015
+     - -0.004
+   * - well per volt on VIN at 100 kHz (k)
+     - 1.0004
+     - 0.9989
+     - 1.0003
+   * - path: VIN into VREF_SS (dB)
+     - -2.7
+     - -4.5
+     - -2.9
+   * - path: VIN into FB (dB)
+     - -9.1
+     - -9.3
+     - -10.7
+   * - path: gate against VIN through the mirror (dB)
+     - -14.2
+     - -15.6
+     - -12.7
+   * - path: amplifier's own supply (dB)
+     - -27.6
+     - -22.2
+     - -27.1
+   * - path: gds (dB)
+     - -31.8
+     - -17.8
+     - -30.7
+   * - path: gmb with the injection (dB)
+     - -50.4
+     - -51.8
+     - -49.1
+   * - output noise, 10 Hz to 100 kHz (uVrms)
+     - 31.2
+     - 27.0
+     - 37.1
+   * - of it, the soft start (uVrms)
+     - 23.6
+     - 19.9
+     - 28.4
+   * - of it, the amplifier (uVrms)
+     - 18.3
+     - 16.3
+     - 21.8
+   * - of it, the divider (uVrms)
+     - 8.9
+     - 8.2
+     - 9.8
+   * - of it, the well (uVrms)
+     - 0.03
+     - 0.02
+     - 0.05
+   * - nominal output (V)
+     - 1.1963
+     - 1.1962
+     - 1.1951
+   * - output spread from offset and divider mismatch, sigma (mV)
+     - 1.34
+     - 1.37
+     - 1.31
+   * - line regulation, 1.6 to 3.3 V (mV)
+     - 1.54
+     - 1.34
+     - 1.99
+   * - load regulation, 0.1 to 10 mA (mV)
+     - 7.00
+     - 4.94
+     - 11.83
+   * - phase margin, ESR 10 mOhm (deg)
+     - 59.2
+     - 54.4
+     - 69.1
+   * - phase margin, ESR 100 mOhm (deg)
+     - 80.0
+     - 77.2
+     - 84.0
+
 .. model end
 
-The model agrees with the extracted transistors within 0.2 dB at 100 kHz at
-every corner, and the PSRR sweep over line and load (``make psrr-sweep``,
-recorded in ``doc/psrr_sweep.rst``) agrees within 2.1 dB from 10 Hz to
-10 MHz at all 27 points.
+In ``signoff run signoff/ldo.toml`` the model agrees with the extracted
+transistors within 0.2 dB at 100 kHz at every corner, and the PSRR sweep over
+line and load (``make psrr-sweep``, recorded in ``doc/psrr_sweep.rst``) agrees
+within 2.1 dB from 10 Hz to 10 MHz at all 27 points.
 
 The body feedforward gives no measurable share of the rejection today. At
 100 kHz the well follows VIN within 0.2 %, so the gmb path lies about 50 dB
 under the total. The cause is the clamp. Its comparator's mirror leg MPX is fed
 from NW and draws 1.2 uA there, while the 140 kOhm tie to VIN carries only
 28 nA, so the clamp MCL conducts at its trip point in steady state (NW sits
-3.9 mV under VIN) and its loop holds the well to VIN at 100 kHz. These three
+3.9 mV under VIN) and its loop holds the well to VIN at 100 kHz. These two
 currents and the well's level come from the model bench's driver deck at tt,
 run by hand with a probe on MPX's source. With MCL's gate tied to VIN in the
 same deck, k rises to 1.04 at 100 kHz, but the well falls 113 mV under VIN at
@@ -673,7 +939,7 @@ comparator fed from elsewhere and a tie that carries the well's DC current
 without the clamp. That is later work, and until then the rejection must not
 be credited to the feedforward.
 
-The floor near 49 dB at 100 kHz is set by VIN reaching VREF_SS, and next by
+The floor of 48 to 49 dB at 100 kHz is set by VIN reaching VREF_SS, and next by
 VIN reaching FB. Raising it needs those two nodes shielded from VIN (a cascode
 between the input pair and its loads, or more capacitance on VREF_SS) rather
 than a stronger injection. The stretch row psrr_100k_model (50 dB) is not met

@@ -71,3 +71,34 @@ def test_model_table_refuses_a_garbled_figure(tmp_path):
 def test_model_table_refuses_a_missing_run(tmp_path):
     with pytest.raises(SystemExit, match="did not run"):
         datasheet.model_figures([MODEL_LOG, tmp_path / "absent.log"])
+
+
+# stretch rows come as notes in the report
+
+SPECS = {"gain": {"figure": "ac.gain_db", "min": 50, "unit": "dB", "about": "gain"},
+         "noise": {"figure": "model.noise_uvrms", "max": 60, "unit": "uVrms", "stretch": True, "about": "noise"},
+         "psrr": {"figure": "model.psrr_db", "min": 50, "unit": "dB", "stretch": True, "about": "psrr"}}
+
+
+def report_with(notes):
+    return {"checks": {"spec": {"items": [{"name": "gain", "status": "pass", "text": "55 dB (at least 50) at tt"}],
+                                "notes": notes}}}
+
+
+def test_stretch_rows_join_the_table_with_their_status():
+    report = report_with([
+        "stretch row psrr, missed on the schematic: 47.7 dB (at least 50) at slow; 3 values from 47.7 to 49.3",
+        "stretch row noise, met on the schematic: 37.1 uVrms (at most 60) at fast; 3 values from 27 to 37.1",
+        "note that is no row"])
+    lines = {line[0]: line for line in datasheet.table_rows(report, SPECS)}
+    assert lines["psrr"][3:5] == ("47.7 dB", "slow")
+    assert lines["psrr"][-1] == "stretch, not met"
+    assert lines["noise"][-1] == "stretch, met"
+    assert lines["noise"][5:7] == ("model", "model")
+    assert lines["gain"][-1] == "met"
+
+
+def test_stretch_row_without_a_figure_stops_the_table():
+    report = report_with(["stretch row noise, met on the schematic: 37.1 uVrms (at most 60) at fast"])
+    with pytest.raises(SystemExit, match="psrr"):
+        datasheet.table_rows(report, SPECS)

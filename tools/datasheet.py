@@ -51,10 +51,28 @@ def rows():
     return found
 
 
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed) on the \w+: (?P<text>.+)$")
+
+
+def stretch_items(report, specs):
+    """Stretch rows, which the report prints as notes, in the form of its items."""
+    found = {}
+    for note in report["checks"]["spec"].get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            found[match["name"]] = {"name": match["name"], "text": match["text"],
+                                    "status": "pass" if match["status"] == "met" else "fail"}
+    missing = [name for name, row in specs.items() if row.get("stretch") and name not in found]
+    if missing:
+        raise SystemExit(f"datasheet: the report prints no figure for stretch row {', '.join(missing)}")
+    return list(found.values())
+
+
 def table_rows(report, specs):
     items = report["checks"]["spec"]["items"]
     if not items:
         raise SystemExit("datasheet: the report has no spec items")
+    items = items + stretch_items(report, specs)
     lines = []
     for item in items:
         row = specs.get(item["name"])
@@ -70,7 +88,7 @@ def table_rows(report, specs):
                              for key, word in (("min", "at least"), ("max", "at most")) if key in row)
         status = {"pass": "met", "fail": "open" if item.get("pending") else "missed"}.get(item["status"], item["status"])
         if row.get("stretch"):
-            status = "stretch, " + status
+            status = "stretch, " + ("met" if item["status"] == "pass" else "not met")
         bench = row["figure"].split(".")[0]
         lines.append((item["name"], row.get("about", ""), limit, today, where, SOURCES.get(bench, "transistors"),
                       bench, status))
