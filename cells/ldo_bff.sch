@@ -51,9 +51,11 @@ the selector is too slow} 940 -202 0 0 0.15 0.15 {}
 T {DC tie to VIN once VIN leads
 VOUT by a threshold,
 no bias needed} 1340 -202 0 0 0.15 0.15 {}
-T {about 140 kOhm, so the
-injection sets the well
-above 0.4 MHz} 1140 180 0 0 0.15 0.15 {}
+T {about 140 kOhm. Meant to let
+the injection set the well above
+0.4 MHz, but it cannot carry
+MPX's 1.2 uA, so the clamp
+conducts and holds the well} 1140 180 0 0 0.15 0.15 {}
 T {pulls the well up to VIN,
 and carries the pass well
 current at 30 mA and 3.3 V} 1500 48 0 0 0.15 0.15 {}
@@ -66,8 +68,9 @@ and selector feed VOUT from VIN
 at light load. Weak, so the
 rising crossing still clamps} 1855 -140 0 0 0.15 0.15 {}
 T {holds CLG a threshold
-below CLP, the clamp
-just off} 2400 -90 0 0 0.15 0.15 {}
+below CLP, so the clamp
+is at its threshold
+when CLP is at VIN} 2400 -90 0 0 0.15 0.15 {}
 T {1.25 times MPY, trips about
 8 mV above the well. Fed
 from NW so that MCL stays

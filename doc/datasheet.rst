@@ -97,10 +97,12 @@ scales with load.
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 140 kOhm tie to VIN sets NW at DC while VIN leads by a threshold, so the
-  injection below still moves it at 100 kHz;
-* a clamp from VIN, held just below its threshold and driven by a comparator
-  with about 8 mV of offset, catches fast input edges, and 4.7 pF from NW to
+* a 140 kOhm tie to VIN was meant to set NW at DC while VIN leads by a
+  threshold, so that the injection below could still move it at 100 kHz.
+  It carries only 28 nA, far less than the 1.2 uA that the clamp's comparator
+  draws from NW, so in steady state the clamp sets the well instead;
+* a clamp from VIN, driven by a comparator with about 8 mV of offset, holds
+  NW a few mV under VIN and catches fast input edges, and 4.7 pF from NW to
   VIN carries the well over the steepest ones;
 * a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
   VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the

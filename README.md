@@ -16,7 +16,8 @@ and a current limit on the amplifier's output stage hold the input current
 under 50 mA however the input, the reference and the bias arrive. A Python
 model in `model/`, with its parameters fitted to block simulations at each
 corner, splits the supply rejection into its paths and gives the output noise
-and spread; it agrees with the extracted regulator within 0.2 dB at 100 kHz.
+and spread; in `signoff run signoff/ldo.toml` it agrees with the extracted
+regulator within 0.2 dB at 100 kHz.
 It also shows that the body feedforward adds no measurable rejection today,
 because the well clamp holds the well to VIN (see the datasheet). The rows
 still open are listed in `signoff/pending`.
