@@ -17,9 +17,32 @@ ribias ibias 0 100meg
 set num_threads=1
 save v(vout) i(vvin)
 tran 50n 320u
+* A failed meas keeps the value it had, so each starts from a value it
+* cannot return and is printed only if its measure ran.
+let peak_ma = -1e9
+let final_v = -1
+let settle_at = -1
+let band_end = 1
 let input_ma = -1000 * i(vvin)
 meas tran peak_ma max input_ma from=20u to=320u
 meas tran final_v find v(vout) at=320u
-print peak_ma final_v
+
+* start-up time from the reference's step until VOUT stays within 2 % of 1.20 V
+let band = abs(v(vout) - 1.2) - 0.024
+meas tran settle_at when band=0 cross=last from=20u to=320u
+meas tran band_end find band at=320u
+
+if peak_ma > -1e9
+  print peak_ma
+end
+if final_v > -1
+  print final_v
+end
+if settle_at > 20e-6 & band_end < 0
+  let settle_2pct_us = 1e6 * (settle_at - 20e-6)
+  print settle_2pct_us
+else
+  echo "inrush_vref: VOUT does not stay within 2 % by 320 us"
+end
 .endc
 .end

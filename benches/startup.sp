@@ -11,9 +11,17 @@ set num_threads=1
 save v(vin) v(vout) v(xdut.xcore.nw) i(vvin)
 tran 50n 320u
 wrdata startup.txt v(vin) v(vout) v(xdut.xcore.nw) i(vvin)
+
+* A failed meas keeps the value it had, so each starts from a value it
+* cannot return, and a figure is printed only from measures that ran.
+let settled_v = -1
+let peak = -1
+let inrush_ma = -1e9
+let forward_max = -1e9
+let settle_at = -1
+let band_end = 1
 meas tran settled_v find v(vout) at=200u
 meas tran peak max v(vout) from=0 to=200u
-let overshoot_pct = 100 * (peak - settled_v) / settled_v
 
 * input current, the in-rush of the ramp up
 let input_ma = -1000 * i(vvin)
@@ -23,7 +31,28 @@ meas tran inrush_ma max input_ma from=0 to=200u
 let higher = (v(vin) + v(vout) + abs(v(vin) - v(vout))) / 2
 let forward = higher - v(xdut.xcore.nw)
 meas tran forward_max max forward from=0 to=320u
-let well_forward_mv = 1000 * forward_max
-print overshoot_pct inrush_ma well_forward_mv
+
+* start-up time from the ramp's start until VOUT stays within 2 % of 1.20 V
+let band = abs(v(vout) - 1.2) - 0.024
+meas tran settle_at when band=0 cross=last from=0 to=200u
+meas tran band_end find band at=200u
+
+if settled_v > 0 & peak > 0
+  let overshoot_pct = 100 * (peak - settled_v) / settled_v
+  print overshoot_pct
+end
+if inrush_ma > -1e9
+  print inrush_ma
+end
+if forward_max > -1e9
+  let well_forward_mv = 1000 * forward_max
+  print well_forward_mv
+end
+if settle_at > 0 & band_end < 0
+  let settle_2pct_us = 1e6 * settle_at
+  print settle_2pct_us
+else
+  echo "startup: VOUT does not stay within 2 % before the ramp down"
+end
 .endc
 .end

@@ -13,10 +13,13 @@ which is still saturated when VOUT passes 1.04 V, brings VOUT into regulation
 on the limited current before the limit goes.} 820 -490 0 0 0.2 0.2 {}
 T {about 4 MOhm, no DC current,
 so VREF_SS equals VREF} 2010 -60 0 0 0.15 0.15 {}
-T {about 10 pF, 40 us with RSS,
-so the loop catches the output
-before the limit lets go} 2400 200 0 0 0.15 0.15 {}
-T {empties CSS, long for
+T {CSS1 to CSS8, about 10 pF together,
+40 us with RSS, so the loop catches
+the output before the limit lets go.
+Eight 29 um squares, because one
+cap_cmim stops at 8 pF and our
+layouts keep it under 30 um a side} 2240 430 0 0 0.15 0.15 {}
+T {empties CSS1 to CSS8, long for
 low leakage at 125 C} 2010 130 0 0 0.15 0.15 {}
 T {about 5 MOhm pull-up,
 0.7 uA at 3.3 V} 1780 -260 0 0 0.15 0.15 {}
@@ -181,6 +184,28 @@ N 2200 -70 2200 -120 {lab=VREF}
 C {devices/lab_pin.sym} 2200 -120 1 0 {name=l18 sig_type=std_logic lab=VREF}
 N 2200 -10 2200 70 {lab=VREF_SS}
 N 2200 40 2680 40 {lab=VREF_SS}
-C {sg13g2_pr/cap_cmim.sym} 2380 150 0 0 {name=CSS model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-N 2380 120 2380 40 {lab=VREF_SS}
-N 2380 180 2380 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2240 150 0 0 {name=CSS1 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2240 120 2240 40 {lab=VREF_SS}
+N 2240 180 2240 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2300 150 0 0 {name=CSS2 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2300 120 2300 40 {lab=VREF_SS}
+N 2300 180 2300 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2360 150 0 0 {name=CSS3 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2360 120 2360 40 {lab=VREF_SS}
+N 2360 180 2360 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2420 150 0 0 {name=CSS4 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2420 120 2420 40 {lab=VREF_SS}
+N 2420 180 2420 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2480 150 0 0 {name=CSS5 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2480 120 2480 40 {lab=VREF_SS}
+N 2480 180 2480 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2540 150 0 0 {name=CSS6 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2540 120 2540 40 {lab=VREF_SS}
+N 2540 180 2540 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2600 150 0 0 {name=CSS7 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2600 120 2600 40 {lab=VREF_SS}
+N 2600 180 2600 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2660 150 0 0 {name=CSS8 model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+N 2660 120 2660 40 {lab=VREF_SS}
+N 2660 180 2660 400 {lab=VSS}
+N 2380 400 2660 400 {lab=VSS}

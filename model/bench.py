@@ -215,10 +215,10 @@ def parameters(divider, amplifier, driver, pass_device, reference):
     errors = {
         "beta": fit.block_response(params, "beta", divider["frequency"], divider["beta_response"], 1, 1),
         "f_in": fit.block_response(params, "f_in", divider["frequency"], divider["feedback_per_vin"], 1, 2),
-        "a1": fit.block_response(params, "a1", frequency, amplifier["stage_one"], 1, 2),
         "a2": fit.block_response(params, "a2", frequency, amplifier["stage_two"], 1, 2),
         "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 2, 2),
     }
+    errors["a1"], params["a1_doublet_hz"] = fit.shaped_response(params, "a1", frequency, amplifier["stage_one"], 1, 2)
     s = equations.laplace(frequency)
     mirror = amplifier["gate_per_vin"] - equations.stage_two(s, params) * equations.supply_to_stage_one(s, params)
     errors["a_mirror"] = fit.block_response(params, "a_mirror", frequency, mirror, 1, 1)
@@ -342,6 +342,9 @@ def main():
     figures["regulator_op_by_transient"] = int(regulator["op_by_transient"])
     figures["transistor_well_k_100k"] = float(np.abs(np.interp(np.log(AT_FREQUENCY), np.log(regulator["frequency"]), regulator["k"])))
     figures["well_k_100k"] = float(abs(equations.well_injection(equations.laplace(np.array([AT_FREQUENCY])), params)[0]))
+    cancelling = complex(equations.cancelling_k(equations.laplace(np.array([AT_FREQUENCY])), params)[0])
+    figures["k_cancel_100k"] = abs(cancelling)
+    figures["k_cancel_phase_deg"] = float(np.degrees(np.angle(cancelling)))
     figures.update({
         "gm_ms": 1e3 * params["gm"], "gds_ms": 1e3 * params["gds"], "gmb_ms": 1e3 * params["gmb"],
         "pass_current_ma": 1e3 * pass_device["drain"],
@@ -349,9 +352,14 @@ def main():
                                         / (params["gm"] + params["gmb"] + params["gds"]) - 1),
         "stage_one_db": 20 * np.log10(abs(params["a1"])), "stage_two_db": 20 * np.log10(abs(params["a2"])),
         "stage_one_pole_khz": abs(params["a1_poles_hz"][0]) / 1e3,
+        "stage_one_doublet": int(params["a1_doublet_hz"] is not None),
         "gate_pole_khz": abs(params["a2_poles_hz"][0]) / 1e3,
         "nw_v": driver["nw"],
     })
+    if params["a1_doublet_hz"] is not None:
+        zero, pole = params["a1_doublet_hz"]
+        figures["stage_one_doublet_zero_khz"] = zero / 1e3
+        figures["stage_one_doublet_pole_khz"] = pole / 1e3
     for name, error in errors.items():
         figures[f"fit_{name}_error_db"] = error
     write_curves(folder, psrr, tied, regulator, noise_frequency, noise_total)

@@ -20,7 +20,8 @@ def pole_zero(s, gain, zeros_hz=(), poles_hz=()):
 
 
 def stage_one(s, params):
-    """V1 per volt on FB (A1): gain, its pole and the R1 zero."""
+    """V1 per volt on FB (A1): gain, its pole and the R1 zero, and a low-frequency
+    zero and pole pair where the stage's gain is shaped."""
     return pole_zero(s, params["a1"], params["a1_zeros_hz"], params["a1_poles_hz"])
 
 
@@ -123,6 +124,19 @@ def without_feedforward(params):
     tied = dict(params)
     tied.update(k=1.0, k_zeros_hz=(), k_poles_hz=())
     return tied
+
+
+def cancelling_k(s, params):
+    """The well gain k that makes the well path cancel every other path.
+
+    With the well tied (k = 1) the well path carries nothing, so the other
+    paths sum to the tied total I, and -gmb (k - 1) = -I gives k = 1 + I / gmb.
+    It is complex, because the other paths are not in phase with VIN.
+    """
+    tied = sum(path_currents(s, without_feedforward(params)).values())
+    if params["gmb"] == 0:
+        raise ValueError("gmb is zero, so no well gain cancels anything")
+    return 1 + tied / params["gmb"]
 
 
 def path_shares_db(s, params):

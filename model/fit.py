@@ -97,6 +97,43 @@ def pass_conductances(frequency, drain_per_gate, drain_per_well, drain_per_drain
     }
 
 
+def doublet(zeros_hz, poles_hz, separation=1.2):
+    """The lowest pole and the zero nearest it, both real and in the left half plane,
+    as (zero, pole) in Hz; None when the pair is complex, right-half-plane or too
+    close to shape the gain."""
+    real_poles = [pole for pole in poles_hz if not isinstance(pole, complex) and pole > 0]
+    real_zeros = [zero for zero in zeros_hz if not isinstance(zero, complex) and zero > 0]
+    if not real_poles or not real_zeros or min(real_poles) != min(poles_hz, key=abs):
+        return None
+    pole = min(real_poles)
+    zero = min(real_zeros, key=lambda value: abs(np.log(value / pole)))
+    ratio = max(zero / pole, pole / zero)
+    if ratio < separation:
+        return None
+    return zero, pole
+
+
+def shaped_stage(frequency, response, zeros, poles, gain_db=0.5):
+    """Fit of a stage whose gain may be shaped by a low-frequency doublet.
+
+    The response is fitted with zeros and poles, and again with one more of
+    each. The larger fit is kept only where it finds a real doublet and is
+    better by gain_db, so a flat stage falls back to the plain fit. Returns
+    gain, zeros, poles, the error in dB and the doublet or None.
+    """
+    plain = rational(frequency, response, zeros, poles)
+    plain_error = fit_error_db(frequency, response, *plain)
+    try:
+        shaped = rational(frequency, response, zeros + 1, poles + 1)
+        shaped_error = fit_error_db(frequency, response, *shaped)
+    except (FitError, np.linalg.LinAlgError, FloatingPointError):
+        return (*plain, plain_error, None)
+    pair = doublet(shaped[1], shaped[2])
+    if pair is None or not np.isfinite(shaped_error) or shaped_error > plain_error - gain_db:
+        return (*plain, plain_error, None)
+    return (*shaped, shaped_error, pair)
+
+
 def block_response(params, name, frequency, response, zeros, poles):
     """Fit one transfer and store it in params under name, name_zeros_hz and name_poles_hz."""
     gain, zeros_hz, poles_hz = rational(frequency, response, zeros, poles)
@@ -104,3 +141,12 @@ def block_response(params, name, frequency, response, zeros, poles):
     params[f"{name}_zeros_hz"] = zeros_hz
     params[f"{name}_poles_hz"] = poles_hz
     return fit_error_db(frequency, response, gain, zeros_hz, poles_hz)
+
+
+def shaped_response(params, name, frequency, response, zeros, poles):
+    """block_response with a doublet allowed; returns the error and the doublet."""
+    gain, zeros_hz, poles_hz, error, pair = shaped_stage(frequency, response, zeros, poles)
+    params[name] = gain
+    params[f"{name}_zeros_hz"] = zeros_hz
+    params[f"{name}_poles_hz"] = poles_hz
+    return error, pair
