@@ -30,7 +30,8 @@ meas tran final_v find v(vout) at=320u
 * start-up time from the reference's step until VOUT stays within 2 % of 1.20 V
 let band = abs(v(vout) - 1.2) - 0.024
 meas tran settle_at when band=0 cross=last from=20u to=320u
-meas tran band_end find band at=320u
+* inside the band over the last microsecond
+meas tran band_end max band from=319u to=320u
 
 if peak_ma > -1e9
   print peak_ma

@@ -35,7 +35,8 @@ meas tran forward_max max forward from=0 to=320u
 * start-up time from the ramp's start until VOUT stays within 2 % of 1.20 V
 let band = abs(v(vout) - 1.2) - 0.024
 meas tran settle_at when band=0 cross=last from=0 to=200u
-meas tran band_end find band at=200u
+* inside the band over the last microsecond
+meas tran band_end max band from=199u to=200u
 
 if settled_v > 0 & peak > 0
   let overshoot_pct = 100 * (peak - settled_v) / settled_v

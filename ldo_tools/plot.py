@@ -7,6 +7,7 @@
     python3 -m ldo_tools.plot startup_well DATA OUT.png  wrdata of v(vin) v(vout) v(nw) i(vvin), transient
     python3 -m ldo_tools.plot psrr_model DATA OUT.png    psrr_model.txt of the model bench
     python3 -m ldo_tools.plot noise DATA OUT.png         noise_model.txt of the model bench
+    python3 -m ldo_tools.plot psrr_injection DATA OUT.png  psrr_injection.txt of make psrr-injection
 
 Plots that derive a figure print it as `name = value`.
 """
@@ -29,7 +30,9 @@ DPI = 100
 
 PSRR_MODEL_HEADER = ("frequency_hz", "psrr_db", "psrr_no_feedforward_db", "transistor_db")
 NOISE_HEADER = ("frequency_hz", "density_nv_rthz")
+INJECTION_HEADER = ("frequency_hz", "with_injection_db", "without_injection_db")
 PSRR_BAND_HZ = (10.0, 10e6)
+INJECTION_BAND_HZ = (100.0, 10e6)
 NOISE_BAND_HZ = (10.0, 100e3)
 
 # three stacked panels need a smaller font to fit 300 pixels
@@ -234,9 +237,23 @@ def noise(data, out):
     return {"noise_uvrms": total}
 
 
+def psrr_injection(data, out):
+    frequency, injected, plain = read_table(data, INJECTION_HEADER)
+    _spans(data, frequency, INJECTION_BAND_HZ)
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.semilogx(frequency, injected, linewidth=1.2, label="as drawn")
+    axes.semilogx(frequency, plain, linewidth=1.2, linestyle="--", label="CC driven plate on VIN")
+    axes.set_xlim(*INJECTION_BAND_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="best", fontsize=7)
+    _save(figure, out)
+
+
 PLOTS = {"line": line_curve, "psrr": psrr_curve, "step": load_step,
          "line_well": line_well, "startup_well": startup_well,
-         "psrr_model": psrr_model, "noise": noise}
+         "psrr_model": psrr_model, "noise": noise, "psrr_injection": psrr_injection}
 
 
 def main(arguments):

@@ -2,7 +2,7 @@
 PSRR_SWEEP_OUT := build/signoff/psrr_sweep
 PSRR_SWEEP_JOBS ?= 3
 
-.PHONY: psrr-sweep model-test
+.PHONY: psrr-sweep psrr-injection model-test
 
 # signoff sim exits 1 whenever a row misses at one of these points (the model's
 # nominal-output row is set for 10 mA alone), so the loop goes on past it and
@@ -21,3 +21,16 @@ psrr-sweep: setup all
 
 model-test:
 	$(PYTHON) -m pytest -q tests/test_model.py
+
+# the regulator's PSRR at typical as drawn and with the coupling capacitors'
+# driven plate on VIN, from the psrr bench's own deck
+INJECTION_OUT := build/psrr_injection
+INJECTION_RUN := $(INJECTION_OUT)/sim/spec/psrr/tt_vdd_2.5
+
+# signoff sim exits 1 while a psrr row is missed, so the run is judged by
+# model.injection from its log and data file instead.
+psrr-injection: setup all
+	@rm -rf $(INJECTION_OUT) && mkdir -p $(INJECTION_OUT)
+	-signoff sim signoff/ldo.toml psrr --corner tt --out $(INJECTION_OUT)/sim > $(INJECTION_OUT)/sim.log 2>&1
+	$(PYTHON) -m model.injection $(INJECTION_RUN) build/netlist/ldo_bff.spice $(INJECTION_OUT)
+	$(PYTHON) -m ldo_tools.plot psrr_injection $(INJECTION_OUT)/psrr_injection.txt $(INJECTION_OUT)/psrr_injection.png

@@ -78,6 +78,7 @@ def test_model_table_refuses_a_missing_run(tmp_path):
 SPECS = {"gain": {"figure": "ac.gain_db", "min": 50, "unit": "dB", "about": "gain"},
          "noise": {"figure": "model.noise_uvrms", "max": 60, "unit": "uVrms", "stretch": True, "about": "noise"},
          "psrr": {"figure": "model.psrr_db", "min": 50, "unit": "dB", "stretch": True, "about": "psrr"}}
+TIMED = dict(SPECS, settle={"figure": "startup.settle_2pct_us", "unit": "us", "stretch": True, "about": "settle"})
 
 
 def report_with(notes):
@@ -96,6 +97,24 @@ def test_stretch_rows_join_the_table_with_their_status():
     assert lines["noise"][-1] == "stretch, met"
     assert lines["noise"][5:7] == ("model", "model")
     assert lines["gain"][-1] == "met"
+
+
+def test_printed_row_joins_the_table_with_no_limit():
+    report = report_with([
+        "stretch row psrr, missed on the schematic: 47.7 dB (at least 50) at slow",
+        "stretch row noise, met on the schematic: 37.1 uVrms (at most 60) at fast",
+        "stretch row settle, measured on the schematic: 99.33 us (no limit) at tt iload=0.01; 2 values from 88.7 to 99.33"])
+    lines = {line[0]: line for line in datasheet.table_rows(report, TIMED)}
+    assert lines["settle"][2:5] == ("none", "99.33 us", "tt iload=0.01")
+    assert lines["settle"][-1] == "printed"
+
+
+def test_printed_row_without_a_figure_stops_the_table():
+    report = report_with(["stretch row psrr, missed on the schematic: 47.7 dB (at least 50) at slow",
+                          "stretch row noise, met on the schematic: 37.1 uVrms (at most 60) at fast",
+                          "stretch row settle, not measured: the bench printed no settle_2pct_us"])
+    with pytest.raises(SystemExit, match="settle"):
+        datasheet.table_rows(report, TIMED)
 
 
 def test_stretch_row_without_a_figure_stops_the_table():

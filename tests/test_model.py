@@ -1,5 +1,7 @@
 import json
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,9 +9,10 @@ import pytest
 
 from ldo_tools.measure import MeasureError
 from ldo_tools.wrdata import read_complex
-from model import bench, equations, fit, ngspice, sweep
+from model import bench, equations, fit, injection, ngspice, sweep
 
 CASES = Path(__file__).parent / "cases"
+BENCHES = Path(__file__).parent.parent / "benches"
 
 
 def case(name):
@@ -227,3 +230,251 @@ def test_sweep_document_names_its_command_and_fails_on_missing_points(tmp_path):
     text = target.read_text()
     assert text.splitlines()[0].startswith(".. Typed out by ``make psrr-sweep``")
     assert text.count("- not run\n") == 26
+
+
+# cancelling well gain
+
+def test_cancelling_k_of_two_paths():
+    params = quiet_regulator(gds=0.003, gmb=0.001, g_load=0.007)
+    s = equations.laplace(np.array([100e3]))
+    k_cancel = complex(equations.cancelling_k(s, params)[0])
+    assert k_cancel == pytest.approx(4.0, abs=1e-9)
+    cancelled = dict(params, k=k_cancel.real)
+    assert abs(equations.supply_gain(s, cancelled, esr=0.0)[0]) < 1e-12
+
+
+def test_cancelling_k_follows_the_mirror_path():
+    # gm (1 - 0.9) = 0.005 and gds 0.003 leak, so 1 + 0.008 / 0.002
+    params = quiet_regulator(gm=0.05, a_mirror=0.9, gds=0.003, gmb=0.002, g_load=0.007)
+    s = equations.laplace(np.array([100e3]))
+    assert complex(equations.cancelling_k(s, params)[0]) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_cancelling_k_without_body_effect_raises():
+    params = quiet_regulator(gds=0.003, gmb=0.0, g_load=0.007)
+    with pytest.raises(ValueError):
+        equations.cancelling_k(equations.laplace(np.array([100e3])), params)
+
+
+# stage one with a shaped gain
+
+SHAPED_FREQUENCY = np.logspace(1, 7, 61)
+
+
+def test_stage_one_doublet_is_found():
+    s = equations.laplace(SHAPED_FREQUENCY)
+    response = equations.pole_zero(s, -3000.0, (10e3, 3e6), (1e3, 2e6, 20e6))
+    gain, zeros, poles, error, pair = fit.shaped_stage(SHAPED_FREQUENCY, response, 1, 2)
+    assert gain == pytest.approx(-3000.0, rel=1e-6)
+    assert pair == pytest.approx((10e3, 1e3), rel=1e-4)
+    assert poles == pytest.approx((1e3, 2e6, 20e6), rel=1e-4)
+    assert error < 1e-3
+
+
+def test_stage_one_doublet_keeps_its_order():
+    # gain rising from DC: the zero lies below the pole
+    s = equations.laplace(SHAPED_FREQUENCY)
+    response = equations.pole_zero(s, -100.0, (1e3, 3e6), (10e3, 2e6, 20e6))
+    *_, pair = fit.shaped_stage(SHAPED_FREQUENCY, response, 1, 2)
+    assert pair == pytest.approx((1e3, 10e3), rel=1e-4)
+
+
+def test_flat_stage_one_falls_back_to_one_pole():
+    s = equations.laplace(SHAPED_FREQUENCY)
+    response = equations.pole_zero(s, -37.0, (60e6,), (2e6, 20e6))
+    gain, zeros, poles, error, pair = fit.shaped_stage(SHAPED_FREQUENCY, response, 1, 2)
+    assert pair is None
+    assert len(zeros) == 1 and len(poles) == 2
+    assert poles == pytest.approx((2e6, 20e6), rel=1e-4)
+
+
+def test_shaped_fit_stores_its_parameters():
+    s = equations.laplace(SHAPED_FREQUENCY)
+    response = equations.pole_zero(s, -3000.0, (10e3, 3e6), (1e3, 2e6, 20e6))
+    params = {}
+    error, pair = fit.shaped_response(params, "a1", SHAPED_FREQUENCY, response, 1, 2)
+    fitted = equations.stage_one(s, params)
+    assert np.max(np.abs(fitted / response - 1)) < 1e-4
+    assert pair == pytest.approx((10e3, 1e3), rel=1e-4)
+
+
+@pytest.mark.parametrize("zeros, poles", [
+    ((complex(1e3, 5e2), complex(1e3, -5e2)), (2e3, 1e6)),
+    ((-10e3,), (1e3, 1e6)),
+    ((1.1e3,), (1e3, 1e6)),
+    ((10e3,), (complex(1e3, 5e2), complex(1e3, -5e2))),
+])
+def test_no_doublet_from_complex_right_half_or_close_pairs(zeros, poles):
+    assert fit.doublet(zeros, poles) is None
+
+
+def test_garbled_stage_response_raises():
+    s = equations.laplace(SHAPED_FREQUENCY)
+    response = equations.pole_zero(s, -3000.0, (10e3,), (1e3, 2e6))
+    response[20] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.shaped_stage(SHAPED_FREQUENCY, response, 1, 2)
+    with pytest.raises(fit.FitError):
+        fit.shaped_stage(SHAPED_FREQUENCY[:4], response[:4], 1, 2)
+
+
+# the benches' own measures on stand-in circuits
+
+def run_bench_control(bench, circuit, folder):
+    """The bench's control block on a circuit of plain sources, and what it printed."""
+    text = (BENCHES / f"{bench}.sp").read_text()
+    start = text.index(".control")
+    control = text[start:text.index(".endc", start) + len(".endc")]
+    deck = folder / f"{bench}.sp"
+    deck.write_text(f"{bench} on a stand-in circuit\n{circuit}\n{control}\n.end\n")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout, ngspice.printed(result.stdout.splitlines())
+
+
+STARTUP_CIRCUIT = """
+vvin vin 0 pwl(0 0 100u 2.5 200u 2.5 300u 0 320u 0)
+rin vin 0 1k
+vvout vout 0 pwl({vout})
+.subckt core vin
+rnw vin nw 1
+rload nw 0 1meg
+.ends
+.subckt dut vin
+xcore vin core
+.ends
+xdut vin dut
+"""
+
+
+@pytest.mark.parametrize("bench, vout, settle_us", [
+    # overshoot to 1.3 V, back to 1.2 V: inside 1.224 V from 72.8 us after the start
+    ("startup", "0 0 50u 1.3 80u 1.2 320u 1.2", 72.8),
+    ("inrush_vref", "0 0 20u 0 100u 1.3 130u 1.2 320u 1.2", 102.8),
+    ("inrush_bias", "0 0 160u 0 200u 1.3 230u 1.2 460u 1.2", 62.8),
+    # from below: 1.176 V is reached 35.2 us after the start and never left
+    ("inrush_vref", "0 0 20u 0 60u 1.2 320u 1.2", 39.2),
+])
+def test_settling_time_from_the_last_arrival(bench, vout, settle_us, tmp_path):
+    _, values = run_bench_control(bench, STARTUP_CIRCUIT.format(vout=vout), tmp_path)
+    assert ngspice.one(values, "settle_2pct_us") == pytest.approx(settle_us, abs=0.05)
+
+
+@pytest.mark.parametrize("bench, vout", [
+    ("startup", "0 0 50u 1.3 320u 1.3"),
+    ("startup", "0 0 50u 1.2 150u 1.2 200u 1.1 320u 1.1"),
+    ("inrush_vref", "0 0 320u 0"),
+    ("inrush_bias", "0 0 160u 0 200u 1.3 460u 1.3"),
+])
+def test_no_settling_time_when_the_output_is_outside_the_band(bench, vout, tmp_path):
+    stdout, values = run_bench_control(bench, STARTUP_CIRCUIT.format(vout=vout), tmp_path)
+    assert "settle_2pct_us" not in values
+    assert "does not stay within 2 %" in stdout
+
+
+RANGE_CIRCUIT = """
+.param vdd=2.5 iload=10m
+vvin vin 0 dc {{vdd}} ac 1
+vdc dc 0 dc {{vdd}}
+vbase base 0 dc {{{base}}}
+* VOUT follows VIN by 1e-3 at 2.5 V and 1 mA, more at a higher input and load
+evout vout base vin dc {{1e-3 * vdd / 2.5 * (1 + 100 * iload) / 1.1}}
+"""
+
+
+def test_rejection_over_the_range_finds_the_worst_point(tmp_path):
+    _, values = run_bench_control("psrr_range", RANGE_CIRCUIT.format(base="1.2"), tmp_path)
+    worst = 1e-3 * 3.3 / 2.5 * 2 / 1.1
+    assert ngspice.one(values, "worst_100k_db") == pytest.approx(-20 * math.log10(worst), abs=1e-3)
+    assert ngspice.one(values, "worst_vin_v") == pytest.approx(3.3)
+    assert ngspice.one(values, "worst_iload_ma") == pytest.approx(10.0)
+
+
+def test_rejection_over_the_range_needs_every_point(tmp_path):
+    # the output leaves regulation at 1.6 V, so three points are missing
+    stdout, values = run_bench_control("psrr_range", RANGE_CIRCUIT.format(base="vdd < 2 ? 1.0 : 1.2"), tmp_path)
+    assert "worst_100k_db" not in values
+    assert "6 of 9 points ran" in stdout
+
+
+# injection disabled on a copy of the netlist
+
+BFF_SCHEMATIC = """.subckt ldo_bff VIN VOUT NW IBFF NB VSS
+XMF DF GF VIN VIN sg13_hv_pmos w=4u l=1u ng=1 m=1
+XCC1 DF NW cap_cmim w=20e-6 l=20e-6 m=1
+XCC2 DF NW cap_cmim w=20e-6 l=20e-6 m=1
+XCW1 CWB NW cap_cmim w=25e-6 l=25e-6 m=1
+.ends
+"""
+
+BFF_EXTRACTED = """.subckt ldo_pass VIN GATE VOUT NW VSS
+X1 df NW cap_cmim l=20u w=20u
+.ends
+.subckt ldo_bff VIN VOUT NW IBFF NB VSS
+X19 df NW cap_cmim l=20u w=20u
+X2 gf VSS cap_cmim l=25u w=25u
+X39 NW df cap_cmim l=20u w=20u
+X6 cwb NW cap_cmim l=25u w=25u
+C5 df VSS 3f
+.ends
+"""
+
+
+def test_injection_plate_and_area_from_the_schematic():
+    plate, area = injection.driven_plate(BFF_SCHEMATIC)
+    assert plate == "DF"
+    assert area == pytest.approx(800e-12, rel=1e-9)
+
+
+def test_injection_moves_only_the_coupling_plates_of_the_driver():
+    patched = injection.disable_injection(BFF_EXTRACTED, "DF", 800e-12).splitlines()
+    assert "X19 VIN NW cap_cmim l=20u w=20u" in patched
+    assert "X39 NW VIN cap_cmim l=20u w=20u" in patched
+    # the pass cell, the filter, CW and the wiring capacitance stay
+    assert "X1 df NW cap_cmim l=20u w=20u" in patched
+    assert "X2 gf VSS cap_cmim l=25u w=25u" in patched
+    assert "X6 cwb NW cap_cmim l=25u w=25u" in patched
+    assert "C5 df VSS 3f" in patched
+
+
+def test_injection_fails_when_the_extraction_holds_other_capacitors():
+    with pytest.raises(ngspice.SimulationError):
+        injection.disable_injection(BFF_EXTRACTED, "DF", 1600e-12)
+    with pytest.raises(ngspice.SimulationError):
+        injection.disable_injection(BFF_EXTRACTED.replace("ldo_bff", "ldo_other"), "DF", 800e-12)
+
+
+@pytest.mark.parametrize("schematic", [
+    BFF_SCHEMATIC.replace("XCC", "XCK"),
+    BFF_SCHEMATIC.replace("XCC2 DF NW", "XCC2 DG NW"),
+    BFF_SCHEMATIC.replace("XCC1 DF NW", "XCC1 DF VOUT"),
+    BFF_SCHEMATIC.replace("w=20e-6 l=20e-6", "w=20x l=20e-6"),
+])
+def test_injection_fails_on_a_driver_it_does_not_know(schematic):
+    with pytest.raises(ngspice.SimulationError):
+        injection.driven_plate(schematic)
+
+
+def test_injection_rejection_from_recorded_ac(tmp_path):
+    frequency = np.logspace(1, 7, 61)
+    rows = [f"{f:.6e} 1 0 {f:.6e} 0.01 0" for f in frequency]
+    (tmp_path / "psrr_ac.txt").write_text("\n".join(rows) + "\n")
+    scale, rejection = injection.rejection(tmp_path)
+    assert rejection == pytest.approx(np.full(61, 40.0))
+    (tmp_path / "psrr_ac.txt").write_text("\n".join(rows[:30] + ["1e5 1 0 1e5 nan 0"]) + "\n")
+    with pytest.raises(MeasureError):
+        injection.rejection(tmp_path)
+
+
+def test_injection_plot_reads_its_own_table(tmp_path):
+    from ldo_tools import plot
+    frequency = np.logspace(1, 7, 61)
+    rows = ["# frequency_hz with_injection_db without_injection_db"]
+    rows += [f"{f:.6e} 50.0 49.0" for f in frequency]
+    table = tmp_path / "psrr_injection.txt"
+    table.write_text("\n".join(rows) + "\n")
+    assert plot.main(["psrr_injection", str(table), str(tmp_path / "out.png")]) == 0
+    assert (tmp_path / "out.png").stat().st_size > 1000
+    table.write_text("\n".join(["# frequency_hz psrr_db transistor_db"] + rows[1:]) + "\n")
+    assert plot.main(["psrr_injection", str(table), str(tmp_path / "bad.png")]) == 1

@@ -15,7 +15,7 @@ REPORT = ROOT / "build/signoff/ldo/report.json"
 CONFIGS = [ROOT / "signoff/ldo.limits.toml", ROOT / "signoff/ldo.toml"]
 RUN = "signoff run signoff/ldo.toml"
 DRAWN = ["ldo_ea", "ldo_bff", "ldo_pass"]
-ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<bound>at (?:least|most) [^)]+)\) at (?P<where>[^;]+)")
+ITEM = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^(\s]+))? \((?P<bound>at (?:least|most) [^)]+|no limit)\) at (?P<where>[^;]+)")
 
 
 # What each run reads; a report older than any of these describes another design.
@@ -51,7 +51,7 @@ def rows():
     return found
 
 
-STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed) on the \w+: (?P<text>.+)$")
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed|measured)(?: on the \w+)?: (?P<text>.+)$")
 
 
 def stretch_items(report, specs):
@@ -61,7 +61,7 @@ def stretch_items(report, specs):
         match = STRETCH.match(note)
         if match:
             found[match["name"]] = {"name": match["name"], "text": match["text"],
-                                    "status": "pass" if match["status"] == "met" else "fail"}
+                                    "status": {"met": "pass", "missed": "fail"}.get(match["status"], "printed")}
     missing = [name for name, row in specs.items() if row.get("stretch") and name not in found]
     if missing:
         raise SystemExit(f"datasheet: the report prints no figure for stretch row {', '.join(missing)}")
@@ -85,10 +85,10 @@ def table_rows(report, specs):
         else:
             today, where = item["text"], ""
         limit = " and ".join(f"{word} {row[key]:g} {row.get('unit', '')}".strip()
-                             for key, word in (("min", "at least"), ("max", "at most")) if key in row)
+                             for key, word in (("min", "at least"), ("max", "at most")) if key in row) or "none"
         status = {"pass": "met", "fail": "open" if item.get("pending") else "missed"}.get(item["status"], item["status"])
         if row.get("stretch"):
-            status = "stretch, " + ("met" if item["status"] == "pass" else "not met")
+            status = "printed" if item["status"] == "printed" else "stretch, " + ("met" if item["status"] == "pass" else "not met")
         bench = row["figure"].split(".")[0]
         lines.append((item["name"], row.get("about", ""), limit, today, where, SOURCES.get(bench, "transistors"),
                       bench, status))
