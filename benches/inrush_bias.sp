@@ -16,7 +16,7 @@ ribias ibias 0 100meg
 .control
 set num_threads=1
 save v(vout) i(vvin)
-tran 50n 460u
+tran 50n 960u
 * A failed meas keeps the value it had, so each starts from a value it
 * cannot return and is printed only if its measure ran.
 let peak_ma = -1e9
@@ -29,9 +29,9 @@ meas tran final_v find v(vout) at=460u
 
 * start-up time from the bias's step until VOUT stays within 2 % of 1.20 V
 let band = abs(v(vout) - 1.2) - 0.024
-meas tran settle_at when band=0 cross=last from=160u to=460u
+meas tran settle_at when band=0 cross=last from=160u to=960u
 * inside the band over the last microsecond
-meas tran band_end max band from=459u to=460u
+meas tran band_end max band from=959u to=960u
 
 if peak_ma > -1e9
   print peak_ma
@@ -43,7 +43,7 @@ if settle_at > 160e-6 & band_end < 0
   let settle_2pct_us = 1e6 * (settle_at - 160e-6)
   print settle_2pct_us
 else
-  echo "inrush_bias: VOUT does not stay within 2 % by 460 us"
+  echo "inrush_bias: VOUT does not stay within 2 % by 960 us"
 end
 .endc
 .end

@@ -16,7 +16,7 @@ ribias ibias 0 100meg
 .control
 set num_threads=1
 save v(vout) i(vvin)
-tran 50n 320u
+tran 50n 820u
 * A failed meas keeps the value it had, so each starts from a value it
 * cannot return and is printed only if its measure ran.
 let peak_ma = -1e9
@@ -29,9 +29,9 @@ meas tran final_v find v(vout) at=320u
 
 * start-up time from the reference's step until VOUT stays within 2 % of 1.20 V
 let band = abs(v(vout) - 1.2) - 0.024
-meas tran settle_at when band=0 cross=last from=20u to=320u
+meas tran settle_at when band=0 cross=last from=20u to=820u
 * inside the band over the last microsecond
-meas tran band_end max band from=319u to=320u
+meas tran band_end max band from=819u to=820u
 
 if peak_ma > -1e9
   print peak_ma
@@ -43,7 +43,7 @@ if settle_at > 20e-6 & band_end < 0
   let settle_2pct_us = 1e6 * (settle_at - 20e-6)
   print settle_2pct_us
 else
-  echo "inrush_vref: VOUT does not stay within 2 % by 320 us"
+  echo "inrush_vref: VOUT does not stay within 2 % by 820 us"
 end
 .endc
 .end

@@ -820,6 +820,13 @@ closed loop. The model bench (``model`` in ``signoff/ldo.toml``) simulates each
 block at the corner with its real neighbours as loads, fits the parameters,
 runs the model and runs the whole regulator's AC at the same point beside it.
 
+Stage one is fitted with one zero and two poles. Where its gain is shaped by a
+zero and pole pair at low frequency, it is fitted again with one more of each,
+and the larger fit is kept when it finds a real pair in the left half plane,
+at least 20 % apart, that lowers the fit's error by 0.5 dB or more. The bench
+prints stage_one_doublet (1 or 0) and, with a pair, its two frequencies.
+Today's stage one is flat to its 2 MHz pole and takes the plain fit.
+
 .. model begin
 
 Typed out by tools/datasheet.py from the model bench's runs in ``signoff run signoff/ldo.toml``, at each corner's own input with 10 mA and 10 mOhm of ESR. A path's share is its current into VOUT against the sum of all paths, before the loop.
@@ -953,6 +960,87 @@ resistor, whose noise the 10 pF filters only above 4 kHz. The amplifier comes
 next. The pass device's own channel noise is left out of the model. An
 estimate from its gm and the loop gain, not a simulation, puts it under
 10 pV/rtHz at the output.
+
+Rejection over the range and at 1 MHz
+-------------------------------------
+
+Our own rows hold the rejection above the locked 40 dB. The psrr bench's tone
+at 2.5 V and 10 mA must reach 60 dB (psrr_100k_own), and the small-signal
+figure at 100 kHz must stay above 50 dB over the whole input and load range
+(psrr_100k_range). The psrr_range bench runs the AC analysis at nine points
+(1.6, 2.5 and 3.3 V by 0.1, 1 and 10 mA) and prints the worst of them, and it
+prints nothing unless all nine regulate. The rejection at 1 MHz, near the
+loop's crossover, is a stretch row at 45 dB (psrr_1meg). Each figure below
+comes from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` with the
+drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - slow
+     - fast
+   * - tone at 100 kHz, 2.5 V, 10 mA (dB)
+     - psrr
+     - 49.2
+     - 49.9
+     - 48.2
+   * - worst of the nine points at 100 kHz (dB)
+     - psrr_range
+     - 46.7
+     - 47.6
+     - 44.9
+   * - where the worst point lies
+     - psrr_range
+     - 1.6 V, 10 mA
+     - 1.6 V, 10 mA
+     - 1.6 V, 10 mA
+   * - AC at 1 MHz, 2.5 V, 10 mA (dB)
+     - psrr
+     - 41.0
+     - 37.9
+     - 46.6
+   * - share of the body feedforward, 2.5 V (dB)
+     - model
+     - -0.005
+     - -0.007
+     - -0.003
+   * - well per volt on VIN at 100 kHz, 2.5 V (k)
+     - model
+     - 1.0004
+     - 1.0005
+     - 1.0003
+   * - k that cancels the other paths, 2.5 V (k_cancel)
+     - model
+     - 1.76
+     - 1.88
+     - 1.59
+
+None of the three rows on the rejection is met today, and neither are the two
+share rows below. They are listed in ``signoff/pending``.
+
+The feedforward's share is judged from the model at 2.5 V and 10 mA at every
+corner, at least 10 dB at tt (feedforward_share_typical) and 6 dB at slow and
+fast (feedforward_share_corners). The model bench runs at 2.5 V for these rows
+because signoff passes the row's input to it as SIGNOFF_VDD. Beside the fitted
+k the bench prints k_cancel, the well gain at which the well path cancels the
+sum of all other paths at 100 kHz, 1 + I/gmb where I is the current that the
+other paths drive into VOUT with the well tied. It is complex, so its
+magnitude and phase are printed (k_cancel_100k, k_cancel_phase_deg, -5 to -12
+degrees today). Note that it counts the paths through VREF_SS and FB, which
+are the largest today, so it will fall once those are shielded from VIN.
+
+``make psrr-injection`` checks the model's verdict on transistors. It runs the
+psrr bench at tt and runs the same deck again on a copy of its netlist in
+which the four coupling capacitors CC1 to CC4 have their driven plate (DF)
+on VIN, so NW keeps the same capacitance but receives no injected current. It
+writes both curves to ``build/psrr_injection/psrr_injection.txt`` and a plot
+beside it. Today it reads 49.19 dB as drawn and 49.19 dB without the
+injection at 100 kHz (a share of -0.008 dB), which agrees with the model. If
+the driver's coupling capacitors are renamed or split differently, the target
+stops with an error instead of comparing the wrong circuit.
 
 Curves
 ------

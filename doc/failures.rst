@@ -367,3 +367,14 @@ to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
 No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
 carries the well's DC current without the clamp, and every well row must still
 hold.
+
+Soft-start capacitor larger than the kit's cell
+-----------------------------------------------
+
+CSS was drawn as one cap_cmim of 82 by 82 um (10 pF). The kit's cell stops at
+8 pF, and our layouts keep a cap_cmim under 30 um a side, so the soft start
+could not have been drawn as netlisted. CSS is now eight 29 by 29 um units in
+parallel (CSS1 to CSS8). Their area is the same within 0.1 %, and the extra
+edge capacitance adds 0.3 %. At tt the psrr bench read 49.19 dB against 49.17
+dB before, the start-up times on the input ramp did not move, and the time to
+settle after a late VREF grew by 0.6 us out of 190 us.

@@ -182,6 +182,7 @@ make test       # runs the project's own tests
 make rules      # our own LU.b and wide-metal spacing measurement on each drawn cell
 make plots      # the datasheet curves at typical, the model's among them
 make psrr-sweep # the model's PSRR over line, load and corner against the transistors (about 4 minutes on 3 cores)
+make psrr-injection # the regulator's PSRR at typical as drawn and with the injection disabled (about 1 minute)
 ```
 
 `make typical` exits non-zero while a row it runs is missed (today the load
@@ -204,7 +205,7 @@ runs `make test` and prints the pending list.
 | `layout/` | one Magic script per drawn cell, with shared drawing helpers in `layout/lib/`; GDS and extraction are written under `build/` |
 | `benches/` | ngspice testbenches, one per figure group, and their shared fixture |
 | `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches, its OpenROAD flow script |
-| `model/` | the Python model, its block decks, its command bench and the PSRR sweep (`make psrr-sweep`) |
+| `model/` | the Python model, its block decks, its command bench, the PSRR sweep (`make psrr-sweep`) and the comparison with the injection disabled (`make psrr-injection`) |
 | `ldo_tools/` | our own measurements (tone amplitude, Tian loop gain, phase margin) and plots |
 | `tools/` | divider typer, datasheet typer, finger merger, rule measurement, layout pictures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
