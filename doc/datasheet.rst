@@ -137,6 +137,60 @@ device's metal is drawn for, in every order of arrival:
   an output short and its release: rows startup_inrush, brownout_inrush,
   short_held and short_release.
 
+The start-up time is counted from the moment the last of the three arrives
+(the start of the 100 us input ramp, the VREF step or the IBIAS step) until
+VOUT stays within 2 % of 1.20 V. The startup, inrush_vref and inrush_bias
+benches print it at every corner (rows startup_time_input, startup_time_vref
+and startup_time_bias, printed with no limit). A bench prints no time unless
+VOUT is inside the band at the end of its run, which is 100 us after the
+input ramp and 800 us after a late VREF or IBIAS. The figures in microseconds,
+from ``signoff sim signoff/ldo.toml startup inrush_vref inrush_bias --corner
+CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arriving last
+     - load
+     - tt
+     - slow
+     - fast
+   * - VIN, 100 us ramp
+     - 0.1 mA
+     - 88.7
+     - 122.2
+     - 73.0
+   * - VIN, 100 us ramp
+     - 10 mA
+     - 99.3
+     - 137.3
+     - 82.5
+   * - VREF, 1 us step
+     - 0.1 mA
+     - 187.7
+     - 301.6
+     - 101.1
+   * - VREF, 1 us step
+     - 10 mA
+     - 197.6
+     - 315.2
+     - 108.5
+   * - IBIAS, 1 us step
+     - 0.1 mA
+     - 188.1
+     - 302.0
+     - 101.6
+   * - IBIAS, 1 us step
+     - 10 mA
+     - 198.0
+     - 315.6
+     - 109.0
+
+With VIN last, the input ramp itself takes most of the time, because VREF and
+IBIAS are already there. With VREF or IBIAS last, the output has to wait for
+the soft start, which is emptied while IBIAS is absent, so both orders take
+the same time. That time is longest at slow.
+
 With IBIAS lost the amplifier stops, the pass device turns off and the output
 decays with its load, while the well tie holds NW at the higher rail from the
 rails alone (row nobias_well_forward). At the instant an output short begins,

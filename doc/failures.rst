@@ -378,3 +378,15 @@ parallel (CSS1 to CSS8). Their area is the same within 0.1 %, and the extra
 edge capacitance adds 0.3 %. At tt the psrr bench read 49.19 dB against 49.17
 dB before, the start-up times on the input ramp did not move, and the time to
 settle after a late VREF grew by 0.6 us out of 190 us.
+
+Start-up time lost the in-rush figures at slow
+----------------------------------------------
+
+The first start-up time measure looked for VOUT's last entry into the 2 % band
+within the in-rush benches' 300 us after a late VREF or IBIAS. At slow VOUT was
+still at 1.172 V at that point, the measure found nothing, and because signoff
+voids a run whose failed measure other lines use, the in-rush peaks of the same
+runs were lost too. The two benches now run 800 us past the late arrival (VOUT
+settles after 302 to 316 us at slow), the in-rush peak keeps its 300 us window,
+and the time's measures are listed in the benches' ``may_fail``, so a missing
+time can no longer take the in-rush figures with it.
