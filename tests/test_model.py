@@ -371,6 +371,9 @@ def test_no_settling_time_when_the_output_is_outside_the_band(bench, vout, tmp_p
     stdout, values = run_bench_control(bench, STARTUP_CIRCUIT.format(vout=vout), tmp_path)
     assert "settle_2pct_us" not in values
     assert "does not stay within 2 %" in stdout
+    # the in-rush figure of the same run still comes out, 2.5 V into 1 kOhm
+    peak = values.get("inrush_ma" if bench == "startup" else "peak_ma")
+    assert peak and peak[-1] == pytest.approx(2.5, rel=1e-3)
 
 
 RANGE_CIRCUIT = """
