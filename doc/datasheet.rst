@@ -215,8 +215,9 @@ Every figure below is worst case over the corners its row runs at (tt 2.5 V
 passives). The note above each table says which cells were simulated from
 their layouts and which from the schematic, where the remaining cells carry
 estimated wire loads. The source column says where a figure comes from:
-``transistors`` is the whole regulator in ngspice with the drawn cells
-extracted, ``model`` is the Python model fitted to block simulations of the
+``extracted core`` is the whole regulator in ngspice with the drawn cells
+extracted and the others on the schematic, ``schematic`` is a test-mode
+block simulated alone from its schematic (the sink, the window), ``model`` is the Python model fitted to block simulations of the
 same cells at the same corner, ``RTL`` is the sequencer in Icarus and ``flow``
 is its OpenROAD run. The second table gives each drawn cell's area from its
 layout and the total. Stretch rows are reported and gate nothing.

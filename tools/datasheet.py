@@ -90,13 +90,15 @@ def table_rows(report, specs):
         if row.get("stretch"):
             status = "printed" if item["status"] == "printed" else "stretch, " + ("met" if item["status"] == "pass" else "not met")
         bench = row["figure"].split(".")[0]
-        lines.append((item["name"], row.get("about", ""), limit, today, where, SOURCES.get(bench, "transistors"),
+        lines.append((item["name"], row.get("about", ""), limit, today, where, SOURCES.get(bench, "extracted core"),
                       bench, status))
     return lines
 
 
-# where a bench's figures come from; every other bench simulates the regulator's transistors
-SOURCES = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "flow"}
+# where a bench's figures come from; every other bench simulates the whole
+# regulator with the drawn cells extracted
+SOURCES = {"model": "model", "logic": "RTL", "reset": "RTL", "flow": "flow",
+           "sink": "schematic", "window": "schematic"}
 HEADINGS = ("row", "what", "limit", "worst today", "where", "source", "bench", "status")
 CELL_HEADINGS = ("cell", "area", "wiring", "drc", "lvs", "its row", "verdict")
 
