@@ -54,7 +54,8 @@ Pins
    * - WIN_HI, WIN_LO
      - output
      - DVDD logic
-     - VOUT above +3 % or below -3 %, low with TM_EN low
+     - VOUT above +3 % or below -3 % of its regulated level (an excursion
+       or a loss of regulation, not a static error), low with TM_EN low
 
 Operating conditions
 --------------------
@@ -206,6 +207,13 @@ the input cannot hold the output (row selftest_detect_low, with the input
 sagged to 1.0 V, at every corner). The window edges sit about 2 mV above the
 taps' crossings (the window bench, 30 samples at each corner), so the taps
 are at 1.2329 and 1.1613 V of VOUT for edges near 1.236 and 1.164 V.
+
+Note what the window sees. Its taps sit on the feedback divider, so while the
+loop regulates, TAP_HI and TAP_LO stay at fixed fractions of VREF_SS whatever
+VOUT is. The window therefore catches an excursion (a load step the loop has
+not yet answered) or a loss of regulation (an input too low to hold the
+output), but not a static output error: a wrong divider ratio or a wrong VREF
+moves VOUT and both taps together, and the self-test still passes.
 
 Results
 -------

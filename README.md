@@ -56,7 +56,7 @@ still open are listed in `signoff/pending`.
 | DVDD | supply | 1.08 to 1.32 V | logic supply of the test interface |
 | TM_EN | input | DVDD logic | test mode: sink and comparators on |
 | SINK_HI | input | DVDD logic | sink level, 1 is 5 mA and 0 is 0.1 mA |
-| WIN_HI, WIN_LO | output | DVDD logic | VOUT above +3 % or below -3 %, low with TM_EN low |
+| WIN_HI, WIN_LO | output | DVDD logic | VOUT above +3 % or below -3 % of its regulated level (an excursion or a loss of regulation, not a static error), low with TM_EN low |
 
 The sequencer `ldo_sequencer` (clk, rst_n, tm_en, win_hi, win_lo in; sink_hi,
 done, pass out) sits outside the macro and runs in the self-test bench through
