@@ -34,6 +34,9 @@ With R1 in rhigh, load regulation was 19.8 mV at the fast corner against our own
 The row stays open. More gain without more current or a lower V1 pole needs
 another structure, for example a turn-round current that tracks the load.
 
+The row is now met and tightened to 2 mV: stage one's gain is shaped, high at
+DC and R1's above a zero near 22 kHz (see the shaped stage one below).
+
 Phase margin at slow and 10 mA
 ------------------------------
 
@@ -367,3 +370,72 @@ to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
 No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
 carries the well's DC current without the clamp, and every well row must still
 hold.
+
+Cascode bias from a fixed level
+-------------------------------
+
+The cascodes on the input pair (MCA, MCB, 20/1) first took their gate from a
+0.5/16 NMOS diode to VSS at 0.5 uA. It sat at 1.31, 1.26 and 1.21 V at slow, tt
+and fast. At fast the pair's own saturation margin was -15 mV, because TAIL
+sits at 0.45 V and the pair's vdsat at 125 C is 143 mV, so the gate must be at
+1.28 V or more there. At slow DA is only 0.64 V, which caps the gate near
+1.34 V. A diode falls by about 0.1 V from slow to fast, and an rppd level would
+need 2.5 MOhm, so neither fits that window. VCAS now sits one strongly
+inverted diode (MKD, 0.5/4) above TAIL, fed with 0.5 uA from the PC diode, and
+that current returns through MTAIL. The least margin in the amplifier is then
+101, 119 and 128 mV at slow, tt and fast (ea_headroom on the schematic), and
+it follows the pair through the soft start.
+
+Shaped stage one and the light-load loop
+----------------------------------------
+
+R1 now ends on CZ instead of DN, so at DC V1 sees only MN2 and MPA2 and above
+the zero the gain falls back to R1's. These attempts were made in hand runs of
+the loop testbench on the schematic before the one kept:
+
+#. R1 at 600 kOhm with 2.7 pF (a zero near 100 kHz) and MN2 at 120/2: 49 dB at
+   DC, but 47.6 degrees at slow, 3.3 V and 10 mA. The doublet cost 3 degrees
+   and the higher gain at V1 the rest.
+#. R1 at 450 kOhm lifted that point to 62.1 degrees without the capacitor.
+   With 8.1 pF the doublet then sat on the light-load crossover, and the margin
+   at fast, 0.1 mA was 39.5 degrees at 42 kHz.
+#. MN2 back at 240/1 (42 dB at DC, so a narrower doublet), the stage-two floor
+   at 2 uA, which lifts the light-load crossover to 50 to 160 kHz, and 16.2 pF,
+   a zero near 22 kHz.
+
+The third is the design. Load regulation is 0.84, 0.94 and 1.21 mV at slow, tt
+and fast (line_load), and 1.81 mV at fast once the clamps below leak into R1's
+branch at 125 C. PSRR at 100 kHz rose from 49 to 59 dB with the cascodes.
+
+Start-up overshoot from the shaped stage one
+--------------------------------------------
+
+With CZ in place the output overshot on the 100 us input ramp and, at 0.1 mA,
+stayed high for good: 1.255 V at tt and 1.229 V at slow 100 us after the ramp,
+against 1.224 V (startup). In dropout V1 rails to VIN and RZ follows it through
+R1, so when the loop takes over, V1 can only come down once FB has passed
+VREF by RZ's excess over R1's gain, about 18 mV at FB. With 0.1 mA the output
+has no way down. Clamps on RZ were tried at tt, 0.1 mA:
+
+#. an hv PMOS from RZ to VSS, gate at VSS: 1.232 V;
+#. an hv PMOS clamp on V1 itself: 1.213 V, but V1 must still rise in dropout
+   for the dropout_gate row, so it was not kept;
+#. hv NMOS diodes both ways between RZ and DN: 1.224 V at slow;
+#. thin-oxide NMOS diodes both ways between RZ and DN, 0.5/1: 1.210 V, but
+   their leakage at 125 C cost 3 dB of gain at DC and load regulation read
+   2.33 mV at fast.
+
+The design uses the last with 0.5/5 devices (MQU, MQD): 1.214 V at slow and tt
+and 1.211 V at fast, overshoot 1.47 % at most, load regulation 1.81 mV at fast.
+RZ stays under 1.2 V, so the thin oxide is within its rating.
+
+Slow recovery after a load release
+----------------------------------
+
+The doublet leaves a tail on a 10 to 0.1 mA release. The output takes 35.6,
+56.7 and 83.9 us at slow, tt and fast to stay within 0.5 mV of its final value
+(load_step on the schematic), against 14.7 us at tt before the stage was
+shaped. At 0.1 mA the loop gain is only 10 to 25 dB across the doublet, so
+the tail closes slowly and rings once. Two attempts at tt did not pay: 8.1 pF
+instead of 16.2 pF (48.9 us) and a 3.2 uA floor (51.1 us, and 2.5 uA more
+quiescent current). Our own row bounds the recovery at 100 us.
