@@ -433,7 +433,7 @@ Slow recovery after a load release
 ----------------------------------
 
 The doublet leaves a tail on a 10 to 0.1 mA release. The output takes 35.6,
-56.7 and 83.9 us at slow, tt and fast to stay within 0.5 mV of its final value
+56.7 and 73.2 us at slow, tt and fast to stay within 0.5 mV of its final value
 (load_step on the schematic), against 14.7 us at tt before the stage was
 shaped. At 0.1 mA the loop gain is only 10 to 25 dB across the doublet, so
 the tail closes slowly and rings once. Two attempts at tt did not pay: 8.1 pF
