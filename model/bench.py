@@ -13,12 +13,12 @@ from . import equations, fit, ngspice
 from .ngspice import SimulationError, one
 
 VREF = 1.0
-VOUT_DESIGN = 1.2
 C_OUT = 1e-6
 LINE_POINTS = (1.6, 3.3)
 LOAD_POINTS = (1e-4, 1e-2)
 LOAD_VIN = 2.5
-FB_SWEEP = (0.94, 1.06, 20e-6)
+LINE_STEP = 0.05
+VOUT_AGREEMENT = 2e-3
 SAMPLES = 30
 NOISE_BAND = (10.0, 100e3)
 AT_FREQUENCY = 100e3
@@ -75,19 +75,24 @@ def common(setting):
 
 # block simulations
 
-def simulate_divider(setting, vout):
+def simulate_divider(setting):
     folder = setting["folder"]
     printed = ngspice.run(folder, "divider", ngspice.fill("divider.sp", {
-        **common(setting), "VIN": setting["vin"], "VOUT": vout, "DVDD": setting["dvdd"]}))
-    frequency, (per_vout,) = read_complex(folder / "divider_ac_vout.txt", 1)
-    frequency_in, (per_vin,) = read_complex(folder / "divider_ac_vin.txt", 1)
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "DVDD": setting["dvdd"]}))
+    frequency, (fb_vout, vout_vout) = read_complex(folder / "divider_ac_vout.txt", 2)
+    frequency_in, (fb_vin, vout_vin) = read_complex(folder / "divider_ac_vin.txt", 2)
     if not np.array_equal(frequency, frequency_in):
         raise SimulationError("divider: the two AC runs differ in frequency")
     noise_frequency, (noise,) = read_real(folder / "divider_noise.txt", 1)
+    # VOUT is held by a capacitor, not a source, so what it still moves is
+    # taken out of both transfers
+    per_vout = fb_vout / vout_vout
+    per_vin = fb_vin - per_vout * vout_vin
+    vout = one(printed, "divider_vout_v", "divider")
     return {
         "beta": one(printed, "divider_beta", "divider"),
         "r_divider": vout / one(printed, "divider_current", "divider"),
-        "tap_lim": one(printed, "tap_lim_v", "divider"),
+        "vout": vout,
         "drain": one(printed, "drain_a", "divider"),
         "frequency": frequency,
         "beta_response": per_vout,
@@ -96,38 +101,41 @@ def simulate_divider(setting, vout):
     }
 
 
-def simulate_amplifier_dc(setting, vout, inputs, loads):
-    """Divider ratio and current, and FB at which the pass device carries each load
-    and the divider, for each input."""
+def simulate_amplifier_dc(setting, inputs, loads):
+    """FB and VOUT of the closed core at each input and load.
+
+    The input is swept at each load, so that only the first point of a sweep
+    starts cold.
+    """
     folder = setting["folder"]
+    low, high = min(inputs), max(inputs)
     sweeps = []
-    for index, vin in enumerate(inputs):
-        sweeps += [f"alter vvin dc = {vin}",
-                   "dc vfb {} {} {}".format(*FB_SWEEP),
-                   f"wrdata ea_sweep_{index}.txt i(vsense)"]
-    printed = ngspice.run(folder, "ea_dc", ngspice.fill("ea_dc.sp", {
-        **common(setting), "VIN": setting["vin"], "VOUT": vout, "SWEEPS": "\n".join(sweeps)}))
-    beta = one(printed, "sweep_beta", "ea_dc")
-    divider_current = one(printed, "sweep_divider_current", "ea_dc")
-    feedback = {}
-    for index, vin in enumerate(inputs):
-        fb, (drain,) = read_real(folder / f"ea_sweep_{index}.txt", 1)
-        for load in loads:
-            feedback[(vin, load)] = fit.crossing(fb, drain, load + divider_current)
-    return beta, feedback
+    for index, load in enumerate(loads):
+        sweeps += [f"alter iload dc = {load}",
+                   f"dc vvin {low} {high} {LINE_STEP}",
+                   f"wrdata ea_sweep_{index}.txt v(fb) v(vout)"]
+    ngspice.run(folder, "ea_dc", ngspice.fill("ea_dc.sp", {
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "SWEEPS": "\n".join(sweeps)}))
+    feedback, output = {}, {}
+    for index, load in enumerate(loads):
+        vin, (fb, vout) = read_real(folder / f"ea_sweep_{index}.txt", 2)
+        for point in inputs:
+            feedback[(point, load)] = fit.on_line(vin, fb, point)
+            output[(point, load)] = fit.on_line(vin, vout, point)
+    return feedback, output
 
 
-def check_operating_point(deck, drain, expected):
-    # the amplifier runs open loop in the block decks, so a small error in FB
-    # shows as a large error in the pass current
-    if not abs(drain - expected) <= 0.05 * expected:
-        raise SimulationError(f"{deck}: pass current {drain:.4g} A, expected {expected:.4g} A")
+def check_operating_point(deck, vout, expected):
+    # each block deck closes the loop at DC on its own, so each must land on
+    # the output that the core's sweep found
+    if not abs(vout - expected) <= VOUT_AGREEMENT:
+        raise SimulationError(f"{deck}: VOUT {vout:.6g} V, the core's sweep gives {expected:.6g} V")
 
 
-def simulate_amplifier(setting, vout, fb):
+def simulate_amplifier(setting):
     folder = setting["folder"]
     printed = ngspice.run(folder, "ea", ngspice.fill("ea.sp", {
-        **common(setting), "VIN": setting["vin"], "VOUT": vout, "FB": fb}))
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"]}))
     frequency, (v1_fb, gate_fb) = read_complex(folder / "ea_ac_fb.txt", 2)
     frequency_in, (v1_in, gate_in) = read_complex(folder / "ea_ac_vin.txt", 2)
     if not np.array_equal(frequency, frequency_in):
@@ -136,6 +144,7 @@ def simulate_amplifier(setting, vout, fb):
     return {
         "gate": one(printed, "gate_v", "ea"),
         "drain": one(printed, "drain_a", "ea"),
+        "vout": one(printed, "ea_vout_v", "ea"),
         "frequency": frequency,
         "stage_one": v1_fb,
         "stage_two": gate_fb / v1_fb,
@@ -172,13 +181,14 @@ def simulate_pass(setting, vout, gate, nw):
     return result
 
 
-def simulate_reference(setting, vout, fb, tap_lim):
+def simulate_reference(setting):
     folder = setting["folder"]
-    ngspice.run(folder, "reference", ngspice.fill("reference.sp", {
-        **common(setting), "VIN": setting["vin"], "VOUT": vout, "FB": fb, "TAP_LIM": tap_lim}))
+    printed = ngspice.run(folder, "reference", ngspice.fill("reference.sp", {
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"]}))
     frequency, (reference,) = read_complex(folder / "reference_ac.txt", 1)
     noise_frequency, (noise,) = read_real(folder / "reference_noise.txt", 1)
-    return {"frequency": frequency, "r": reference, "noise": (noise_frequency, noise)}
+    return {"frequency": frequency, "r": reference, "noise": (noise_frequency, noise),
+            "vout": one(printed, "reference_vout_v", "reference")}
 
 
 def simulate_mismatch(setting):
@@ -216,14 +226,17 @@ def parameters(divider, amplifier, driver, pass_device, reference):
         "beta": fit.block_response(params, "beta", divider["frequency"], divider["beta_response"], 1, 1),
         "f_in": fit.block_response(params, "f_in", divider["frequency"], divider["feedback_per_vin"], 1, 2),
         "a2": fit.block_response(params, "a2", frequency, amplifier["stage_two"], 1, 2),
-        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 2, 2),
+        # stage one's doublet shows in its supply path too
+        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 3, 3),
     }
     errors["a1"], params["a1_doublet_hz"] = fit.shaped_response(params, "a1", frequency, amplifier["stage_one"], 1, 2)
     s = equations.laplace(frequency)
     mirror = amplifier["gate_per_vin"] - equations.stage_two(s, params) * equations.supply_to_stage_one(s, params)
     errors["a_mirror"] = fit.block_response(params, "a_mirror", frequency, mirror, 1, 1)
     errors["k"] = fit.block_response(params, "k", driver["frequency"], driver["k"], 2, 2)
-    errors["r"] = fit.block_response(params, "r", reference["frequency"], reference["r"], 1, 2)
+    # VREF_SS follows VIN through capacitance alone, so r has a zero near DC
+    # and the soft start's pole
+    errors["r"] = fit.block_response(params, "r", reference["frequency"], reference["r"], 2, 3)
     return params, errors
 
 
@@ -316,15 +329,16 @@ def main():
     # blocks at the corner, the amplifier's DC sweeps first for the operating point
     inputs = sorted({*LINE_POINTS, LOAD_VIN, setting["vin"]})
     loads = sorted({*LOAD_POINTS, setting["iload"]})
-    beta, feedback = simulate_amplifier_dc(setting, VOUT_DESIGN, inputs, loads)
-    vout = feedback[(setting["vin"], setting["iload"])] / beta
-    divider = simulate_divider(setting, vout)
-    check_operating_point("divider", divider["drain"], setting["iload"] + vout / divider["r_divider"])
-    amplifier = simulate_amplifier(setting, vout, feedback[(setting["vin"], setting["iload"])])
-    check_operating_point("ea", amplifier["drain"], setting["iload"] + vout / divider["r_divider"])
+    feedback, output = simulate_amplifier_dc(setting, inputs, loads)
+    vout = output[(setting["vin"], setting["iload"])]
+    divider = simulate_divider(setting)
+    check_operating_point("divider", divider["vout"], vout)
+    amplifier = simulate_amplifier(setting)
+    check_operating_point("ea", amplifier["vout"], vout)
     driver = simulate_driver(setting, vout, amplifier["gate"])
     pass_device = simulate_pass(setting, vout, amplifier["gate"], driver["nw"])
-    reference = simulate_reference(setting, vout, feedback[(setting["vin"], setting["iload"])], divider["tap_lim"])
+    reference = simulate_reference(setting)
+    check_operating_point("reference", reference["vout"], vout)
     mismatch = simulate_mismatch(setting) if setting["samples"] else None
     regulator = simulate_regulator(setting)
     blocks = {"divider": divider, "amplifier": amplifier, "driver": driver, "pass": pass_device,

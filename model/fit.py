@@ -68,20 +68,19 @@ def low_frequency(frequency, response, below):
     return float(np.mean(np.real(np.asarray(response)[chosen])))
 
 
-def crossing(scale, values, target):
-    """Scale at which values pass through target, exactly once."""
+def on_line(scale, values, point, tolerance=1e-9):
+    """Value of a swept curve at a point inside the sweep, interpolated linearly."""
     scale = np.asarray(scale, dtype=float)
     values = np.asarray(values, dtype=float)
-    side = np.sign(values - target)
-    changes = np.nonzero(side[:-1] * side[1:] < 0)[0]
-    exact = np.nonzero(side == 0)[0]
-    if len(changes) + len(exact) != 1:
-        raise FitError(f"{target:g} is crossed {len(changes) + len(exact)} times in the sweep, expected once")
-    if len(exact):
-        return float(scale[exact[0]])
-    index = changes[0]
-    fraction = (target - values[index]) / (values[index + 1] - values[index])
-    return float(scale[index] + fraction * (scale[index + 1] - scale[index]))
+    if len(scale) < 2 or len(scale) != len(values) or not np.all(np.isfinite(values)):
+        raise FitError("swept curve is short, uneven or not finite")
+    order = np.argsort(scale)
+    scale, values = scale[order], values[order]
+    if np.any(np.diff(scale) <= 0):
+        raise FitError("swept curve repeats a point")
+    if not scale[0] - tolerance <= point <= scale[-1] + tolerance:
+        raise FitError(f"{point:g} is outside the sweep, {scale[0]:g} to {scale[-1]:g}")
+    return float(np.interp(point, scale, values))
 
 
 def pass_conductances(frequency, drain_per_gate, drain_per_well, drain_per_drain, below=1e3):

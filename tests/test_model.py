@@ -137,14 +137,6 @@ def test_pass_conductances_from_drain_transfers():
     assert result == pytest.approx({"gm": 0.05, "gmb": 0.02, "gds": 0.0004})
 
 
-def test_feedback_crossing_found_once():
-    fb = np.linspace(0.99, 1.01, 201)
-    drain = np.clip((fb - 0.997) * 5.0, 0, None)
-    assert fit.crossing(fb, drain, 0.010) == pytest.approx(0.999, abs=1e-9)
-    with pytest.raises(fit.FitError):
-        fit.crossing(fb, drain, 1.0)
-
-
 # missing or garbled inputs
 
 @pytest.mark.parametrize("name", ["model_block_stage_garbled.txt", "model_block_stage_truncated.txt",
