@@ -19,6 +19,7 @@ LOAD_POINTS = (1e-4, 1e-2)
 LOAD_VIN = 2.5
 LINE_STEP = 0.05
 VOUT_AGREEMENT = 2e-3
+FIT_LIMIT_DB = 1.0
 SAMPLES = 30
 NOISE_BAND = (10.0, 100e3)
 AT_FREQUENCY = 100e3
@@ -75,6 +76,16 @@ def common(setting):
 
 # block simulations
 
+def held_transfers(fb_vout, vout_vout, fb_vin, vout_vin):
+    """FB per volt on VOUT, and per volt on VIN with VOUT still.
+
+    VOUT is held by a capacitor, not a source, so the little that it still
+    moves is taken out of both transfers.
+    """
+    per_vout = fb_vout / vout_vout
+    return per_vout, fb_vin - per_vout * vout_vin
+
+
 def simulate_divider(setting):
     folder = setting["folder"]
     printed = ngspice.run(folder, "divider", ngspice.fill("divider.sp", {
@@ -84,10 +95,7 @@ def simulate_divider(setting):
     if not np.array_equal(frequency, frequency_in):
         raise SimulationError("divider: the two AC runs differ in frequency")
     noise_frequency, (noise,) = read_real(folder / "divider_noise.txt", 1)
-    # VOUT is held by a capacitor, not a source, so what it still moves is
-    # taken out of both transfers
-    per_vout = fb_vout / vout_vout
-    per_vin = fb_vin - per_vout * vout_vin
+    per_vout, per_vin = held_transfers(fb_vout, vout_vout, fb_vin, vout_vin)
     vout = one(printed, "divider_vout_v", "divider")
     return {
         "beta": one(printed, "divider_beta", "divider"),
@@ -227,7 +235,7 @@ def parameters(divider, amplifier, driver, pass_device, reference):
         "f_in": fit.block_response(params, "f_in", divider["frequency"], divider["feedback_per_vin"], 1, 2),
         "a2": fit.block_response(params, "a2", frequency, amplifier["stage_two"], 1, 2),
         # stage one's doublet shows in its supply path too
-        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 3, 3),
+        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 3, 4),
     }
     errors["a1"], params["a1_doublet_hz"] = fit.shaped_response(params, "a1", frequency, amplifier["stage_one"], 1, 2)
     s = equations.laplace(frequency)
@@ -237,7 +245,15 @@ def parameters(divider, amplifier, driver, pass_device, reference):
     # VREF_SS follows VIN through capacitance alone, so r has a zero near DC
     # and the soft start's pole
     errors["r"] = fit.block_response(params, "r", reference["frequency"], reference["r"], 2, 3)
+    check_fits(errors)
     return params, errors
+
+
+def check_fits(errors):
+    # a fit that misses its block prints a model of some other circuit
+    missed = [f"{name} by {error:.3g} dB" for name, error in errors.items() if not error <= FIT_LIMIT_DB]
+    if missed:
+        raise fit.FitError(f"fits miss their blocks: {', '.join(missed)} (limit {FIT_LIMIT_DB:g} dB)")
 
 
 def at(frequency, values, point):

@@ -137,6 +137,51 @@ def test_pass_conductances_from_drain_transfers():
     assert result == pytest.approx({"gm": 0.05, "gmb": 0.02, "gds": 0.0004})
 
 
+def test_value_on_a_swept_line():
+    vin = np.arange(1.6, 3.3001, 0.05)
+    fb = 0.999 + 1e-4 * (vin - 1.6)
+    assert fit.on_line(vin, fb, 2.5) == pytest.approx(0.999 + 0.9e-4, abs=1e-12)
+    assert fit.on_line(vin[::-1], fb[::-1], 2.52) == pytest.approx(0.999 + 0.92e-4, abs=1e-12)
+    assert fit.on_line(vin, fb, 3.3) == pytest.approx(0.999 + 1.7e-4, abs=1e-12)
+
+
+@pytest.mark.parametrize("scale, values, point", [
+    ([1.6, 2.5, 3.3], [1.0, 1.0, 1.0], 3.4),
+    ([1.6, 2.5, 3.3], [1.0, np.nan, 1.0], 2.0),
+    ([1.6, 2.5, 2.5], [1.0, 1.0, 1.0], 2.0),
+    ([1.6, 2.5], [1.0], 2.0),
+])
+def test_value_off_or_on_a_garbled_line_raises(scale, values, point):
+    with pytest.raises(fit.FitError):
+        fit.on_line(scale, values, point)
+
+
+def test_divider_transfers_with_a_capacitor_holding_vout():
+    beta, coupling, leak = 0.8, 5e-4j, 3e-5
+    # VOUT moves by leak on the VIN run and by 1 + leak on its own
+    fb_vout, vout_vout = beta * (1 + leak), 1 + leak
+    fb_vin, vout_vin = coupling + beta * leak, leak
+    per_vout, per_vin = bench.held_transfers(fb_vout, vout_vout, fb_vin, vout_vin)
+    assert per_vout == pytest.approx(beta, rel=1e-12)
+    assert per_vin == pytest.approx(coupling, rel=1e-9)
+
+
+def test_block_decks_must_land_on_the_core_output():
+    bench.check_operating_point("ea", 1.1990, 1.1985)
+    with pytest.raises(ngspice.SimulationError):
+        bench.check_operating_point("ea", 1.1990, 1.1960)
+    with pytest.raises(ngspice.SimulationError):
+        bench.check_operating_point("ea", math.nan, 1.1960)
+
+
+def test_a_fit_that_misses_its_block_fails_the_bench():
+    bench.check_fits({"a1": 0.02, "r": 0.9})
+    with pytest.raises(fit.FitError, match="r by 46"):
+        bench.check_fits({"a1": 0.02, "r": 46.5})
+    with pytest.raises(fit.FitError):
+        bench.check_fits({"a1": math.nan})
+
+
 # missing or garbled inputs
 
 @pytest.mark.parametrize("name", ["model_block_stage_garbled.txt", "model_block_stage_truncated.txt",
