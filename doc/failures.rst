@@ -364,6 +364,85 @@ VIN, and draws 1.2 uA there. The 140 kOhm tie to VIN cannot carry that, so the
 clamp MCL conducts at its trip point in steady state (NW 3.9 mV under VIN at
 tt) and its loop holds the well to VIN well past 100 kHz. With MCL's gate tied
 to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
-No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
-carries the well's DC current without the clamp, and every well row must still
-hold.
+The clamp is now driven so that it rests off, as the next section describes.
+
+Clamp at rest and the clamp's driver
+------------------------------------
+
+The comparator now runs from VIN alone. MPX moved from NW to VIN, MPD went,
+and the comparator's output CLP drives a PMOS stage (MCI) and an NMOS pull-down
+(MCD) on the clamp gate CLG, which a weak PMOS (MCR) holds at VIN. At rest MCD
+is off, so nothing flows through MCR and CLG sits at VIN. The figures below come
+from scratch copies of the regulator's decks as ``signoff sim`` wrote them, with
+the driver's netlist swapped in and ldo_ea and ldo_pass extracted, unless
+stated. The attempts:
+
+#. MCR fed from NW instead of VIN. Once MCD conducted, MCR drew current from
+   the well, which pulled NW further down and held the comparator tripped. The
+   well sat 21 mV under VIN at tt with the clamp conducting, and k was 0.997.
+#. MCR from VIN, with the 140 kOhm tie. The clamp rested off (3 uV on its gate)
+   and k rose to 1.10, 1.17 and 1.04 at tt, slow and fast, but with 4 degrees
+   of phase, because the tie's 7 uS was as large as the well's admittance at
+   100 kHz. RW is now 1.1 MOhm, which leaves the well 5.5 mV under VIN at fast
+   from its junction leakage (``well_rest``).
+#. Pair and mirror at 36 um2 (2.5/14 and 12/3). Three sigma of the trip point
+   fell to 4 mV, but the comparator was slow: 90 mV on the line steps and
+   75 mV on the brown-out at slow. A 6/6 pair with 8/2 loads gave 35.4 and
+   44.5 mV, and 65 mV on the output short at tt. The pair is now 8/4.5 with
+   4/1 loads and a 3 uA tail (MNT2 added), which gives 43 mV on the short.
+#. Without MCE the comparator, which has no headroom near 1 V, tripped during
+   the brown-out and tied NW to a VIN under VOUT (44.5 mV at slow). MCE now
+   lets the clamp fire only while the selector picks VIN.
+#. After a rising step GF needs tens of microseconds to follow VIN, so MF ran
+   far above its 0.4 uA and DF stayed near VIN. The relaxing DF pulled NW down
+   to the comparator's trip point, and the next falling edge began 14 to
+   25 mV into the budget (42.7 mV on the line steps at slow). MFC now caps MF
+   at five times its current. A cap at four times (8/1) degenerated MF so much
+   that k fell to 1.06, and MDF is 13.5 um long to restore the gain.
+#. An rhigh load in place of MDF gave k from 1.04 at fast to 1.86 at slow,
+   since a weak-inversion gm and rhigh both rise as the temperature falls. The
+   diode load tracks MF, so it stays.
+#. CG, 1 pF from CLG to VSS, makes CLG lag a rising VIN through MCR and keeps
+   the clamp on for a while after it fires. The line steps at slow fell from
+   41.6 to 16.9 mV with it.
+#. With CG and a 0.5 um MCD the transient operating point failed (well_rest at
+   tt and iq at 3.3 V, every cell from its schematic). A 1 um MCD cured both.
+#. Drawn with the comparator, its driver and the injection in a block of their
+   own on the right, the brown-out at fast read 60.1 mV against 43.7 mV on the
+   schematic. Dropping SELG's wiring capacitance alone in the extracted netlist
+   brought it to 49.7 mV, because the rising crossing waits for SELG. MCK went,
+   since MCE already holds the clamp off while the selector picks VOUT, MCE moved
+   into the main NMOS row beside the selector, and MPY moved beside MPX, which
+   left 53.2 mV. MSEL at half its width (4 um) gives 46.5 mV, since SELG rises
+   sooner and CW then carries NW over the crossing. A 20 to 50 fF kick from
+   SELG into CLX made it worse (58.4 and 63.2 mV), as it loads SELG.
+#. The output short then read 69 mV at tt and 63 mV at fast. As the short
+   begins, the loop pulls the pass gate down by 1.5 V within 100 ns, and the
+   pass device's gate couples that into NW faster than the comparator answers.
+   Without the wiring capacitance of CLP and CLY the figure fell to 48 mV, and
+   with CW doubled to 9.4 pF it fell to 42.6 mV at tt. The larger CW dilutes
+   the injection (k 1.16), so CC grew from 2.4 to 3.6 pF and MF and MDF now
+   run at 0.8 uA, which also halves DF's impedance and the injection's phase.
+   MFC is 20/1 for the same cap of five times. The third tail unit is 0.9 uA
+   so the driver stays within 1 uA of added current. In the extracted netlist
+   with these changes made by hand, k is 1.29, 1.32 and 1.26 at tt, slow and
+   fast, the brown-out 31, 35 and 35 mV, the line steps at slow 20 mV, and the
+   short 42.4 mV at tt but 55.2 mV at fast. With CLP's and CLY's wiring taken
+   out the short at fast reads 34 mV, so the comparator's block is drawn again
+   with the pair under its mirror.
+
+The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
+deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
+trip offset is 10.2 mV at 2.5 V, three sigma over 20 mismatch samples is
+6.1 mV, and the clamp's gate reaches its threshold 32 ns after the trip point,
+which adds 32 mV. The regulator's own edges are gentler, because the well
+follows VIN through CW and the pass device's source junction, and every well
+row holds on the extracted driver (table below). A faster first stage needs
+more than the 1 uA that the quiescent budget leaves.
+
+At 1.6 V, ss and -40 C the comparator has no headroom and rests tripped. The
+clamp then ties the well to VIN and the feedforward does nothing at that
+point. The supply rejection row runs at 2.5 V, where it rests off.
+
+The injection's phase at 100 kHz is -4 to -7 degrees (fast and slow),
+because CC loads DF, whose impedance is MDF's 1/gm.

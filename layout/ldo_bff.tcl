@@ -1,4 +1,5 @@
-# ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below and CW above
+# ldo_bff: well selector, clamp and ripple transconductor over a channel of M3 tracks, capacitors below and CW above,
+# the clamp comparator, its driver and the injection stage in a second block on the right
 
 # shared helpers: rect, hwire, vwire, via1 to via4, place, pin, widen, device
 source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
@@ -10,6 +11,12 @@ foreach net $nets {
     set track($net) [expr {-8.0 - 1.6 * $index}]
     set reach($net) {}
     incr index
+}
+
+# local lines of the right-hand block: SF above its PMOS, CLX and CLE under the channel
+foreach {net y} {SF 7.0 CLX -35.2 CLE -36.8} {
+    set track($net) $y
+    set reach($net) {}
 }
 
 # A PMOS strip leaves upward and an NMOS strip downward (dir 1 or -1): M1 out
@@ -65,32 +72,34 @@ proc gate4 {x y net yk xv} {
 set device_base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
 device ldo_bff_p2l1 sg13_hv_pmos {w 2 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p46l1 sg13_hv_pmos {w 4.6 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
-device ldo_bff_p2x4 sg13_hv_pmos {w 2 l 0.4 nf 4 topc 0 botc 1}
+device ldo_bff_p2x2 sg13_hv_pmos {w 2 l 0.4 nf 2 topc 0 botc 1}
 device ldo_bff_p5x4 sg13_hv_pmos {w 5 l 0.4 nf 4 topc 0 botc 1}
 device ldo_bff_p10x2 sg13_hv_pmos {w 10 l 0.4 nf 2 topc 0 botc 1}
 device ldo_bff_p4x2 sg13_hv_pmos {w 4 l 0.4 nf 2 topc 0 botc 1}
-device ldo_bff_p8x2 sg13_hv_pmos {w 8 l 0.4 nf 2 topc 0 botc 1}
-device ldo_bff_p25l1 sg13_hv_pmos {w 2.5 l 1 nf 1 topc 0 botc 1}
-device ldo_bff_p05l2 sg13_hv_pmos {w 0.5 l 2 nf 1 topc 0 botc 1}
 device ldo_bff_p05l80 sg13_hv_pmos {w 0.5 l 80 nf 1 topc 0 botc 1}
 device ldo_bff_p10l1 sg13_hv_pmos {w 10 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4l1 sg13_hv_pmos {w 4 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_n05l5 sg13_hv_nmos {w 0.5 l 5 nf 1 topc 1 botc 0}
 device ldo_bff_n1l5 sg13_hv_nmos {w 1 l 5 nf 1 topc 1 botc 0}
-device ldo_bff_n1l2 sg13_hv_nmos {w 1 l 2 nf 1 topc 1 botc 0}
 device ldo_bff_n2l2 sg13_hv_nmos {w 2 l 2 nf 1 topc 1 botc 0}
 device ldo_bff_n15l2x2 sg13_hv_nmos {w 1.5 l 2 nf 2 topc 1 botc 0}
-device ldo_bff_n1l4 sg13_hv_nmos {w 1 l 4 nf 1 topc 1 botc 0}
+device ldo_bff_n8l45 sg13_hv_nmos {w 8 l 4.5 nf 1 topc 1 botc 0}
+device ldo_bff_n05l4 sg13_hv_nmos {w 0.5 l 4 nf 1 topc 1 botc 0}
+device ldo_bff_n2l1 sg13_hv_nmos {w 2 l 1 nf 1 topc 1 botc 0}
+device ldo_bff_n2l05 sg13_hv_nmos {w 2 l 0.5 nf 1 topc 1 botc 0}
+device ldo_bff_n05l135 sg13_hv_nmos {w 0.5 l 13.5 nf 1 topc 1 botc 0}
 
-# RF is 20 bars of 50 um in series, RW two of 25 um
+# RF is 20 bars of 50 um in series, RW eight
 load ldo_bff_rf -silent
 box values 0 0 0 0
 sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 50 nx 20 guard 0 bar 0 vias 0 doports 0}]
 load ldo_bff_rw -silent
 box values 0 0 0 0
-sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 25 nx 2 guard 0 bar 0 vias 0 doports 0}]
+sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 50 nx 8 guard 0 bar 0 vias 0 doports 0}]
 
 # MIM units
 load ldo_bff_cf -silent
@@ -109,10 +118,7 @@ place ldo_bff_p8l1 26.30 0
 place ldo_bff_p4x2 33.63 0
 place ldo_bff_p4 37.34 0
 place ldo_bff_p4x2 43.98 0
-place ldo_bff_p8x2 47.69 0
-place ldo_bff_p2l1 62.82 0
 place ldo_bff_p10l1 66.74 0
-place ldo_bff_p4l1 70.66 0
 place ldo_bff_p05l80 114.08 0
 
 # MCW above MSI, under the CW row
@@ -120,10 +126,8 @@ place ldo_bff_p10x2 92.5 7.0
 
 # NW island above MSO: MSEL, MCL and MPX
 set yi 16.7
-place ldo_bff_p2x4 6.0 $yi
+place ldo_bff_p2x2 6.0 $yi
 place ldo_bff_p5x4 11.6 $yi
-place ldo_bff_p25l1 16.2 $yi
-place ldo_bff_p05l2 21.8 $yi
 
 # NMOS row under the long MSI, clear of its three stubs
 set yn -37.8
@@ -136,14 +140,12 @@ place ldo_bff_n05l5 86.33 $yn
 place ldo_bff_n1l5 93.55 $yn
 place ldo_bff_n05l5 100.77 $yn
 place ldo_bff_n05l5 107.99 $yn
-place ldo_bff_n1l2 117.61 $yn
-place ldo_bff_n1l2 121.83 $yn
+place ldo_bff_n2l05 118.0 $yn
 place ldo_bff_n2l2 126.05 $yn
-place ldo_bff_n1l4 131.27 $yn
 
 # resistors hang below the channel, heads at the top
 place ldo_bff_rf 146.81 -61.84
-place ldo_bff_rw 158.5 -49.34
+place ldo_bff_rw 162.0 -61.84
 
 # CF as 3 x 3 units, CC as 2 x 2
 foreach x {14.1 42.1 70.1} {
@@ -203,32 +205,23 @@ sd 36.95 2.025 1 -1 VIN
 sd 37.73 2.025 1 1 RWT
 gate 37.34 -2.125 VOUT
 
-# MCU, MPD
+# MCU
 sd 43.20 2.025 1 -1 VOUT
 sd 44.76 2.025 1 1 VOUT
 sd 43.98 2.025 1 0 CLG
 gate 44.37 -2.125 VIN
-sd 46.91 4.025 1 -1 CLP
-sd 48.47 4.025 1 1 CLP
-sd 47.69 4.025 1 0 CLG
-gate 48.08 -4.125 CLG
 
-# MPY, MREF, MF, MSI
-sd 62.13 1.025 1 -1 VIN
-sd 63.51 1.025 1 1 CLY
-gate 62.82 -1.125 CLY
+# MREF, MSI
 sd 66.05 5.025 1 -1 VIN
 sd 67.43 5.025 1 1 IBFF
 gate 66.74 -5.125 IBFF
-sd 69.97 2.025 1 -1 VIN
-sd 71.35 2.025 1 1 DF
-gate 70.66 -2.125 GF
 sd 73.89 0.275 1 -1 VIN
 sd 154.27 0.275 1 1 NSI
 gate 114.08 -0.375 VSS
 
-# MSEL, MCL and MPX on the island. A four-finger PMOS has five strips 0.78
+# MSEL and MCL on the island. A four-finger PMOS has five strips 0.78
 # apart: the outer net on both ends and the middle, the inner net between.
+# MSEL has two fingers, VOUT outside and NW in the middle.
 proc fingers4 {x y outer inner} {
     sd $x $y 1 -1 $outer
     foreach k {1 2 3} net [list $inner $outer $inner] {
@@ -236,28 +229,13 @@ proc fingers4 {x y outer inner} {
     }
     sd [expr {$x + 3.12}] $y 1 1 $outer
 }
-fingers4 4.44 [expr {$yi + 1.025}] VOUT NW
+sd 5.22 [expr {$yi + 1.025}] 1 -1 VOUT
+sd 6.0 [expr {$yi + 1.025}] 1 0 NW
+sd 6.78 [expr {$yi + 1.025}] 1 1 VOUT
 gate4 6.39 [expr {$yi - 1.125}] SELG 10.6 8.8
 fingers4 10.04 [expr {$yi + 2.525}] VIN NW
 gate4 11.99 [expr {$yi - 2.625}] CLG 10.0 14.33
-sd 15.51 [expr {$yi + 1.275}] 1 -1 NW
-sd 16.89 [expr {$yi + 1.275}] 1 1 CLP
-gate4 16.20 [expr {$yi - 1.375}] CLY 10.6 16.2
 
-# MCK: source up to the island ring, drain down on M3 onto the CLG riser of MCL,
-# gate over from MCB's drain on M2
-set y [expr {$yi + 0.275}]
-vwire m1 20.61 $y 22.6
-vwire m1 22.99 $y [expr {$y + 0.4}]
-via1 22.99 [expr {$y + 0.4}]
-vwire m2 22.99 [expr {$y + 0.25}] [expr {$y + 0.55}]
-via2 22.99 [expr {$y + 0.4}]
-vwire m3 22.99 9.4 [expr {$y + 0.4}]
-hwire m3 9.4 14.33 22.99
-vwire m3 14.33 9.4 10.0
-vwire m2 26.99 4.425 15.5
-hwire m2 15.5 21.8 26.99
-vwire m2 21.8 15.5 [expr {$yi - 0.375}]
 
 # MCW: its middle strip climbs straight to TopMetal1 and the CW top plates
 sd 91.72 12.025 1 -1 VIN
@@ -301,18 +279,12 @@ set ysd [expr {$yn - 0.525}]
 sd 90.86 $ysd -1 -1 VSS
 sd 96.24 $ysd -1 1 SELG
 gate 93.55 [expr {$yn + 0.625}] NS
-sd 116.42 $ysd -1 -1 CLS
-sd 118.80 $ysd -1 1 CLG
-gate 117.61 [expr {$yn + 0.625}] VIN
-sd 120.64 $ysd -1 -1 CLS
-sd 123.02 $ysd -1 1 CLY
-gate 121.83 [expr {$yn + 0.625}] NW
+sd 117.56 [expr {$yn - 1.025}] -1 -1 CLE
+sd 118.44 [expr {$yn - 1.025}] -1 1 VSS
+gate 118.0 [expr {$yn + 1.125}] SELG
 sd 124.86 [expr {$yn - 1.025}] -1 -1 VSS
 sd 127.24 [expr {$yn - 1.025}] -1 1 CLS
 gate 126.05 [expr {$yn + 1.125}] NB
-sd 129.08 $ysd -1 -1 VSS
-sd 133.46 $ysd -1 1 DF
-gate 131.27 [expr {$yn + 0.625}] DF
 
 # RF: bottom heads join bars 2k and 2k+1, top heads 2k+1 and 2k+2
 set top [expr {-61.84 + 25.24}]
@@ -328,10 +300,17 @@ for {set k 1} {$k < 19} {incr k 2} {
 tap 137.5 $top IBFF
 tap 156.12 $top GF
 
-# RW: bottom heads joined, RWT and NW at the top
-rect m1 157.78 [expr {-49.34 - 12.84}] 159.22 [expr {-49.34 - 12.64}]
-tap 158.01 [expr {-49.34 + 12.74}] RWT
-tap 158.99 [expr {-49.34 + 12.74}] NW
+# RW: heads joined like RF's, RWT and NW at the top of the outer bars
+for {set k 0} {$k < 8} {incr k 2} {
+    set x [expr {162.0 + ($k - 3.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$bottom - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$bottom + 0.1}]
+}
+for {set k 1} {$k < 7} {incr k 2} {
+    set x [expr {162.0 + ($k - 3.5) * 0.98}]
+    rect m1 [expr {$x - 0.23}] [expr {$top - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$top + 0.1}]
+}
+tap 158.57 $top RWT
+tap 165.43 $top NW
 
 # CF: bottom plates on one M5 sheet (VSS), top plates strapped on TopMetal1 (GF)
 rect m5 1.0 -126.2 83.2 -44.0
@@ -380,6 +359,87 @@ via4 134.5 25.0
 vwire m4 134.5 25.0 $track(NW)
 via3 134.5 $track(NW)
 lappend reach(NW) 134.5
+
+# Right-hand block. PMOS on VIN: the comparator's mirror MPY and MPX, MCI,
+# MFC, MF and MCR; SF joins MFC and MF above them.
+place ldo_bff_p4l1 171.0 0
+place ldo_bff_p46l1 174.5 0
+place ldo_bff_p1 178.0 0
+place ldo_bff_p10l1 181.5 0
+place ldo_bff_p2l1 185.5 0
+place ldo_bff_p05l16 198.5 0
+sd 170.31 2.025 1 -1 VIN
+sd 171.69 2.025 1 1 CLY
+gate 171.0 -2.125 CLY
+sd 173.81 2.325 1 -1 VIN
+sd 175.19 2.325 1 1 CLP
+gate 174.5 -2.425 CLY
+sd 177.61 0.525 1 -1 VIN
+sd 178.39 0.525 1 1 CLX
+gate 178.0 -0.625 CLP
+sd 180.81 5.025 1 -1 VIN
+sd 182.19 5.025 1 1 SF
+gate 181.5 -5.125 IBFF
+sd 184.81 1.025 1 -1 SF
+sd 186.19 1.025 1 1 DF
+gate 185.5 -1.125 GF
+sd 190.31 0.275 1 -1 VIN
+sd 206.69 0.275 1 1 CLG
+gate 198.5 -0.375 VSS
+box values 168.5um -6.2um 208.7um 7.4um
+sg13g2::hvnwell_draw
+widen hvnsd 168.5 -6.2 208.7 7.4
+rect nwell 167.6 -7.1 209.6 8.3
+tap 208.1 -6.2 VIN
+
+# NMOS under the channel: MNT2, the input pair, MNX, MNXS, MCD and MDF
+set ya -44.0
+place ldo_bff_n2l2 216.0 $ya
+place ldo_bff_n8l45 221.63 $ya
+place ldo_bff_n8l45 228.51 $ya
+place ldo_bff_n05l4 235.14 $ya
+place ldo_bff_n05l5 242.02 $ya
+place ldo_bff_n2l1 248.4 $ya
+place ldo_bff_n05l135 258.0 $ya
+foreach {x w net g drain source} {
+    216.0 2 CLS NB 1.19 VSS
+    221.63 8 CLP VIN 2.44 CLS
+    228.51 8 CLY NW 2.44 CLS
+    235.14 0.5 CLX NB 2.19 VSS
+    242.02 0.5 CLX NSI 2.69 VSS
+    248.4 2 CLG CLX 0.69 CLE
+    258.0 0.5 DF DF 6.94 VSS
+} {
+    set ys [expr {$ya - $w / 2.0 - 0.025}]
+    sd [expr {$x - $drain}] $ys -1 -1 $source
+    sd [expr {$x + $drain}] $ys -1 1 $net
+    gate $x [expr {$ya + $w / 2.0 + 0.125}] $g
+}
+box values 212.8um -50.0um 266.6um -38.8um
+sg13g2::hvsubconn_guard_draw
+widen hvpsd 212.8 -50.0 266.6 -38.8
+tap 239.0 -38.8 VSS
+
+# CG below the PMOS: bottom plate on M5 to VSS, top plate over TopMetal1 to CLG
+place ldo_bff_cf 192.0 -60.0
+rect m5 178.9 -73.1 205.1 -46.9
+via4 197.0 -47.3
+vwire m4 197.0 -47.3 $track(VSS)
+via3 197.0 $track(VSS)
+lappend reach(VSS) 197.0
+rect m6 193.0 -47.7 195.0 -41.3
+rect m5 192.0 -44.7 196.0 -40.9
+rect via5 193.4 -44.3 194.6 -43.1
+via4 194.0 -41.5
+vwire m4 194.0 -41.5 $track(CLG)
+via3 194.0 $track(CLG)
+lappend reach(CLG) 194.0
+
+# local lines
+foreach net {SF CLX CLE} {
+    set xs [lsort -real $reach($net)]
+    hwire m3 $track($net) [lindex $xs 0] [lindex $xs end]
+}
 
 # each track runs from its first stub to its last, ports out to the left edge
 foreach net $nets {
