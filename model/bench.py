@@ -241,7 +241,9 @@ def parameters(divider, amplifier, driver, pass_device, reference):
     s = equations.laplace(frequency)
     mirror = amplifier["gate_per_vin"] - equations.stage_two(s, params) * equations.supply_to_stage_one(s, params)
     errors["a_mirror"] = fit.block_response(params, "a_mirror", frequency, mirror, 1, 1)
-    errors["k"] = fit.block_response(params, "k", driver["frequency"], driver["k"], 2, 2)
+    # the injection rises through a few kHz where the tie lets go of the well,
+    # which leaves a dip and a hump in k
+    errors["k"] = fit.block_response(params, "k", driver["frequency"], driver["k"], 3, 3)
     # VREF_SS follows VIN through capacitance alone, so r has a zero near DC
     # and the soft start's pole
     errors["r"] = fit.block_response(params, "r", reference["frequency"], reference["r"], 2, 3)
