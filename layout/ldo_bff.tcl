@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
 
 # channel tracks on M3, one a net, quiet nets between the moving ones
-set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT CLP NSI CLY DF IBFF GF}
+set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT NSI DF IBFF GF}
 set index 0
 foreach net $nets {
     set track($net) [expr {-8.0 - 1.6 * $index}]
@@ -13,8 +13,9 @@ foreach net $nets {
     incr index
 }
 
-# local lines of the right-hand block: SF above its PMOS, CLX and CLE under the channel
-foreach {net y} {SF 7.0 CLX -35.2 CLE -36.8} {
+# local lines of the right-hand block: SF, CLP and CLY above it, CLX and CLE
+# under the channel
+foreach {net y} {SF 7.0 CLP 8.6 CLY 10.2 CLX -35.2 CLE -36.8} {
     set track($net) $y
     set reach($net) {}
 }
@@ -71,9 +72,9 @@ proc gate4 {x y net yk xv} {
 # devices, one cell each, no rings or ports of their own
 set device_base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
-device ldo_bff_p2l1 sg13_hv_pmos {w 2 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p46l1 sg13_hv_pmos {w 4.6 l 1 nf 1 topc 0 botc 1}
-device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 0 botc 1}
+device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 1 botc 0}
+device ldo_bff_p10x2l1 sg13_hv_pmos {w 10 l 1 nf 2 topc 0 botc 1}
 device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p2x2 sg13_hv_pmos {w 2 l 0.4 nf 2 topc 0 botc 1}
@@ -91,7 +92,8 @@ device ldo_bff_n8l45 sg13_hv_nmos {w 8 l 4.5 nf 1 topc 1 botc 0}
 device ldo_bff_n05l4 sg13_hv_nmos {w 0.5 l 4 nf 1 topc 1 botc 0}
 device ldo_bff_n2l1 sg13_hv_nmos {w 2 l 1 nf 1 topc 1 botc 0}
 device ldo_bff_n2l05 sg13_hv_nmos {w 2 l 0.5 nf 1 topc 1 botc 0}
-device ldo_bff_n05l135 sg13_hv_nmos {w 0.5 l 13.5 nf 1 topc 1 botc 0}
+device ldo_bff_n1l135 sg13_hv_nmos {w 1 l 13.5 nf 1 topc 1 botc 0}
+device ldo_bff_n18l2 sg13_hv_nmos {w 1.8 l 2 nf 1 topc 1 botc 0}
 
 # RF is 20 bars of 50 um in series, RW eight
 load ldo_bff_rf -silent
@@ -147,22 +149,23 @@ place ldo_bff_n2l2 126.05 $yn
 place ldo_bff_rf 146.81 -61.84
 place ldo_bff_rw 162.0 -61.84
 
-# CF as 3 x 3 units, CC as 2 x 2
+# CF as 3 x 3 units, CC as 2 x 3
 foreach x {14.1 42.1 70.1} {
     foreach y {-57.1 -85.1 -113.1} {
         place ldo_bff_cf $x $y
     }
 }
 foreach x {97.0 120.0} {
-    foreach y {-55.6 -78.6} {
+    foreach y {-55.6 -78.6 -101.6} {
         place ldo_bff_cc $x $y
     }
 }
 
-# CW as one row of CF-sized units above the PMOS rows
+# CW as two rows of CF-sized units above the PMOS rows
 set ycw 31.0
 foreach x {36.5 64.5 92.5 120.5 148.5} {
     place ldo_bff_cf $x $ycw
+    place ldo_bff_cf $x [expr {$ycw + 28.0}]
 }
 
 # n-wells and their rings: NW on the left and above MSO, VIN on the right
@@ -333,11 +336,12 @@ via3 47.0 $track(GF)
 lappend reach(GF) 47.0
 
 # CC: bottom plates on one M5 sheet (NW), top plates strapped on TopMetal1 (DF)
-rect m5 86.4 -89.2 130.6 -45.0
-foreach y {-55.6 -78.6} {
+rect m5 86.4 -112.2 130.6 -45.0
+foreach y {-55.6 -78.6 -101.6} {
     rect m6 106.8 [expr {$y - 1.0}] 110.2 [expr {$y + 1.0}]
 }
 rect m6 96.0 -68.8 98.0 -65.4
+rect m6 96.0 -91.8 98.0 -88.4
 via4 88.0 -45.4
 vwire m4 88.0 -45.4 $track(NW)
 via3 88.0 $track(NW)
@@ -351,92 +355,107 @@ via3 100.0 $track(DF)
 lappend reach(DF) 100.0
 
 # CW: bottom plates on one M5 sheet (NW), top plates strapped on TopMetal1 (CWB)
-rect m5 23.4 17.9 161.6 44.1
+rect m5 23.4 17.9 161.6 72.1
 foreach x {48.8 76.8 104.8 132.8} {
-    rect m6 $x [expr {$ycw - 1.0}] [expr {$x + 3.4}] [expr {$ycw + 1.0}]
+    foreach y [list $ycw [expr {$ycw + 28.0}]] {
+        rect m6 $x [expr {$y - 1.0}] [expr {$x + 3.4}] [expr {$y + 1.0}]
+    }
 }
+rect m6 35.5 43.3 37.5 46.7
 via4 134.5 25.0
 vwire m4 134.5 25.0 $track(NW)
 via3 134.5 $track(NW)
 lappend reach(NW) 134.5
 
-# Right-hand block. PMOS on VIN: the comparator's mirror MPY and MPX, MCI,
-# MFC, MF and MCR; SF joins MFC and MF above them.
-place ldo_bff_p4l1 171.0 0
-place ldo_bff_p46l1 174.5 0
-place ldo_bff_p1 178.0 0
-place ldo_bff_p10l1 181.5 0
-place ldo_bff_p2l1 185.5 0
-place ldo_bff_p05l16 198.5 0
-sd 170.31 2.025 1 -1 VIN
-sd 171.69 2.025 1 1 CLY
-gate 171.0 -2.125 CLY
-sd 173.81 2.325 1 -1 VIN
-sd 175.19 2.325 1 1 CLP
-gate 174.5 -2.425 CLY
-sd 177.61 0.525 1 -1 VIN
-sd 178.39 0.525 1 1 CLX
-gate 178.0 -0.625 CLP
-sd 180.81 5.025 1 -1 VIN
-sd 182.19 5.025 1 1 SF
-gate 181.5 -5.125 IBFF
-sd 184.81 1.025 1 -1 SF
-sd 186.19 1.025 1 1 DF
-gate 185.5 -1.125 GF
-sd 190.31 0.275 1 -1 VIN
-sd 206.69 0.275 1 1 CLG
-gate 198.5 -0.375 VSS
-box values 168.5um -6.2um 208.7um 7.4um
+# Right-hand block. PMOS on VIN: MCR, MFC, MF, MCI and the comparator's mirror
+# MPX and MPY, with the input pair in p-substrate beside them, so that CLP and
+# CLY stay short lines above the devices and off the channel.
+place ldo_bff_p05l16 178.5 0
+place ldo_bff_p10x2l1 191.0 0
+place ldo_bff_p4l1 195.5 0
+place ldo_bff_p1 199.5 0
+place ldo_bff_p46l1 203.0 0
+place ldo_bff_p4l1 206.5 0
+sd 170.31 0.275 1 -1 VIN
+sd 186.69 0.275 1 1 CLG
+gate 178.5 -0.375 VSS
+sd 189.62 5.025 1 -1 VIN
+sd 191.0 5.025 1 0 SF
+sd 192.38 5.025 1 1 VIN
+gate 191.69 -5.125 IBFF
+sd 194.81 2.025 1 -1 SF
+sd 196.19 2.025 1 1 DF
+gate 195.5 -2.125 GF
+sd 199.11 -0.525 -1 -1 VIN
+sd 199.89 -0.525 -1 1 CLX
+gate 199.5 0.625 CLP
+sd 202.31 2.325 1 -1 VIN
+sd 203.69 2.325 1 1 CLP
+gate 203.0 -2.425 CLY
+sd 205.81 2.025 1 -1 VIN
+sd 207.19 2.025 1 1 CLY
+gate 206.5 -2.125 CLY
+box values 168.0um -6.2um 209.2um 7.4um
 sg13g2::hvnwell_draw
-widen hvnsd 168.5 -6.2 208.7 7.4
-rect nwell 167.6 -7.1 209.6 8.3
-tap 208.1 -6.2 VIN
+widen hvnsd 168.0 -6.2 209.2 7.4
+rect nwell 167.1 -7.1 210.1 8.3
+tap 168.8 -6.2 VIN
 
-# NMOS under the channel: MNT2, the input pair, MNX, MNXS, MCD and MDF
+# input pair MNI and MNW
+place ldo_bff_n8l45 216.1 0
+place ldo_bff_n8l45 223.0 0
+sd 213.66 -4.025 -1 -1 CLS
+sd 218.54 -4.025 -1 1 CLP
+gate 216.1 4.125 VIN
+sd 220.56 -4.025 -1 -1 CLS
+sd 225.44 -4.025 -1 1 CLY
+gate 223.0 4.125 NW
+box values 211.6um -6.6um 228.1um 5.4um
+sg13g2::hvsubconn_guard_draw
+widen hvpsd 211.6 -6.6 228.1 5.4
+tap 220.0 -6.6 VSS
+
+# NMOS under the channel: MNT2, MNX, MNXS, MCD and MDF
 set ya -44.0
-place ldo_bff_n2l2 216.0 $ya
-place ldo_bff_n8l45 221.63 $ya
-place ldo_bff_n8l45 228.51 $ya
-place ldo_bff_n05l4 235.14 $ya
-place ldo_bff_n05l5 242.02 $ya
-place ldo_bff_n2l1 248.4 $ya
-place ldo_bff_n05l135 258.0 $ya
+place ldo_bff_n18l2 232.0 $ya
+place ldo_bff_n05l4 238.0 $ya
+place ldo_bff_n05l5 245.0 $ya
+place ldo_bff_n2l1 251.0 $ya
+place ldo_bff_n1l135 262.0 $ya
 foreach {x w net g drain source} {
-    216.0 2 CLS NB 1.19 VSS
-    221.63 8 CLP VIN 2.44 CLS
-    228.51 8 CLY NW 2.44 CLS
-    235.14 0.5 CLX NB 2.19 VSS
-    242.02 0.5 CLX NSI 2.69 VSS
-    248.4 2 CLG CLX 0.69 CLE
-    258.0 0.5 DF DF 6.94 VSS
+    232.0 1.8 CLS NB 1.19 VSS
+    238.0 0.5 CLX NB 2.19 VSS
+    245.0 0.5 CLX NSI 2.69 VSS
+    251.0 2 CLG CLX 0.69 CLE
+    262.0 1 DF DF 6.94 VSS
 } {
     set ys [expr {$ya - $w / 2.0 - 0.025}]
     sd [expr {$x - $drain}] $ys -1 -1 $source
     sd [expr {$x + $drain}] $ys -1 1 $net
     gate $x [expr {$ya + $w / 2.0 + 0.125}] $g
 }
-box values 212.8um -50.0um 266.6um -38.8um
+box values 228.8um -47.5um 270.8um -41.2um
 sg13g2::hvsubconn_guard_draw
-widen hvpsd 212.8 -50.0 266.6 -38.8
-tap 239.0 -38.8 VSS
+widen hvpsd 228.8 -47.5 270.8 -41.2
+tap 236.5 -41.2 VSS
 
 # CG below the PMOS: bottom plate on M5 to VSS, top plate over TopMetal1 to CLG
-place ldo_bff_cf 192.0 -60.0
-rect m5 178.9 -73.1 205.1 -46.9
-via4 197.0 -47.3
-vwire m4 197.0 -47.3 $track(VSS)
-via3 197.0 $track(VSS)
-lappend reach(VSS) 197.0
-rect m6 193.0 -47.7 195.0 -41.3
-rect m5 192.0 -44.7 196.0 -40.9
-rect via5 193.4 -44.3 194.6 -43.1
-via4 194.0 -41.5
-vwire m4 194.0 -41.5 $track(CLG)
-via3 194.0 $track(CLG)
-lappend reach(CLG) 194.0
+place ldo_bff_cf 185.0 -60.0
+rect m5 171.9 -73.1 198.1 -46.9
+via4 184.0 -47.3
+vwire m4 184.0 -47.3 $track(VSS)
+via3 184.0 $track(VSS)
+lappend reach(VSS) 184.0
+rect m6 180.0 -47.7 182.0 -41.3
+rect m5 179.0 -44.7 183.0 -40.9
+rect via5 180.4 -44.3 181.6 -43.1
+via4 181.0 -41.5
+vwire m4 181.0 -41.5 $track(CLG)
+via3 181.0 $track(CLG)
+lappend reach(CLG) 181.0
 
 # local lines
-foreach net {SF CLX CLE} {
+foreach net {SF CLP CLY CLX CLE} {
     set xs [lsort -real $reach($net)]
     hwire m3 $track($net) [lindex $xs 0] [lindex $xs end]
 }
