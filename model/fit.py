@@ -9,11 +9,13 @@ class FitError(ValueError):
     pass
 
 
-def rational(frequency, response, zeros, poles, iterations=8):
+def rational(frequency, response, zeros, poles, iterations=50):
     """Gain, zeros and poles in Hz of a response, gain * prod(1 + s/wz) / prod(1 + s/wp).
 
     Sanathanan-Koerner iterations on the linearised form N - H D = 0, with
-    every point weighted by 1/|H D| so that each decade counts alike.
+    every point weighted by 1/|H D| so that each decade counts alike. They run
+    until the coefficients settle, because a response with a notch can sit
+    on a poor fit for the first ten or so.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -24,6 +26,7 @@ def rational(frequency, response, zeros, poles, iterations=8):
     scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
     s = 1j * 2 * np.pi * frequency / scale
     weight = 1 / np.abs(response)
+    previous = None
     for _ in range(iterations):
         # unknowns: n0..n_zeros, d1..d_poles, with d0 = 1
         columns = [s ** order for order in range(zeros + 1)]
@@ -32,8 +35,12 @@ def rational(frequency, response, zeros, poles, iterations=8):
         target = response * weight
         stacked = np.vstack([matrix.real, matrix.imag])
         solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+        settled = previous is not None and np.allclose(solution, previous, rtol=1e-9, atol=0)
+        previous = solution
         numerator = solution[:zeros + 1]
         denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        if settled:
+            break
         weight = 1 / np.abs(response * np.polyval(denominator[::-1], s))
     gain = numerator[0]
     if gain == 0:
