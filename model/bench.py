@@ -235,7 +235,7 @@ def parameters(divider, amplifier, driver, pass_device, reference):
         "f_in": fit.block_response(params, "f_in", divider["frequency"], divider["feedback_per_vin"], 1, 2),
         "a2": fit.block_response(params, "a2", frequency, amplifier["stage_two"], 1, 2),
         # stage one's doublet shows in its supply path too
-        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 3, 4),
+        "s1": fit.block_response(params, "s1", frequency, amplifier["supply_to_stage_one"], 3, 3),
     }
     errors["a1"], params["a1_doublet_hz"] = fit.shaped_response(params, "a1", frequency, amplifier["stage_one"], 1, 2)
     s = equations.laplace(frequency)

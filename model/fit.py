@@ -140,13 +140,34 @@ def shaped_stage(frequency, response, zeros, poles, gain_db=0.5):
     return (*shaped, shaped_error, pair)
 
 
+def best_rational(frequency, response, zeros, poles, good_db=0.5):
+    """Fit with zeros and poles, or with one spare pole where that is better; and its error in dB.
+
+    The iterations can settle on a poor fit at the least order (k with its dip
+    and hump at slow, for one), and one more pole frees them. The least order
+    is kept whenever it is within good_db.
+    """
+    plain = rational(frequency, response, zeros, poles)
+    plain_error = fit_error_db(frequency, response, *plain)
+    if plain_error <= good_db:
+        return plain, plain_error
+    try:
+        spare = rational(frequency, response, zeros, poles + 1)
+    except (np.linalg.LinAlgError, FloatingPointError):
+        return plain, plain_error
+    spare_error = fit_error_db(frequency, response, *spare)
+    if spare_error < plain_error:
+        return spare, spare_error
+    return plain, plain_error
+
+
 def block_response(params, name, frequency, response, zeros, poles):
     """Fit one transfer and store it in params under name, name_zeros_hz and name_poles_hz."""
-    gain, zeros_hz, poles_hz = rational(frequency, response, zeros, poles)
+    (gain, zeros_hz, poles_hz), error = best_rational(frequency, response, zeros, poles)
     params[name] = gain
     params[f"{name}_zeros_hz"] = zeros_hz
     params[f"{name}_poles_hz"] = poles_hz
-    return fit_error_db(frequency, response, gain, zeros_hz, poles_hz)
+    return error
 
 
 def shaped_response(params, name, frequency, response, zeros, poles):

@@ -130,6 +130,29 @@ def test_fit_finds_a_zero_and_two_poles():
     assert poles == pytest.approx((3e3, 400e3), rel=1e-4)
 
 
+def test_spare_pole_frees_a_fit_that_settles_poorly():
+    # the well gain of the driver at slow, 2.5 V, as the model bench recorded it
+    frequency, (response,) = read_complex(CASES / "model_well_gain_slow.txt", 1)
+    assert fit.fit_error_db(frequency, response, *fit.rational(frequency, response, 3, 3)) > 1.0
+    (gain, zeros, poles), error = fit.best_rational(frequency, response, 3, 3)
+    assert error < 0.05
+    assert len(zeros) == 3 and len(poles) == 4
+    assert gain == pytest.approx(1.0, abs=1e-3)
+    fitted = equations.pole_zero(equations.laplace(np.array([100e3])), gain, zeros, poles)[0]
+    assert abs(fitted) == pytest.approx(1.323, abs=0.005)
+
+
+def test_least_order_kept_when_it_fits():
+    frequency = np.logspace(1, 7, 61)
+    response = equations.pole_zero(equations.laplace(frequency), -2.0, (5e6,), (40e3,))
+    (gain, zeros, poles), error = fit.best_rational(frequency, response, 1, 1)
+    assert (gain, len(poles)) == (pytest.approx(-2.0, rel=1e-6), 1)
+    assert poles[0] == pytest.approx(40e3, rel=1e-6)
+    response[7] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.best_rational(frequency, response, 1, 1)
+
+
 def test_pass_conductances_from_drain_transfers():
     frequency = np.logspace(1, 5, 5)
     ones = np.ones(5)
