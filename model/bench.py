@@ -25,6 +25,9 @@ NOISE_BAND = (10.0, 100e3)
 AT_FREQUENCY = 100e3
 ESR_ENDS = {"10m": 0.01, "100m": 0.1}
 MODEL_FREQUENCY = np.logspace(1, 7, 61)
+# nodes of the closed core, named alike in every deck that closes it
+CORE_NODES = ("vout", "fb", "gate", "nb", "ibias", "xea.v1", "xea.dn", "xea.rz", "xea.tail", "xea.vcas",
+              "xea.da", "xea.db", "xea.pc")
 
 
 def environment():
@@ -86,10 +89,11 @@ def held_transfers(fb_vout, vout_vout, fb_vin, vout_vin):
     return per_vout, fb_vin - per_vout * vout_vin
 
 
-def simulate_divider(setting):
+def simulate_divider(setting, start):
     folder = setting["folder"]
     printed = ngspice.run(folder, "divider", ngspice.fill("divider.sp", {
-        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "DVDD": setting["dvdd"]}))
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "DVDD": setting["dvdd"],
+        "NODESET": start}))
     frequency, (fb_vout, vout_vout) = read_complex(folder / "divider_ac_vout.txt", 2)
     frequency_in, (fb_vin, vout_vin) = read_complex(folder / "divider_ac_vin.txt", 2)
     if not np.array_equal(frequency, frequency_in):
@@ -117,20 +121,37 @@ def simulate_amplifier_dc(setting, inputs, loads):
     """
     folder = setting["folder"]
     low, high = min(inputs), max(inputs)
+    saved = " ".join(f"v({node})" for node in CORE_NODES)
     sweeps = []
     for index, load in enumerate(loads):
         sweeps += [f"alter iload dc = {load}",
                    f"dc vvin {low} {high} {LINE_STEP}",
-                   f"wrdata ea_sweep_{index}.txt v(fb) v(vout)"]
+                   f"wrdata ea_sweep_{index}.txt {saved}"]
     ngspice.run(folder, "ea_dc", ngspice.fill("ea_dc.sp", {
-        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "SWEEPS": "\n".join(sweeps)}))
-    feedback, output = {}, {}
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "SAVED": saved,
+        "SWEEPS": "\n".join(sweeps)}))
+    feedback, output, core = {}, {}, {}
     for index, load in enumerate(loads):
-        vin, (fb, vout) = read_real(folder / f"ea_sweep_{index}.txt", 2)
+        vin, voltages = read_real(folder / f"ea_sweep_{index}.txt", len(CORE_NODES))
+        nodes = dict(zip(CORE_NODES, voltages))
         for point in inputs:
-            feedback[(point, load)] = fit.on_line(vin, fb, point)
-            output[(point, load)] = fit.on_line(vin, vout, point)
-    return feedback, output
+            feedback[(point, load)] = fit.on_line(vin, nodes["fb"], point)
+            output[(point, load)] = fit.on_line(vin, nodes["vout"], point)
+        if load == setting["iload"]:
+            core = {node: fit.on_line(vin, value, setting["vin"]) for node, value in nodes.items()}
+    return feedback, output, nodeset(core)
+
+
+def nodeset(core):
+    """A .nodeset line with the core's node voltages at the run's input and load.
+
+    Newton from zero does not find the closed core's operating point, and
+    the gmin stepping that ngspice falls back on can meet a singular matrix
+    on its way, so the other decks start from the sweep's solution.
+    """
+    if set(core) != set(CORE_NODES):
+        raise SimulationError("the core's sweep does not hold every node of the nodeset")
+    return ".nodeset " + " ".join(f"v({node})={core[node]:.9g}" for node in CORE_NODES)
 
 
 def check_operating_point(deck, vout, expected):
@@ -140,10 +161,10 @@ def check_operating_point(deck, vout, expected):
         raise SimulationError(f"{deck}: VOUT {vout:.6g} V, the core's sweep gives {expected:.6g} V")
 
 
-def simulate_amplifier(setting):
+def simulate_amplifier(setting, start):
     folder = setting["folder"]
     printed = ngspice.run(folder, "ea", ngspice.fill("ea.sp", {
-        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"]}))
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "NODESET": start}))
     frequency, (v1_fb, gate_fb) = read_complex(folder / "ea_ac_fb.txt", 2)
     frequency_in, (v1_in, gate_in) = read_complex(folder / "ea_ac_vin.txt", 2)
     if not np.array_equal(frequency, frequency_in):
@@ -189,21 +210,22 @@ def simulate_pass(setting, vout, gate, nw):
     return result
 
 
-def simulate_reference(setting):
+def simulate_reference(setting, start):
     folder = setting["folder"]
     printed = ngspice.run(folder, "reference", ngspice.fill("reference.sp", {
-        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"]}))
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "NODESET": start}))
     frequency, (reference,) = read_complex(folder / "reference_ac.txt", 1)
     noise_frequency, (noise,) = read_real(folder / "reference_noise.txt", 1)
     return {"frequency": frequency, "r": reference, "noise": (noise_frequency, noise),
             "vout": one(printed, "reference_vout_v", "reference")}
 
 
-def simulate_mismatch(setting):
+def simulate_mismatch(setting, start):
     folder = setting["folder"]
     printed = ngspice.run(folder, "mismatch", ngspice.fill("mismatch.sp", {
         "HEADER": mismatch_header(setting), "NETLIST": setting["netlist"], "VIN": setting["vin"],
-        "ILOAD": setting["iload"], "SEED": setting["seed"], "SAMPLES": setting["samples"]}))
+        "ILOAD": setting["iload"], "SEED": setting["seed"], "SAMPLES": setting["samples"],
+        "NODESET": start}))
     vout = np.array(printed.get("mc_vout", []))
     feedback = np.array(printed.get("mc_fb", []))
     if len(vout) != setting["samples"] or len(feedback) != setting["samples"]:
@@ -347,17 +369,17 @@ def main():
     # blocks at the corner, the amplifier's DC sweeps first for the operating point
     inputs = sorted({*LINE_POINTS, LOAD_VIN, setting["vin"]})
     loads = sorted({*LOAD_POINTS, setting["iload"]})
-    feedback, output = simulate_amplifier_dc(setting, inputs, loads)
+    feedback, output, start = simulate_amplifier_dc(setting, inputs, loads)
     vout = output[(setting["vin"], setting["iload"])]
-    divider = simulate_divider(setting)
+    divider = simulate_divider(setting, start)
     check_operating_point("divider", divider["vout"], vout)
-    amplifier = simulate_amplifier(setting)
+    amplifier = simulate_amplifier(setting, start)
     check_operating_point("ea", amplifier["vout"], vout)
     driver = simulate_driver(setting, vout, amplifier["gate"])
     pass_device = simulate_pass(setting, vout, amplifier["gate"], driver["nw"])
-    reference = simulate_reference(setting)
+    reference = simulate_reference(setting, start)
     check_operating_point("reference", reference["vout"], vout)
-    mismatch = simulate_mismatch(setting) if setting["samples"] else None
+    mismatch = simulate_mismatch(setting, start) if setting["samples"] else None
     regulator = simulate_regulator(setting)
     blocks = {"divider": divider, "amplifier": amplifier, "driver": driver, "pass": pass_device,
               "reference": reference}

@@ -14,6 +14,7 @@ xea vin vref fb gate nb 0 0 ldo_ea
 xpass vin gate drain vin 0 ldo_pass
 vsense drain vout 0
 iload vout 0 dc {{ILOAD}}
+{{NODESET}}
 cvout vout vout_drive 1meg
 vvout vout_drive 0 dc 0 ac 0
 

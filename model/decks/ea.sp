@@ -10,6 +10,7 @@ xea vin vref fb gate nb 0 0 ldo_ea
 xpass vin gate drain vin 0 ldo_pass
 vsense drain vout 0
 iload vout 0 dc {{ILOAD}}
+{{NODESET}}
 
 * The divider closes the loop at DC, so FB is the circuit's own there. The
 * 1 MF capacitors hold VOUT and the divider's tap still in every AC run.

@@ -16,7 +16,7 @@ xbias vin ibias nb 0 isink icmp_hi icmp_lo vin 0 ldo_bias
 
 .control
 set num_threads=1
-save v(fb) v(vout)
+save {{SAVED}}
 {{SWEEPS}}
 .endc
 .end

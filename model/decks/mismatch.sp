@@ -8,6 +8,7 @@ xea vin vref fb gate nb 0 0 ldo_ea
 xpass vin gate vout vin 0 ldo_pass
 xdiv vout fb tap_hi tap_lo tap_lim 0 ldo_divider
 iload vout 0 dc {{ILOAD}}
+{{NODESET}}
 
 * bias as in the regulator, test mode off
 iibias 0 ibias 1u

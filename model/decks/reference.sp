@@ -13,6 +13,7 @@ xss vin vref vref_ss tap_lim sl nb 0 ldo_softstart
 xea vin vref_ss fb gate nb sl 0 ldo_ea
 xpass vin gate vout vin 0 ldo_pass
 iload vout 0 dc {{ILOAD}}
+{{NODESET}}
 cvout vout 0 1meg
 xdiv vout fb tap_hi tap_lo tap_lim 0 ldo_divider
 cfb fb 0 1meg
