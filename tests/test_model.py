@@ -197,6 +197,16 @@ def test_block_decks_must_land_on_the_core_output():
         bench.check_operating_point("ea", math.nan, 1.1960)
 
 
+def test_nodeset_names_every_core_node_once():
+    core = {node: 0.5 + index / 100 for index, node in enumerate(bench.CORE_NODES)}
+    line = bench.nodeset(core)
+    assert line.startswith(".nodeset v(vout)=0.5 v(fb)=0.51 v(gate)=0.52 ")
+    assert line.count("=") == len(bench.CORE_NODES)
+    del core["xea.dn"]
+    with pytest.raises(ngspice.SimulationError):
+        bench.nodeset(core)
+
+
 def test_a_fit_that_misses_its_block_fails_the_bench():
     bench.check_fits({"a1": 0.02, "r": 0.9})
     with pytest.raises(fit.FitError, match="r by 46"):
