@@ -543,3 +543,55 @@ point. The supply rejection row runs at 2.5 V, where it rests off.
 
 The injection's phase at 100 kHz is -4 to -7 degrees (fast and slow),
 because CC loads DF, whose impedance is MDF's 1/gm.
+
+Model decks lost their operating point
+--------------------------------------
+
+After the amplifier got its cascodes and the shaped stage one, the model bench
+stopped at tt on a singular matrix in the reference deck (at DN and MPB2's
+gate). The block decks ran the amplifier open loop, with FB held at the value
+that a sweep of FB had found for the pass current. With 42 dB of stage-one
+gain at DC that value was too coarse, and the reference deck's own VREF_SS,
+50 uV under the reference, already put the pass current at 8.7 mA instead of
+10 mA. Each deck also started Newton from zero and reached its operating point
+only through gmin stepping, and one of its steps met the singular matrix.
+
+Every deck that holds the amplifier now closes the loop at DC through the real
+divider and the load, so FB and VOUT are the circuit's own, and 1 MF on VOUT
+and on the divider's tap holds both still for the AC and noise runs. The core's
+DC comes from a sweep of VIN at each load in one deck, and the other decks
+start Newton from that sweep's node voltages (a ``.nodeset``), so no gmin
+stepping runs in them. Each deck must land within 2 mV of the sweep's VOUT.
+Before the nodeset, the divider-tap fault at slow still met a singular matrix
+in gmin stepping in one of the 30 mismatch samples.
+
+Model fits that missed their blocks
+-----------------------------------
+
+Once the bench ran again, two fits were off by 46 dB (VIN into VREF_SS) and
+11 dB (the amplifier's own supply path), yet the bench printed its figures.
+With the cascode VREF_SS follows VIN through capacitance alone, a zero near
+DC, and V1's supply path carries stage one's doublet. They are now fitted
+with two zeros and three poles and with three of each, and a fit that misses
+its block by more than 1 dB fails the bench.
+
+The new driver's k has a dip and a hump near a few kHz. Its fit settled at
+1.1 dB after eight iterations at tt and at 1.2 dB for good at slow, 2.5 V. The
+iterations now run until the coefficients settle, and a fit that is not
+within 0.5 dB is tried again with one spare pole (0.003 dB for k at slow).
+
+Mismatch samples that changed from run to run
+---------------------------------------------
+
+The first sample of the mismatch deck was the draw made while ngspice read
+the deck, before ``setseed``, so it changed from run to run and with it the
+output's sigma (1.28 and 1.42 mV in two runs at tt). Every sample is now drawn
+after the seed is set.
+
+Stale extraction after a failed LVS
+-----------------------------------
+
+When the driver's schematic changed ahead of its layout, ``make all`` stopped
+at the LVS match, but the old driver's extraction stayed in ``build/merged``,
+where the regulator benches would have simulated it. The rule now removes the
+merged netlist before it extracts.
