@@ -105,7 +105,6 @@ def simulate_divider(setting, start):
         "beta": one(printed, "divider_beta", "divider"),
         "r_divider": vout / one(printed, "divider_current", "divider"),
         "vout": vout,
-        "drain": one(printed, "drain_a", "divider"),
         "frequency": frequency,
         "beta_response": per_vout,
         "feedback_per_vin": per_vin,
@@ -172,7 +171,6 @@ def simulate_amplifier(setting, start):
     noise_frequency, (noise,) = read_real(folder / "ea_noise.txt", 1)
     return {
         "gate": one(printed, "gate_v", "ea"),
-        "drain": one(printed, "drain_a", "ea"),
         "vout": one(printed, "ea_vout_v", "ea"),
         "frequency": frequency,
         "stage_one": v1_fb,
