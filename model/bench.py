@@ -25,9 +25,12 @@ NOISE_BAND = (10.0, 100e3)
 AT_FREQUENCY = 100e3
 ESR_ENDS = {"10m": 0.01, "100m": 0.1}
 MODEL_FREQUENCY = np.logspace(1, 7, 61)
-# nodes of the closed core, named alike in every deck that closes it
+# nodes of the closed core, named alike in every block deck that closes it,
+# and their names inside the whole regulator
 CORE_NODES = ("vout", "fb", "gate", "nb", "ibias", "xea.v1", "xea.dn", "xea.rz", "xea.tail", "xea.vcas",
               "xea.da", "xea.db", "xea.pc")
+REGULATOR_NODES = {"vout": "vout", "fb": "xdut.xcore.fb", "gate": "xdut.gate", "nb": "xdut.xcore.nb",
+                   "ibias": "ibias", **{node: f"xdut.xcore.{node}" for node in CORE_NODES if node.startswith("xea.")}}
 
 
 def environment():
@@ -138,19 +141,23 @@ def simulate_amplifier_dc(setting, inputs, loads):
             output[(point, load)] = fit.on_line(vin, nodes["vout"], point)
         if load == setting["iload"]:
             core = {node: fit.on_line(vin, value, setting["vin"]) for node, value in nodes.items()}
-    return feedback, output, nodeset(core)
+    return feedback, output, core
 
 
-def nodeset(core):
+def nodeset(core, names=None, extra=None):
     """A .nodeset line with the core's node voltages at the run's input and load.
 
     Newton from zero does not find the closed core's operating point, and
     the gmin stepping that ngspice falls back on can meet a singular matrix
-    on its way, so the other decks start from the sweep's solution.
+    on its way, so the other decks start from the sweep's solution. names
+    renames the core's nodes for a deck that holds them deeper, and extra
+    adds nodes of its own.
     """
     if set(core) != set(CORE_NODES):
         raise SimulationError("the core's sweep does not hold every node of the nodeset")
-    return ".nodeset " + " ".join(f"v({node})={core[node]:.9g}" for node in CORE_NODES)
+    voltages = {(names or {}).get(node, node): core[node] for node in CORE_NODES}
+    voltages.update(extra or {})
+    return ".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in voltages.items())
 
 
 def check_operating_point(deck, vout, expected):
@@ -233,10 +240,11 @@ def simulate_mismatch(setting, start):
     return {"offset": feedback - VREF, "beta": feedback / vout, "vout": vout}
 
 
-def simulate_regulator(setting):
+def simulate_regulator(setting, start):
     folder = setting["folder"]
     printed = ngspice.run(folder, "regulator", ngspice.fill("regulator.sp", {
-        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "ESR": setting["esr"]}),
+        **common(setting), "VIN": setting["vin"], "ILOAD": setting["iload"], "ESR": setting["esr"],
+        "NODESET": start}),
         transient_op=True)
     frequency, (vin, vout, nw) = read_complex(folder / "regulator_ac.txt", 3)
     transient = "Transient op started" in (folder / "regulator.log").read_text(errors="replace")
@@ -367,7 +375,8 @@ def main():
     # blocks at the corner, the amplifier's DC sweeps first for the operating point
     inputs = sorted({*LINE_POINTS, LOAD_VIN, setting["vin"]})
     loads = sorted({*LOAD_POINTS, setting["iload"]})
-    feedback, output, start = simulate_amplifier_dc(setting, inputs, loads)
+    feedback, output, core = simulate_amplifier_dc(setting, inputs, loads)
+    start = nodeset(core)
     vout = output[(setting["vin"], setting["iload"])]
     divider = simulate_divider(setting, start)
     check_operating_point("divider", divider["vout"], vout)
@@ -378,7 +387,7 @@ def main():
     reference = simulate_reference(setting, start)
     check_operating_point("reference", reference["vout"], vout)
     mismatch = simulate_mismatch(setting, start) if setting["samples"] else None
-    regulator = simulate_regulator(setting)
+    regulator = simulate_regulator(setting, nodeset(core, REGULATOR_NODES, {"xdut.xcore.nw": driver["nw"]}))
     blocks = {"divider": divider, "amplifier": amplifier, "driver": driver, "pass": pass_device,
               "reference": reference}
 

@@ -141,24 +141,26 @@ def shaped_stage(frequency, response, zeros, poles, gain_db=0.5):
 
 
 def best_rational(frequency, response, zeros, poles, good_db=0.5):
-    """Fit with zeros and poles, or with one spare pole where that is better; and its error in dB.
+    """Fit with zeros and poles, or with one spare pole, or a spare zero and pole,
+    where that is better; and its error in dB.
 
     The iterations can settle on a poor fit at the least order (k with its dip
-    and hump at slow, for one), and one more pole frees them. The least order
-    is kept whenever it is within good_db.
+    and hump at slow, or V1's supply path at 3.3 V), and a spare frees them.
+    The least order is kept whenever it is within good_db.
     """
     plain = rational(frequency, response, zeros, poles)
-    plain_error = fit_error_db(frequency, response, *plain)
-    if plain_error <= good_db:
-        return plain, plain_error
-    try:
-        spare = rational(frequency, response, zeros, poles + 1)
-    except (np.linalg.LinAlgError, FloatingPointError):
-        return plain, plain_error
-    spare_error = fit_error_db(frequency, response, *spare)
-    if spare_error < plain_error:
-        return spare, spare_error
-    return plain, plain_error
+    best = (fit_error_db(frequency, response, *plain), plain)
+    if best[0] <= good_db:
+        return plain, best[0]
+    for spare_zeros in (0, 1):
+        try:
+            fitted = rational(frequency, response, zeros + spare_zeros, poles + 1)
+        except (np.linalg.LinAlgError, FloatingPointError):
+            continue
+        error = fit_error_db(frequency, response, *fitted)
+        if error < best[0]:
+            best = (error, fitted)
+    return best[1], best[0]
 
 
 def block_response(params, name, frequency, response, zeros, poles):

@@ -136,7 +136,7 @@ def test_spare_pole_frees_a_fit_that_settles_poorly():
     assert fit.fit_error_db(frequency, response, *fit.rational(frequency, response, 3, 3)) > 1.0
     (gain, zeros, poles), error = fit.best_rational(frequency, response, 3, 3)
     assert error < 0.05
-    assert len(zeros) == 3 and len(poles) == 4
+    assert len(poles) == 4
     assert gain == pytest.approx(1.0, abs=1e-3)
     fitted = equations.pole_zero(equations.laplace(np.array([100e3])), gain, zeros, poles)[0]
     assert abs(fitted) == pytest.approx(1.323, abs=0.005)
@@ -202,6 +202,9 @@ def test_nodeset_names_every_core_node_once():
     line = bench.nodeset(core)
     assert line.startswith(".nodeset v(vout)=0.5 v(fb)=0.51 v(gate)=0.52 ")
     assert line.count("=") == len(bench.CORE_NODES)
+    deeper = bench.nodeset(core, bench.REGULATOR_NODES, {"xdut.xcore.nw": 2.5})
+    assert " v(xdut.gate)=0.52 " in deeper and " v(xdut.xcore.xea.v1)=0.55 " in deeper
+    assert deeper.endswith(" v(xdut.xcore.nw)=2.5")
     del core["xea.dn"]
     with pytest.raises(ngspice.SimulationError):
         bench.nodeset(core)
