@@ -901,10 +901,10 @@ prints stage_one_doublet (1 or 0) and, with a pair, its two frequencies.
 Today's stage one takes the shaped fit. Its gain at DC is 42.5, 41.8 and
 37.2 dB at tt, slow and fast, with the pole at 3.7, 3.9 and 7.6 kHz and the
 zero that R1 and CZ set at 21.1, 17.6 and 29.7 kHz. The other blocks are fitted
-at fixed orders, with one spare pole where the least order is more than 0.5 dB
-off, and a fit that misses its block by more than 1 dB anywhere from 10 Hz to
-10 MHz fails the bench. The worst fit in the runs below is 0.42 dB (the
-amplifier's own supply path at slow).
+at fixed orders, with a spare pole or a spare zero and pole where the least
+order is more than 0.5 dB off. A fit that misses its block by more than 1 dB
+anywhere from 10 Hz to 10 MHz fails the bench. The worst fit in the runs below
+is 0.42 dB (the amplifier's own supply path at slow).
 
 .. model begin
 
@@ -1043,8 +1043,12 @@ transistors' own benches at the same points. The transistor figures come from
      - 82.5, 82.8
      - 84.4, 84.6
 
-The PSRR sweep over line and load (``make psrr-sweep``) is recorded in
-``doc/psrr_sweep.rst``.
+The PSRR sweep over line and load (``make psrr-sweep``, recorded in
+``doc/psrr_sweep.rst``) ran at all 27 points. At tt and slow the model and the
+transistors agree within 2.1 dB from 10 Hz to 10 MHz. At fast with 0.1 mA the
+model reads 2.4 to 3.6 dB high between 60 and 200 kHz. At fast with 1 mA the
+two differ by 12 to 15 dB, but only in the notch near 250 kHz where the
+injection cancels the other paths, and both lie above 88 dB there.
 
 With the driver's clamp at rest off, the injection moves the well by more than
 VIN. At tt and fast, at their own inputs, k is 1.29 and 1.27 where the other

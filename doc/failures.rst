@@ -562,6 +562,10 @@ and on the divider's tap holds both still for the AC and noise runs. The core's
 DC comes from a sweep of VIN at each load in one deck, and the other decks
 start Newton from that sweep's node voltages (a ``.nodeset``), so no gmin
 stepping runs in them. Each deck must land within 2 mV of the sweep's VOUT.
+The whole regulator's deck, which the bench runs beside the model, found no
+operating point at slow, 3.3 V and 10 mA in the PSRR sweep, even through the
+fixture's transient fallback. It now starts from the same node voltages and
+the well's level from the driver's deck, and converges through gmin stepping.
 Before the nodeset, the divider-tap fault at slow still met a singular matrix
 in gmin stepping in one of the 30 mismatch samples.
 
@@ -578,7 +582,9 @@ its block by more than 1 dB fails the bench.
 The new driver's k has a dip and a hump near a few kHz. Its fit settled at
 1.1 dB after eight iterations at tt and at 1.2 dB for good at slow, 2.5 V. The
 iterations now run until the coefficients settle, and a fit that is not
-within 0.5 dB is tried again with one spare pole (0.003 dB for k at slow).
+within 0.5 dB is tried again with one spare pole and with a spare zero and
+pole, and the best is kept. That gives 0.003 dB for k at slow, and 0.04 dB for
+V1's supply path at tt, 3.3 V and 10 mA, which the PSRR sweep found at 1.3 dB.
 
 Mismatch samples that changed from run to run
 ---------------------------------------------

@@ -25,303 +25,302 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
    * - tt
      - 1.6
      - 0.1
-     - 58.1
-     - 58.1
-     - 67.4
-     - 67.6
-     - 90.3
-     - 90.3
-     - 1.55
+     - 73.1
+     - 72.8
+     - 70.9
+     - 69.1
+     - 72.3
+     - 72.2
+     - 2.00
      - ok
    * - tt
      - 1.6
      - 1
-     - 57.3
-     - 57.3
-     - 50.8
-     - 50.8
-     - 59.9
-     - 60.3
-     - 0.48
+     - 69.0
+     - 69.0
+     - 64.7
+     - 64.7
+     - 61.8
+     - 62.0
+     - 1.51
      - ok
    * - tt
      - 1.6
      - 10
-     - 53.3
-     - 53.2
-     - 46.8
-     - 46.7
-     - 41.4
-     - 41.7
-     - 0.42
-     - ok
-   * - tt
-     - 2.5
-     - 0.1
-     - 58.4
-     - 58.2
-     - 67.8
-     - 68.0
-     - 92.5
-     - 92.4
-     - 1.47
-     - ok
-   * - tt
-     - 2.5
-     - 1
-     - 58.5
-     - 58.4
-     - 51.6
-     - 51.6
-     - 60.3
-     - 60.8
-     - 0.49
-     - ok
-   * - tt
-     - 2.5
-     - 10
-     - 58.1
-     - 58.1
-     - 49.3
+     - 65.0
+     - 64.9
+     - 65.9
+     - 65.5
+     - 49.0
      - 49.2
-     - 40.7
-     - 41.0
-     - 0.39
+     - 1.17
      - ok
    * - tt
-     - 3.3
+     - 2.5
      - 0.1
-     - 58.4
-     - 58.4
-     - 68.3
-     - 68.7
-     - 94.4
-     - 94.1
+     - 75.7
+     - 75.2
+     - 69.5
+     - 67.4
+     - 72.5
+     - 72.1
      - 2.07
      - ok
    * - tt
+     - 2.5
+     - 1
+     - 73.7
+     - 73.6
+     - 63.2
+     - 63.2
+     - 61.9
+     - 62.0
+     - 1.42
+     - ok
+   * - tt
+     - 2.5
+     - 10
+     - 72.7
+     - 72.6
+     - 64.0
+     - 64.1
+     - 48.0
+     - 48.2
+     - 0.51
+     - ok
+   * - tt
+     - 3.3
+     - 0.1
+     - 75.1
+     - 75.0
+     - 67.7
+     - 66.6
+     - 72.1
+     - 72.1
+     - 1.13
+     - ok
+   * - tt
      - 3.3
      - 1
-     - 58.8
-     - 58.8
-     - 52.2
-     - 52.2
-     - 61.1
-     - 61.6
-     - 0.53
+     - 73.5
+     - 73.4
+     - 63.6
+     - 63.5
+     - 62.0
+     - 62.2
+     - 1.61
      - ok
    * - tt
      - 3.3
      - 10
-     - 58.8
-     - 58.8
-     - 50.0
-     - 49.9
-     - 41.2
-     - 41.5
-     - 0.43
+     - 72.7
+     - 72.6
+     - 63.3
+     - 63.4
+     - 48.4
+     - 48.6
+     - 0.33
      - ok
    * - slow
      - 1.6
      - 0.1
+     - 74.2
+     - 73.8
+     - 61.5
+     - 61.1
+     - 66.3
+     - 66.5
+     - 0.60
+     - ok
+   * - slow
+     - 1.6
+     - 1
+     - 72.3
+     - 72.3
+     - 59.2
+     - 59.1
+     - 56.4
      - 56.6
-     - 56.5
-     - 64.7
-     - 64.9
-     - 82.2
-     - 82.6
-     - 1.13
-     - ok
-   * - slow
-     - 1.6
-     - 1
-     - 56.0
-     - 56.0
-     - 50.4
-     - 50.4
-     - 55.3
-     - 55.6
-     - 0.46
+     - 0.35
      - ok
    * - slow
      - 1.6
      - 10
-     - 53.1
-     - 53.1
-     - 47.7
-     - 47.6
-     - 38.0
-     - 38.3
-     - 0.40
-     - ok, regulator operating point by transient
+     - 67.2
+     - 67.0
+     - 55.0
+     - 54.8
+     - 44.5
+     - 44.7
+     - 0.36
+     - ok
    * - slow
      - 2.5
      - 0.1
-     - 57.0
-     - 57.0
-     - 65.2
-     - 65.5
-     - 84.1
-     - 84.8
-     - 1.04
-     - ok
-   * - slow
-     - 2.5
-     - 1
-     - 57.1
-     - 57.1
-     - 51.3
-     - 51.2
-     - 55.6
-     - 56.0
-     - 0.51
-     - ok
-   * - slow
-     - 2.5
-     - 10
-     - 56.8
-     - 56.7
-     - 50.0
-     - 49.9
-     - 37.7
-     - 37.9
-     - 0.39
-     - ok
-   * - slow
-     - 3.3
-     - 0.1
-     - 57.4
-     - 57.3
-     - 65.8
+     - 73.8
+     - 73.7
+     - 65.9
+     - 65.1
+     - 66.0
      - 66.2
-     - 86.5
-     - 87.1
-     - 0.97
+     - 0.87
      - ok
    * - slow
-     - 3.3
-     - 1
-     - 57.6
-     - 57.6
-     - 51.8
-     - 51.8
-     - 56.3
-     - 56.7
-     - 0.52
-     - ok
-   * - slow
-     - 3.3
-     - 10
-     - 57.5
-     - 57.5
-     - 50.7
-     - 50.6
-     - 38.2
-     - 38.4
-     - 0.39
-     - ok
-   * - fast
-     - 1.6
-     - 0.1
-     - 58.5
-     - 58.4
-     - 71.4
-     - 71.5
-     - 95.7
-     - 95.0
-     - 2.11
-     - ok
-   * - fast
-     - 1.6
-     - 1
-     - 57.4
-     - 57.3
-     - 52.3
-     - 52.4
-     - 66.6
-     - 67.2
-     - 0.61
-     - ok
-   * - fast
-     - 1.6
-     - 10
-     - 51.3
-     - 51.2
-     - 45.1
-     - 44.9
-     - 47.1
-     - 47.6
-     - 0.57
-     - ok
-   * - fast
      - 2.5
-     - 0.1
-     - 58.4
-     - 58.3
+     - 1
      - 71.9
-     - 72.1
-     - 94.7
-     - 94.4
-     - 2.04
+     - 71.9
+     - 65.2
+     - 65.0
+     - 56.8
+     - 56.9
+     - 0.79
+     - ok
+   * - slow
+     - 2.5
+     - 10
+     - 71.0
+     - 70.9
+     - 65.5
+     - 65.5
+     - 44.4
+     - 44.6
+     - 0.27
+     - ok
+   * - slow
+     - 3.3
+     - 0.1
+     - 73.9
+     - 73.7
+     - 65.3
+     - 64.7
+     - 65.9
+     - 66.0
+     - 0.76
+     - ok
+   * - slow
+     - 3.3
+     - 1
+     - 71.8
+     - 71.8
+     - 65.7
+     - 65.5
+     - 56.8
+     - 57.0
+     - 0.77
+     - ok
+   * - slow
+     - 3.3
+     - 10
+     - 70.8
+     - 70.7
+     - 64.8
+     - 64.8
+     - 44.8
+     - 45.0
+     - 0.32
      - ok
    * - fast
-     - 2.5
+     - 1.6
+     - 0.1
+     - 75.0
+     - 74.8
+     - 73.7
+     - 71.3
+     - 80.2
+     - 80.2
+     - 2.40
+     - ok
+   * - fast
+     - 1.6
      - 1
-     - 58.9
-     - 58.9
-     - 53.3
-     - 53.3
-     - 67.2
-     - 67.8
+     - 71.7
+     - 71.7
+     - 62.6
+     - 62.8
+     - 68.4
+     - 69.0
+     - 1.77
+     - ok
+   * - fast
+     - 1.6
+     - 10
+     - 59.8
+     - 59.6
+     - 59.6
+     - 59.3
+     - 54.7
+     - 55.2
      - 0.60
      - ok
    * - fast
      - 2.5
+     - 0.1
+     - 75.7
+     - 75.3
+     - 74.2
+     - 70.8
+     - 81.1
+     - 80.7
+     - 3.45
+     - ok
+   * - fast
+     - 2.5
+     - 1
+     - 73.6
+     - 73.6
+     - 60.5
+     - 60.7
+     - 68.9
+     - 69.5
+     - 12.32
+     - ok
+   * - fast
+     - 2.5
      - 10
-     - 58.6
-     - 58.6
-     - 48.3
-     - 48.2
-     - 46.1
-     - 46.6
-     - 0.51
+     - 68.4
+     - 68.3
+     - 60.8
+     - 60.9
+     - 53.6
+     - 54.1
+     - 1.66
      - ok
    * - fast
      - 3.3
      - 0.1
-     - 57.7
-     - 57.5
-     - 72.3
-     - 72.5
-     - 93.6
-     - 93.5
-     - 1.88
+     - 75.4
+     - 74.8
+     - 73.1
+     - 69.5
+     - 81.7
+     - 81.0
+     - 3.59
      - ok
    * - fast
      - 3.3
      - 1
-     - 58.9
-     - 58.9
-     - 53.8
-     - 53.8
-     - 68.2
-     - 68.8
-     - 0.63
+     - 73.8
+     - 73.8
+     - 60.7
+     - 61.0
+     - 69.1
+     - 69.8
+     - 14.62
      - ok
    * - fast
      - 3.3
      - 10
-     - 59.4
-     - 59.3
-     - 49.0
-     - 48.9
-     - 46.7
-     - 47.1
-     - 0.53
+     - 69.8
+     - 69.7
+     - 60.0
+     - 60.1
+     - 53.9
+     - 54.5
+     - 1.10
      - ok
 
 Every one of the 27 points ran.
-At 1 of them Newton did not converge on the regulator's operating point,
-and the fixture's transient fallback found it, as the status column says.
+The regulator's operating point converged by Newton at every point.
 
-The sweep took 3 min 54 s of wall time.
+The sweep took 3 min 7 s of wall time.
