@@ -920,7 +920,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
    * - PSRR at 100 kHz, model (dB)
      - 64.0
      - 55.0
-     - 59.9
+     - 60.0
    * - PSRR at 100 kHz, transistors (dB)
      - 64.1
      - 54.8
@@ -928,11 +928,11 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
    * - model against transistors (dB)
      - 0.09
      - 0.24
-     - 0.12
+     - 0.11
    * - share of the body feedforward (dB)
      - 5.637
      - 0.008
-     - 2.539
+     - 2.555
    * - well per volt on VIN at 100 kHz (k)
      - 1.2929
      - 1.0010
@@ -940,7 +940,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
    * - path: VIN into VREF_SS (dB)
      - -14.4
      - -21.5
-     - -17.7
+     - -17.6
    * - path: VIN into FB (dB)
      - 0.7
      - -7.0
@@ -952,7 +952,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
    * - path: amplifier's own supply (dB)
      - -23.5
      - -31.1
-     - -24.4
+     - -24.3
    * - path: gds (dB)
      - -14.9
      - -8.5
@@ -1055,14 +1055,14 @@ VIN. At tt and fast, at their own inputs, k is 1.29 and 1.27 where the other
 paths need 1.18 and 1.15 (k_cancel_100k), so the injection overshoots. The
 gmb path then reads above the total, because it cancels the mirror and FB
 paths and adds its excess in the other sense, and the feedforward adds 5.6 dB
-at tt and 2.5 dB at fast. At slow's own 1.6 V the clamp's comparator has no
+at tt and 2.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
 headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
 feedforward adds nothing. The shares at 2.5 V, where the share rows are
 judged, are in the next section.
 
 Next to the injection, the largest paths are now the mirror and FB. VIN into
 VREF_SS lies 14 to 22 dB under the total. The model reads 64.0, 55.0 and
-59.9 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
+60.0 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
 (50 dB) is met at each corner's own input. Slow is lowest, because at 1.6 V
 the injection does nothing and the pass device's gds is at its largest.
 
