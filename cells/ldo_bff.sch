@@ -51,19 +51,20 @@ the selector is too slow} 940 -202 0 0 0.15 0.15 {}
 T {DC tie to VIN once VIN leads
 VOUT by a threshold,
 no bias needed} 1340 -202 0 0 0.15 0.15 {}
-T {about 1.1 MOhm, under a fifth
-of the well's admittance at
-100 kHz, so k stays real. Carries
-the well's leakage with a few mV} 1140 180 0 0 0.15 0.15 {}
+T {about 220 kOhm, a third of the
+well's admittance at 100 kHz. It
+carries the injection's slow drift
+after an input ramp within 5 mV,
+so the clamp stays off at rest} 1140 180 0 0 0.15 0.15 {}
 T {pulls the well up to VIN,
 and carries the pass well
 current at 30 mA and 3.3 V} 1500 48 0 0 0.15 0.15 {}
 T {holds the clamp off once
 VOUT leads VIN, wide for
 the leakage at -40 C} 1730 -390 0 0 0.15 0.15 {}
-T {1.15 times MPY, so CLP rests
+T {1.125 times MPY, so CLP rests
 at VIN and the comparator trips
-with the well 10 to 13 mV under
+with the well 8 to 11 mV under
 VIN. Fed from VIN, so the
 sensing draws nothing from NW} 2340 -390 0 0 0.15 0.15 {}
 T {mirror diode of the
@@ -90,7 +91,7 @@ Each unit is one ninth of CF} 3400 10 0 0 0.15 0.15 {}
 T {0.8 uA, gm sets k - 1} 5540 -202 0 0 0.15 0.15 {}
 T {long, so its 1/gm against
 MF's gm gives k - 1 near
-0.25 at 2.5 V} 5540 298 0 0 0.15 0.15 {}
+0.3 at 2.5 V} 5540 298 0 0 0.15 0.15 {}
 T {CC1 to CC6, about 3.6 pF in all,
 each unit one sixth of CC} 5640 140 0 0 0.15 0.15 {}
 T {CW1 to CW10, each one tenth of CW,
@@ -185,7 +186,7 @@ N 1320 -250 1400 -250 {lab=NW}
 C {devices/lab_pin.sym} 1400 -250 2 0 {name=l15 sig_type=std_logic lab=NW}
 N 1320 -220 1320 170 {lab=RWT}
 C {devices/lab_wire.sym} 1320 0 3 0 {name=l16 sig_type=std_logic lab=RWT}
-C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=RW model=rhigh w=0.5e-6 l=400e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=RW model=rhigh w=0.5e-6 l=80e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 1320 230 1320 300 {lab=NW}
 C {devices/lab_pin.sym} 1320 300 3 0 {name=l17 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1740 0 0 1 {name=MCL model=sg13_hv_pmos w=20u l=0.4u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -203,7 +204,7 @@ N 1840 -200 1780 -200 {lab=NW}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l21 sig_type=std_logic lab=NW}
 N 1880 -200 1920 -200 {lab=VIN}
 C {devices/lab_pin.sym} 1920 -200 2 0 {name=l22 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -250 0 1 {name=MPX model=sg13_hv_pmos w=4.6u l=1u ng=1 m=1 as=1.564e-12 ad=1.564e-12 ps=9.88e-06 pd=9.88e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -250 0 1 {name=MPX model=sg13_hv_pmos w=4.5u l=1u ng=1 m=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2300 -250 2300 -280 {lab=VIN}
 N 2300 -280 2300 -330 {lab=VIN}
 C {devices/lab_pin.sym} 2300 -330 1 0 {name=l25 sig_type=std_logic lab=VIN}
@@ -309,7 +310,7 @@ N 5480 -250 5440 -250 {lab=GF}
 N 5440 -250 5440 60 {lab=GF}
 N 5520 -220 5520 220 {lab=DF}
 C {devices/lab_wire.sym} 5520 -160 3 0 {name=l39 sig_type=std_logic lab=DF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5500 250 0 0 {name=MDF model=sg13_hv_nmos w=1u l=13.5u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 250 0 0 {name=MDF model=sg13_hv_nmos w=1u l=36u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 5480 250 5460 250 {lab=DF}
 N 5460 250 5460 180 {lab=DF}
 N 5460 180 5520 180 {lab=DF}
@@ -353,11 +354,12 @@ N 7820 -220 7820 -100 {lab=CWB}
 N 7780 -250 7740 -250 {lab=VSS}
 C {devices/lab_pin.sym} 7740 -250 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {clamp driver: CLG sits at VIN at rest and falls to VSS when the comparator trips} 8000 -520 0 0 0.4 0.4 {}
-T {caps MF at five times its
-0.8 uA, so a rising step
-cannot leave DF far up for
-the tens of us GF needs} 5360 -790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -700 0 0 {name=MFC model=sg13_hv_pmos w=20u l=1u ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {caps MF at twice its 0.8 uA, so
+an input step or ramp cannot leave
+DF far up for the tens of us GF
+needs. Its Vds costs some of MF's
+gain, which MDF's length restores} 5360 -790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -700 0 0 {name=MFC model=sg13_hv_pmos w=8u l=1u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 5320 -700 5320 -730 {lab=VIN}
 N 5320 -730 5320 -770 {lab=VIN}
 C {devices/lab_pin.sym} 5320 -770 1 0 {name=l46 sig_type=std_logic lab=VIN}

@@ -97,22 +97,24 @@ scales with load.
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 140 kOhm tie to VIN was meant to set NW at DC while VIN leads by a
-  threshold, so that the injection below could still move it at 100 kHz.
-  It carries only 28 nA, far less than the 1.2 uA that the clamp's comparator
-  draws from NW, so in steady state the clamp sets the well instead;
-* a clamp from VIN, driven by a comparator with about 8 mV of offset, holds
-  NW a few mV under VIN and catches fast input edges, and 4.7 pF from NW to
-  VIN carries the well over the steepest ones;
+* a 1.1 MOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
+  weak against the well's admittance at 100 kHz, so that the injection below
+  moves the well there;
+* a clamp from VIN conducts only when NW falls 10 to 12 mV under VIN. Its
+  comparator is fed from VIN alone, and a three-stage driver holds the clamp's
+  gate at VIN at rest, so the clamp is off and draws nothing then. 9.4 pF
+  from NW to VIN carries the well over the steepest edges, and 1 pF on the
+  clamp's gate keeps it on through a rising edge once it has fired;
 * a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
   VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the
   clamp is held off while they do.
 
 A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
-ripple current into the well through a 2.4 pF capacitor, so the body effect
-is meant to cancel part of the channel's own ripple current. Today it gives
-no measurable share of the rejection, for the reason given under the model's
-figures below.
+ripple current into the well through 3.6 pF, so the body effect cancels part
+of the channel's own ripple current. The well moves 1.26 to 1.32 times the
+input ripple at 100 kHz (2.5 V, 10 mA), within 4 to 7 degrees of phase. The
+sensing PMOS is capped at five times its 0.8 uA, so that a rising input step
+cannot leave the injection far from rest while its filter settles.
 
 Start-up and the power-up order
 -------------------------------
@@ -927,19 +929,11 @@ transistors within 0.2 dB at 100 kHz at every corner, and the PSRR sweep over
 line and load (``make psrr-sweep``, recorded in ``doc/psrr_sweep.rst``) agrees
 within 2.1 dB from 10 Hz to 10 MHz at all 27 points.
 
-The body feedforward gives no measurable share of the rejection today. At
-100 kHz the well follows VIN within 0.2 %, so the gmb path lies about 50 dB
-under the total. The cause is the clamp. Its comparator's mirror leg MPX is fed
-from NW and draws 1.2 uA there, while the 140 kOhm tie to VIN carries only
-28 nA, so the clamp MCL conducts at its trip point in steady state (NW sits
-3.9 mV under VIN) and its loop holds the well to VIN at 100 kHz. These two
-currents and the well's level come from the model bench's driver deck at tt,
-run by hand with a probe on MPX's source. With MCL's gate tied to VIN in the
-same deck, k rises to 1.04 at 100 kHz, but the well falls 113 mV under VIN at
-DC, which the well rule forbids. Making the injection work needs the clamp's
-comparator fed from elsewhere and a tie that carries the well's DC current
-without the clamp. That is later work, and until then the rejection must not
-be credited to the feedforward.
+The body feedforward now moves the well 1.26 to 1.32 times the input ripple
+at 100 kHz (``signoff sim signoff/ldo.toml psrr``, extracted driver), and the
+transistor-level rejection at 100 kHz rose from 48.2 to 53.5 dB at the worst
+corner. The clamp no longer holds the well, because its gate rests at VIN.
+The model's split of the paths above predates this driver.
 
 The floor of 48 to 49 dB at 100 kHz is set by VIN reaching VREF_SS, and next by
 VIN reaching FB. Raising it needs those two nodes shielded from VIN (a cascode

@@ -72,9 +72,9 @@ proc gate4 {x y net yk xv} {
 # devices, one cell each, no rings or ports of their own
 set device_base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
-device ldo_bff_p46l1 sg13_hv_pmos {w 4.6 l 1 nf 1 topc 0 botc 1}
+device ldo_bff_p45l1 sg13_hv_pmos {w 4.5 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 1 botc 0}
-device ldo_bff_p10x2l1 sg13_hv_pmos {w 10 l 1 nf 2 topc 0 botc 1}
+device ldo_bff_p4x2l1 sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
 device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p2x2 sg13_hv_pmos {w 2 l 0.4 nf 2 topc 0 botc 1}
@@ -92,16 +92,16 @@ device ldo_bff_n8l45 sg13_hv_nmos {w 8 l 4.5 nf 1 topc 1 botc 0}
 device ldo_bff_n05l4 sg13_hv_nmos {w 0.5 l 4 nf 1 topc 1 botc 0}
 device ldo_bff_n2l1 sg13_hv_nmos {w 2 l 1 nf 1 topc 1 botc 0}
 device ldo_bff_n2l05 sg13_hv_nmos {w 2 l 0.5 nf 1 topc 1 botc 0}
-device ldo_bff_n1l135 sg13_hv_nmos {w 1 l 13.5 nf 1 topc 1 botc 0}
+device ldo_bff_n1l36 sg13_hv_nmos {w 1 l 36 nf 1 topc 1 botc 0}
 device ldo_bff_n18l2 sg13_hv_nmos {w 1.8 l 2 nf 1 topc 1 botc 0}
 
-# RF is 20 bars of 50 um in series, RW eight
+# RF is 20 bars of 50 um in series, RW two of 40 um
 load ldo_bff_rf -silent
 box values 0 0 0 0
 sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 50 nx 20 guard 0 bar 0 vias 0 doports 0}]
 load ldo_bff_rw -silent
 box values 0 0 0 0
-sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 50 nx 8 guard 0 bar 0 vias 0 doports 0}]
+sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] {w 0.5 l 40 nx 2 guard 0 bar 0 vias 0 doports 0}]
 
 # MIM units
 load ldo_bff_cf -silent
@@ -147,7 +147,7 @@ place ldo_bff_n2l2 126.05 $yn
 
 # resistors hang below the channel, heads at the top
 place ldo_bff_rf 146.81 -61.84
-place ldo_bff_rw 162.0 -61.84
+place ldo_bff_rw 162.0 -56.84
 
 # CF as 3 x 3 units, CC as 2 x 3
 foreach x {14.1 42.1 70.1} {
@@ -303,17 +303,10 @@ for {set k 1} {$k < 19} {incr k 2} {
 tap 137.5 $top IBFF
 tap 156.12 $top GF
 
-# RW: heads joined like RF's, RWT and NW at the top of the outer bars
-for {set k 0} {$k < 8} {incr k 2} {
-    set x [expr {162.0 + ($k - 3.5) * 0.98}]
-    rect m1 [expr {$x - 0.23}] [expr {$bottom - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$bottom + 0.1}]
-}
-for {set k 1} {$k < 7} {incr k 2} {
-    set x [expr {162.0 + ($k - 3.5) * 0.98}]
-    rect m1 [expr {$x - 0.23}] [expr {$top - 0.1}] [expr {$x + 0.98 + 0.23}] [expr {$top + 0.1}]
-}
-tap 158.57 $top RWT
-tap 165.43 $top NW
+# RW: bottom heads joined, RWT and NW at the top, level with RF's
+rect m1 161.28 -77.18 162.72 -76.98
+tap 161.51 $top RWT
+tap 162.49 $top NW
 
 # CF: bottom plates on one M5 sheet (VSS), top plates strapped on TopMetal1 (GF)
 rect m5 1.0 -126.2 83.2 -44.0
@@ -371,27 +364,27 @@ lappend reach(NW) 134.5
 # MPX and MPY, with the input pair in p-substrate beside them, so that CLP and
 # CLY stay short lines above the devices and off the channel.
 place ldo_bff_p05l16 178.5 0
-place ldo_bff_p10x2l1 191.0 0
+place ldo_bff_p4x2l1 191.0 0
 place ldo_bff_p4l1 195.5 0
 place ldo_bff_p1 199.5 0
-place ldo_bff_p46l1 203.0 0
+place ldo_bff_p45l1 203.0 0
 place ldo_bff_p4l1 206.5 0
 sd 170.31 0.275 1 -1 VIN
 sd 186.69 0.275 1 1 CLG
 gate 178.5 -0.375 VSS
-sd 189.62 5.025 1 -1 VIN
-sd 191.0 5.025 1 0 SF
-sd 192.38 5.025 1 1 VIN
-gate 191.69 -5.125 IBFF
+sd 189.62 2.025 1 -1 VIN
+sd 191.0 2.025 1 0 SF
+sd 192.38 2.025 1 1 VIN
+gate 191.69 -2.125 IBFF
 sd 194.81 2.025 1 -1 SF
 sd 196.19 2.025 1 1 DF
 gate 195.5 -2.125 GF
 sd 199.11 -0.525 -1 -1 VIN
 sd 199.89 -0.525 -1 1 CLX
 gate 199.5 0.625 CLP
-sd 202.31 2.325 1 -1 VIN
-sd 203.69 2.325 1 1 CLP
-gate 203.0 -2.425 CLY
+sd 202.31 2.275 1 -1 VIN
+sd 203.69 2.275 1 1 CLP
+gate 203.0 -2.375 CLY
 sd 205.81 2.025 1 -1 VIN
 sd 207.19 2.025 1 1 CLY
 gate 206.5 -2.125 CLY
@@ -421,22 +414,22 @@ place ldo_bff_n18l2 232.0 $ya
 place ldo_bff_n05l4 238.0 $ya
 place ldo_bff_n05l5 245.0 $ya
 place ldo_bff_n2l1 251.0 $ya
-place ldo_bff_n1l135 262.0 $ya
+place ldo_bff_n1l36 272.0 $ya
 foreach {x w net g drain source} {
     232.0 1.8 CLS NB 1.19 VSS
     238.0 0.5 CLX NB 2.19 VSS
     245.0 0.5 CLX NSI 2.69 VSS
     251.0 2 CLG CLX 0.69 CLE
-    262.0 1 DF DF 6.94 VSS
+    272.0 1 DF DF 18.19 VSS
 } {
     set ys [expr {$ya - $w / 2.0 - 0.025}]
     sd [expr {$x - $drain}] $ys -1 -1 $source
     sd [expr {$x + $drain}] $ys -1 1 $net
     gate $x [expr {$ya + $w / 2.0 + 0.125}] $g
 }
-box values 228.8um -47.5um 270.8um -41.2um
+box values 228.8um -47.5um 292.0um -41.2um
 sg13g2::hvsubconn_guard_draw
-widen hvpsd 228.8 -47.5 270.8 -41.2
+widen hvpsd 228.8 -47.5 292.0 -41.2
 tap 236.5 -41.2 VSS
 
 # CG below the PMOS: bottom plate on M5 to VSS, top plate over TopMetal1 to CLG
