@@ -98,22 +98,24 @@ scales with load.
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 140 kOhm tie to VIN was meant to set NW at DC while VIN leads by a
-  threshold, so that the injection below could still move it at 100 kHz.
-  It carries only 28 nA, far less than the 1.2 uA that the clamp's comparator
-  draws from NW, so in steady state the clamp sets the well instead;
-* a clamp from VIN, driven by a comparator with about 8 mV of offset, holds
-  NW a few mV under VIN and catches fast input edges, and 4.7 pF from NW to
-  VIN carries the well over the steepest ones;
+* a 1.1 MOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
+  weak against the well's admittance at 100 kHz, so that the injection below
+  moves the well there;
+* a clamp from VIN conducts only when NW falls 10 to 12 mV under VIN. Its
+  comparator is fed from VIN alone, and a three-stage driver holds the clamp's
+  gate at VIN at rest, so the clamp is off and draws nothing then. 9.4 pF
+  from NW to VIN carries the well over the steepest edges, and 1 pF on the
+  clamp's gate keeps it on through a rising edge once it has fired;
 * a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
   VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the
   clamp is held off while they do.
 
 A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
-ripple current into the well through a 2.4 pF capacitor, so the body effect
-is meant to cancel part of the channel's own ripple current. Today it gives
-no measurable share of the rejection, for the reason given under the model's
-figures below.
+ripple current into the well through 3.6 pF, so the body effect cancels part
+of the channel's own ripple current. The well moves 1.26 to 1.32 times the
+input ripple at 100 kHz (2.5 V, 10 mA), within 4 to 7 degrees of phase. The
+sensing PMOS is capped at five times its 0.8 uA, so that a rising input step
+cannot leave the injection far from rest while its filter settles.
 
 Start-up and the power-up order
 -------------------------------
@@ -1059,6 +1061,11 @@ at tt and 2.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
 headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
 feedforward adds nothing. The shares at 2.5 V, where the share rows are
 judged, are in the next section.
+
+On transistors, in the driver's own runs with the amplifier before its
+cascodes (``signoff sim signoff/ldo.toml psrr``, extracted driver), the well
+moves 1.26 to 1.32 times the input ripple at 100 kHz, and the rejection at
+100 kHz rose from 48.2 to 53.5 dB at the worst corner.
 
 Next to the injection, the largest paths are now the mirror and FB. VIN into
 VREF_SS lies 14 to 22 dB under the total. The model reads 64.0, 55.0 and
