@@ -140,13 +140,15 @@ def shaped_stage(frequency, response, zeros, poles, gain_db=0.5):
     return (*shaped, shaped_error, pair)
 
 
-def best_rational(frequency, response, zeros, poles, good_db=0.5):
+def best_rational(frequency, response, zeros, poles, good_db=0.05):
     """Fit with zeros and poles, or with one spare pole, or a spare zero and pole,
     where that is better; and its error in dB.
 
     The iterations can settle on a poor fit at the least order (k with its dip
     and hump at slow, or V1's supply path at 3.3 V), and a spare frees them.
-    The least order is kept whenever it is within good_db.
+    The least order is kept whenever it is within good_db. That is tight,
+    because the well path carries k - 1, so 0.5 dB on k near 1.3 is 8 % on
+    the path that cancels the others.
     """
     plain = rational(frequency, response, zeros, poles)
     best = (fit_error_db(frequency, response, *plain), plain)
