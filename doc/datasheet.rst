@@ -904,9 +904,10 @@ Today's stage one takes the shaped fit. Its gain at DC is 42.5, 41.8 and
 37.2 dB at tt, slow and fast, with the pole at 3.7, 3.9 and 7.6 kHz and the
 zero that R1 and CZ set at 21.1, 17.6 and 29.7 kHz. The other blocks are fitted
 at fixed orders, with a spare pole or a spare zero and pole where the least
-order is more than 0.5 dB off. A fit that misses its block by more than 1 dB
+order is more than 0.05 dB off, because the well path carries k - 1 and so
+magnifies any error in k. A fit that misses its block by more than 1 dB
 anywhere from 10 Hz to 10 MHz fails the bench. The worst fit in the runs below
-is 0.42 dB (the amplifier's own supply path at slow).
+is 0.12 dB (VIN into FB at fast).
 
 .. model begin
 
@@ -920,49 +921,49 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
      - slow
      - fast
    * - PSRR at 100 kHz, model (dB)
-     - 64.0
-     - 55.0
-     - 60.0
+     - 64.9
+     - 55.1
+     - 62.9
    * - PSRR at 100 kHz, transistors (dB)
-     - 64.1
+     - 65.0
      - 54.8
-     - 60.1
+     - 63.2
    * - model against transistors (dB)
-     - 0.09
+     - 0.12
      - 0.24
-     - 0.11
+     - 0.27
    * - share of the body feedforward (dB)
-     - 5.637
-     - 0.008
-     - 2.555
+     - 6.505
+     - 0.017
+     - 5.511
    * - well per volt on VIN at 100 kHz (k)
-     - 1.2929
-     - 1.0010
-     - 1.2716
+     - 1.2815
+     - 1.0013
+     - 1.2228
    * - path: VIN into VREF_SS (dB)
-     - -14.4
+     - -13.5
      - -21.5
-     - -17.6
+     - -14.7
    * - path: VIN into FB (dB)
-     - 0.7
-     - -7.0
-     - -4.5
+     - 1.5
+     - -6.9
+     - -1.5
    * - path: gate against VIN through the mirror (dB)
-     - 3.2
+     - 4.0
      - -6.0
-     - 1.0
+     - 4.0
    * - path: amplifier's own supply (dB)
-     - -23.5
+     - -22.5
      - -31.1
-     - -24.3
+     - -21.4
    * - path: gds (dB)
-     - -14.9
+     - -14.0
      - -8.5
-     - -17.5
+     - -14.5
    * - path: gmb with the injection (dB)
-     - 9.0
-     - -48.5
-     - 7.2
+     - 9.5
+     - -48.4
+     - 8.2
    * - output noise, 10 Hz to 100 kHz (uVrms)
      - 31.6
      - 27.2
@@ -982,7 +983,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
    * - of it, the well (uVrms)
      - 0.08
      - 0.00
-     - 0.14
+     - 0.12
    * - nominal output (V)
      - 1.1990
      - 1.1988
@@ -1010,7 +1011,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
 
 .. model end
 
-In these runs the model agrees with the extracted transistors within 0.24 dB
+In these runs the model agrees with the extracted transistors within 0.27 dB
 at 100 kHz at every corner. Its regulation and its loop follow the
 transistors' own benches at the same points. The transistor figures come from
 ``signoff sim signoff/ldo.toml line_load --corner C --samples 0`` and
@@ -1033,9 +1034,9 @@ transistors' own benches at the same points. The transistor figures come from
      - 0.37, 0.37
      - 0.72, 0.7
    * - crossover at 10 mOhm, model and loop (kHz)
-     - 580, 575
+     - 579, 575
      - 693, 677
-     - 384, 378
+     - 381, 378
    * - phase margin at 10 mOhm, model and loop (deg)
      - 66.2, 66.7
      - 62.0, 62.8
@@ -1053,11 +1054,11 @@ two differ by 12 to 15 dB, but only in the notch near 250 kHz where the
 injection cancels the other paths, and both lie above 88 dB there.
 
 With the driver's clamp at rest off, the injection moves the well by more than
-VIN. At tt and fast, at their own inputs, k is 1.29 and 1.27 where the other
+VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other
 paths need 1.18 and 1.15 (k_cancel_100k), so the injection overshoots. The
 gmb path then reads above the total, because it cancels the mirror and FB
-paths and adds its excess in the other sense, and the feedforward adds 5.6 dB
-at tt and 2.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
+paths and adds its excess in the other sense, and the feedforward adds 6.5 dB
+at tt and 5.5 dB at fast. At slow's own 1.6 V the clamp's comparator has no
 headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
 feedforward adds nothing. The shares at 2.5 V, where the share rows are
 judged, are in the next section.
@@ -1068,8 +1069,8 @@ moves 1.26 to 1.32 times the input ripple at 100 kHz, and the rejection at
 100 kHz rose from 48.2 to 53.5 dB at the worst corner.
 
 Next to the injection, the largest paths are now the mirror and FB. VIN into
-VREF_SS lies 14 to 22 dB under the total. The model reads 64.0, 55.0 and
-60.0 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
+VREF_SS lies 13 to 22 dB under the total. The model reads 64.9, 55.1 and
+62.9 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
 (50 dB) is met at each corner's own input. Slow is lowest, because at 1.6 V
 the injection does nothing and the pass device's gds is at its largest.
 
@@ -1123,14 +1124,14 @@ drawn cells extracted.
      - 46.6
    * - share of the body feedforward, 2.5 V (dB)
      - model
-     - 5.64
-     - 6.48
-     - 3.79
+     - 6.51
+     - 7.34
+     - 6.73
    * - well per volt on VIN at 100 kHz, 2.5 V (k)
      - model
-     - 1.293
-     - 1.323
-     - 1.264
+     - 1.282
+     - 1.313
+     - 1.218
    * - k that cancels the other paths, 2.5 V (k_cancel)
      - model
      - 1.18
@@ -1141,9 +1142,9 @@ The psrr and psrr_range figures were made before the amplifier's cascodes and
 the new driver, and have not been run again since. The three model rows come
 from ``signoff sim signoff/ldo.toml model --corner tt`` (and slow, fast) with
 the cascoded amplifier and the new driver, at the rows' 2.5 V. None of the
-three rows on the rejection was met in those older runs. The share rows are
-missed at tt (5.6 dB against 10) and fast (3.8 dB against 6) and met at slow
-(6.5 dB against 6). The open rows are listed in ``signoff/pending``.
+three rows on the rejection was met in those older runs. The feedforward's
+share misses its row at tt (6.5 dB against 10) and meets it at slow and fast
+(7.3 and 6.7 dB against 6). The open rows are listed in ``signoff/pending``.
 
 The feedforward's share is judged from the model at 2.5 V and 10 mA at every
 corner, at least 10 dB at tt (feedforward_share_typical) and 6 dB at slow and

@@ -582,9 +582,13 @@ its block by more than 1 dB fails the bench.
 The new driver's k has a dip and a hump near a few kHz. Its fit settled at
 1.1 dB after eight iterations at tt and at 1.2 dB for good at slow, 2.5 V. The
 iterations now run until the coefficients settle, and a fit that is not
-within 0.5 dB is tried again with one spare pole and with a spare zero and
+within 0.05 dB is tried again with one spare pole and with a spare zero and
 pole, and the best is kept. That gives 0.003 dB for k at slow, and 0.04 dB for
 V1's supply path at tt, 3.3 V and 10 mA, which the PSRR sweep found at 1.3 dB.
+The bound was 0.5 dB at first, but with the driver's 220 kOhm tie k's least
+fit at tt was 0.47 dB off, 1.6 % on k at 100 kHz. Since the well path carries
+k - 1, that moved the model's PSRR by 1.6 dB and the feedforward's share from
+6.5 to 5.0 dB.
 
 Mismatch samples that changed from run to run
 ---------------------------------------------
