@@ -1047,11 +1047,12 @@ transistors' own benches at the same points. The transistor figures come from
      - 84.4, 84.6
 
 The PSRR sweep over line and load (``make psrr-sweep``, recorded in
-``doc/psrr_sweep.rst``) ran at all 27 points. At tt and slow the model and the
-transistors agree within 2.1 dB from 10 Hz to 10 MHz. At fast with 0.1 mA the
-model reads 2.4 to 3.6 dB high between 60 and 200 kHz. At fast with 1 mA the
-two differ by 12 to 15 dB, but only in the notch near 250 kHz where the
-injection cancels the other paths, and both lie above 88 dB there.
+``doc/psrr_sweep.rst``) ran at all 27 points. At 100 kHz the model and the
+transistors agree within 1.5 dB everywhere. From 10 Hz to 10 MHz they agree
+within 2.1 dB at 24 points. At the other three (tt at 1.6 V and 0.1 mA, fast at
+2.5 and 3.3 V and 1 mA) they differ by 5.2 to 5.4 dB, but only in the notch
+where the injection cancels the other paths (50 to 80 kHz and 200 kHz), and
+both lie above 73 dB there.
 
 With the driver's clamp at rest off, the injection moves the well by more than
 VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other

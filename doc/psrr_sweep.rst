@@ -25,302 +25,302 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
    * - tt
      - 1.6
      - 0.1
+     - 73.2
      - 73.1
-     - 72.8
-     - 70.9
-     - 69.1
-     - 72.3
+     - 74.8
+     - 74.2
      - 72.2
-     - 2.00
+     - 72.4
+     - 5.43
      - ok
    * - tt
      - 1.6
      - 1
-     - 69.0
-     - 69.0
-     - 64.7
-     - 64.7
+     - 69.4
+     - 69.4
+     - 62.4
+     - 62.6
      - 61.8
      - 62.0
-     - 1.51
+     - 1.02
      - ok
    * - tt
      - 1.6
      - 10
-     - 65.0
-     - 64.9
-     - 65.9
-     - 65.5
-     - 49.0
-     - 49.2
-     - 1.17
+     - 65.3
+     - 65.1
+     - 59.8
+     - 59.6
+     - 48.8
+     - 49.1
+     - 0.48
      - ok
    * - tt
      - 2.5
      - 0.1
-     - 75.7
-     - 75.2
-     - 69.5
-     - 67.4
-     - 72.5
+     - 75.6
+     - 75.5
+     - 68.4
+     - 67.3
      - 72.1
-     - 2.07
+     - 72.2
+     - 1.04
      - ok
    * - tt
      - 2.5
      - 1
-     - 73.7
-     - 73.6
-     - 63.2
-     - 63.2
-     - 61.9
+     - 74.5
+     - 74.5
+     - 63.9
+     - 63.9
+     - 61.8
      - 62.0
-     - 1.42
+     - 1.80
      - ok
    * - tt
      - 2.5
      - 10
-     - 72.7
-     - 72.6
-     - 64.0
-     - 64.1
-     - 48.0
-     - 48.2
-     - 0.51
+     - 73.4
+     - 73.4
+     - 64.9
+     - 65.0
+     - 47.9
+     - 48.1
+     - 1.39
      - ok
    * - tt
      - 3.3
      - 0.1
-     - 75.1
-     - 75.0
-     - 67.7
-     - 66.6
+     - 75.4
+     - 75.3
+     - 67.3
+     - 66.5
      - 72.1
-     - 72.1
-     - 1.13
+     - 72.2
+     - 0.92
      - ok
    * - tt
      - 3.3
      - 1
-     - 73.5
-     - 73.4
-     - 63.6
-     - 63.5
+     - 74.5
+     - 74.5
+     - 64.3
+     - 64.2
      - 62.0
      - 62.2
-     - 1.61
+     - 2.02
      - ok
    * - tt
      - 3.3
      - 10
-     - 72.7
-     - 72.6
-     - 63.3
-     - 63.4
-     - 48.4
-     - 48.6
-     - 0.33
+     - 74.0
+     - 74.0
+     - 64.1
+     - 64.2
+     - 48.3
+     - 48.5
+     - 1.54
      - ok
    * - slow
      - 1.6
      - 0.1
-     - 74.2
+     - 74.0
      - 73.8
-     - 61.5
+     - 61.2
      - 61.1
-     - 66.3
+     - 66.2
      - 66.5
-     - 0.60
+     - 0.39
      - ok
    * - slow
      - 1.6
      - 1
-     - 72.3
+     - 72.4
      - 72.3
      - 59.2
      - 59.1
      - 56.4
      - 56.6
-     - 0.35
+     - 0.38
      - ok
    * - slow
      - 1.6
      - 10
      - 67.2
      - 67.0
-     - 55.0
+     - 55.1
      - 54.8
      - 44.5
      - 44.7
-     - 0.36
+     - 0.39
      - ok
    * - slow
      - 2.5
      - 0.1
-     - 73.8
-     - 73.7
-     - 65.9
-     - 65.1
+     - 74.4
+     - 74.2
+     - 66.5
+     - 65.8
      - 66.0
      - 66.2
+     - 0.86
+     - ok
+   * - slow
+     - 2.5
+     - 1
+     - 73.3
+     - 73.2
+     - 66.1
+     - 66.0
+     - 56.8
+     - 56.9
      - 0.87
      - ok
    * - slow
      - 2.5
-     - 1
-     - 71.9
-     - 71.9
-     - 65.2
-     - 65.0
-     - 56.8
-     - 56.9
-     - 0.79
-     - ok
-   * - slow
-     - 2.5
      - 10
-     - 71.0
-     - 70.9
-     - 65.5
-     - 65.5
+     - 72.3
+     - 72.2
+     - 66.3
+     - 66.4
      - 44.4
-     - 44.6
-     - 0.27
+     - 44.5
+     - 0.31
      - ok
    * - slow
      - 3.3
      - 0.1
-     - 73.9
-     - 73.7
-     - 65.3
-     - 64.7
+     - 74.4
+     - 74.2
      - 65.9
-     - 66.0
-     - 0.76
+     - 65.2
+     - 65.9
+     - 66.1
+     - 0.78
      - ok
    * - slow
      - 3.3
      - 1
-     - 71.8
-     - 71.8
-     - 65.7
-     - 65.5
+     - 73.4
+     - 73.3
+     - 66.6
+     - 66.4
      - 56.8
      - 57.0
-     - 0.77
+     - 0.94
      - ok
    * - slow
      - 3.3
      - 10
-     - 70.8
-     - 70.7
-     - 64.8
-     - 64.8
-     - 44.8
-     - 45.0
-     - 0.32
+     - 72.7
+     - 72.6
+     - 65.5
+     - 65.5
+     - 44.7
+     - 44.9
+     - 0.27
      - ok
    * - fast
      - 1.6
      - 0.1
-     - 75.0
-     - 74.8
-     - 73.7
-     - 71.3
+     - 75.2
+     - 75.1
+     - 72.9
+     - 71.4
      - 80.2
-     - 80.2
-     - 2.40
+     - 80.5
+     - 1.50
      - ok
    * - fast
      - 1.6
      - 1
-     - 71.7
-     - 71.7
-     - 62.6
-     - 62.8
+     - 72.3
+     - 72.2
+     - 64.6
+     - 64.8
      - 68.4
      - 69.0
-     - 1.77
+     - 1.11
      - ok
    * - fast
      - 1.6
      - 10
-     - 59.8
-     - 59.6
-     - 59.6
-     - 59.3
-     - 54.7
-     - 55.2
-     - 0.60
+     - 60.0
+     - 59.7
+     - 58.3
+     - 58.0
+     - 54.5
+     - 55.1
+     - 0.63
      - ok
    * - fast
      - 2.5
      - 0.1
-     - 75.7
-     - 75.3
-     - 74.2
-     - 70.8
-     - 81.1
-     - 80.7
-     - 3.45
+     - 75.5
+     - 75.5
+     - 70.4
+     - 69.2
+     - 80.8
+     - 81.0
+     - 1.37
      - ok
    * - fast
      - 2.5
      - 1
-     - 73.6
-     - 73.6
-     - 60.5
-     - 60.7
+     - 74.1
+     - 74.1
+     - 63.5
+     - 63.6
      - 68.9
      - 69.5
-     - 12.32
+     - 5.42
      - ok
    * - fast
      - 2.5
      - 10
-     - 68.4
-     - 68.3
-     - 60.8
-     - 60.9
-     - 53.6
-     - 54.1
-     - 1.66
+     - 68.8
+     - 68.6
+     - 63.7
+     - 64.0
+     - 53.5
+     - 54.0
+     - 1.62
      - ok
    * - fast
      - 3.3
      - 0.1
-     - 75.4
-     - 74.8
-     - 73.1
-     - 69.5
-     - 81.7
-     - 81.0
-     - 3.59
+     - 75.1
+     - 75.0
+     - 69.0
+     - 68.0
+     - 81.1
+     - 81.3
+     - 1.27
      - ok
    * - fast
      - 3.3
      - 1
-     - 73.8
-     - 73.8
-     - 60.7
-     - 61.0
-     - 69.1
-     - 69.8
-     - 14.62
+     - 74.6
+     - 74.6
+     - 63.8
+     - 63.9
+     - 69.2
+     - 69.9
+     - 5.23
      - ok
    * - fast
      - 3.3
      - 10
-     - 69.8
-     - 69.7
-     - 60.0
-     - 60.1
+     - 70.7
+     - 70.6
+     - 62.9
+     - 63.2
      - 53.9
-     - 54.5
-     - 1.10
+     - 54.4
+     - 0.93
      - ok
 
 Every one of the 27 points ran.
 The regulator's operating point converged by Newton at every point.
 
-The sweep took 3 min 7 s of wall time.
+The sweep took 2 min 54 s of wall time.
