@@ -42,9 +42,9 @@ VIN leads by about
 tens of ns} 550 300 0 0 0.15 0.15 {}
 T {ties NW to VOUT when the
 selector picks VOUT, against
-CW on a 2.3 V/us fall. Small,
-so that SELG rises fast and CW
-carries NW on a rising crossing} 700 -120 0 0 0.15 0.15 {}
+CW on a 2.3 V/us fall, and takes
+the well back from a clamp that
+fired near 1 V} 700 -120 0 0 0.15 0.15 {}
 T {ties NW to VOUT once VIN is
 a threshold below it, where
 the selector is too slow} 940 -202 0 0 0.15 0.15 {}
@@ -164,7 +164,7 @@ N 660 280 660 400 {lab=VSS}
 N 540 -150 820 -150 {lab=SELG}
 N 820 -150 820 -250 {lab=SELG}
 N 820 -250 880 -250 {lab=SELG}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -250 0 0 {name=MSEL model=sg13_hv_pmos w=4u l=0.4u ng=2 m=1 as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -250 0 0 {name=MSEL model=sg13_hv_pmos w=8u l=0.4u ng=4 m=1 as=2.12e-12 ad=1.52e-12 ps=1.412e-05 pd=9.52e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 920 -250 920 -220 {lab=NW}
 N 920 -280 920 -330 {lab=VOUT}
 N 920 -220 920 -20 {lab=NW}
@@ -430,14 +430,6 @@ N 8780 -250 8740 -250 {lab=VSS}
 C {devices/lab_pin.sym} 8740 -250 0 0 {name=l63 sig_type=std_logic lab=VSS}
 N 8820 -220 8820 -150 {lab=CLG}
 C {devices/lab_pin.sym} 8820 -150 3 0 {name=l64 sig_type=std_logic lab=CLG}
-T {about 1 pF. CLG lags a rising VIN
-through MCR, so the clamp also
-conducts on fast rising edges} 9040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 9000 0 0 0 {name=CG model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-N 9000 -30 9000 -70 {lab=CLG}
-C {devices/lab_pin.sym} 9000 -70 1 0 {name=l65 sig_type=std_logic lab=CLG}
-N 9000 30 9000 70 {lab=VSS}
-C {devices/lab_pin.sym} 9000 70 3 0 {name=l66 sig_type=std_logic lab=VSS}
 T {third tail unit, 0.9 uA, so the
 driver adds under 1 uA in all. A
 faster trip on fast edges} 8240 448 0 0 0.15 0.15 {}
@@ -484,3 +476,16 @@ N 6000 290 6000 250 {lab=DF}
 C {devices/lab_pin.sym} 6000 250 1 0 {name=l92 sig_type=std_logic lab=DF}
 N 6000 350 6000 390 {lab=NW}
 C {devices/lab_pin.sym} 6000 390 3 0 {name=l93 sig_type=std_logic lab=NW}
+T {pulls CLG up to the well while the
+selector picks VOUT, so a clamp that
+fired near 1 V lets go as VIN falls
+under VOUT. Small, as SELG must stay
+fast} 1855 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=MCK model=sg13_hv_pmos w=2u l=0.4u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2080 -200 2040 -200 {lab=SELG}
+C {devices/lab_pin.sym} 2040 -200 0 0 {name=l23 sig_type=std_logic lab=SELG}
+N 2120 -200 2120 -230 {lab=NW}
+N 2120 -230 2120 -280 {lab=NW}
+C {devices/lab_pin.sym} 2120 -280 1 0 {name=l24 sig_type=std_logic lab=NW}
+N 2120 -170 2120 -120 {lab=CLG}
+C {devices/lab_pin.sym} 2120 -120 3 0 {name=l42 sig_type=std_logic lab=CLG}

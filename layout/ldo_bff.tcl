@@ -77,7 +77,8 @@ device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 1 botc 0}
 device ldo_bff_p4x2l1 sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
 device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
-device ldo_bff_p2x2 sg13_hv_pmos {w 2 l 0.4 nf 2 topc 0 botc 1}
+device ldo_bff_p2l04 sg13_hv_pmos {w 2 l 0.4 nf 1 topc 0 botc 1}
+device ldo_bff_p2x4 sg13_hv_pmos {w 2 l 0.4 nf 4 topc 0 botc 1}
 device ldo_bff_p5x4 sg13_hv_pmos {w 5 l 0.4 nf 4 topc 0 botc 1}
 device ldo_bff_p10x2 sg13_hv_pmos {w 10 l 0.4 nf 2 topc 0 botc 1}
 device ldo_bff_p4x2 sg13_hv_pmos {w 4 l 0.4 nf 2 topc 0 botc 1}
@@ -128,8 +129,9 @@ place ldo_bff_p10x2 92.5 7.0
 
 # NW island above MSO: MSEL, MCL and MPX
 set yi 16.7
-place ldo_bff_p2x2 6.0 $yi
+place ldo_bff_p2x4 6.0 $yi
 place ldo_bff_p5x4 11.6 $yi
+place ldo_bff_p2l04 21.8 $yi
 
 # NMOS row under the long MSI, clear of its three stubs
 set yn -37.8
@@ -224,7 +226,6 @@ gate 114.08 -0.375 VSS
 
 # MSEL and MCL on the island. A four-finger PMOS has five strips 0.78
 # apart: the outer net on both ends and the middle, the inner net between.
-# MSEL has two fingers, VOUT outside and NW in the middle.
 proc fingers4 {x y outer inner} {
     sd $x $y 1 -1 $outer
     foreach k {1 2 3} net [list $inner $outer $inner] {
@@ -232,12 +233,25 @@ proc fingers4 {x y outer inner} {
     }
     sd [expr {$x + 3.12}] $y 1 1 $outer
 }
-sd 5.22 [expr {$yi + 1.025}] 1 -1 VOUT
-sd 6.0 [expr {$yi + 1.025}] 1 0 NW
-sd 6.78 [expr {$yi + 1.025}] 1 1 VOUT
+fingers4 4.44 [expr {$yi + 1.025}] VOUT NW
 gate4 6.39 [expr {$yi - 1.125}] SELG 10.6 8.8
 fingers4 10.04 [expr {$yi + 2.525}] VIN NW
 gate4 11.99 [expr {$yi - 2.625}] CLG 10.0 14.33
+
+# MCK: source up to the island ring, drain down on M3 onto the CLG riser of MCL,
+# gate over from MCB's drain on M2
+set y [expr {$yi + 1.025}]
+vwire m1 21.41 $y 22.6
+vwire m1 22.19 $y [expr {$y + 0.4}]
+via1 22.19 [expr {$y + 0.4}]
+vwire m2 22.19 [expr {$y + 0.25}] [expr {$y + 0.55}]
+via2 22.19 [expr {$y + 0.4}]
+vwire m3 22.19 9.4 [expr {$y + 0.4}]
+hwire m3 9.4 14.33 22.19
+vwire m3 14.33 9.4 10.0
+vwire m2 26.99 4.425 15.5
+hwire m2 15.5 21.8 26.99
+vwire m2 21.8 15.5 [expr {$yi - 1.125}]
 
 
 # MCW: its middle strip climbs straight to TopMetal1 and the CW top plates
@@ -432,20 +446,6 @@ sg13g2::hvsubconn_guard_draw
 widen hvpsd 228.8 -47.5 292.0 -41.2
 tap 236.5 -41.2 VSS
 
-# CG below the PMOS: bottom plate on M5 to VSS, top plate over TopMetal1 to CLG
-place ldo_bff_cf 185.0 -60.0
-rect m5 171.9 -73.1 198.1 -46.9
-via4 184.0 -47.3
-vwire m4 184.0 -47.3 $track(VSS)
-via3 184.0 $track(VSS)
-lappend reach(VSS) 184.0
-rect m6 180.0 -47.7 182.0 -41.3
-rect m5 179.0 -44.7 183.0 -40.9
-rect via5 180.4 -44.3 181.6 -43.1
-via4 181.0 -41.5
-vwire m4 181.0 -41.5 $track(CLG)
-via3 181.0 $track(CLG)
-lappend reach(CLG) 181.0
 
 # local lines
 foreach net {SF CLP CLY CLX CLE} {
