@@ -921,45 +921,45 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
      - slow
      - fast
    * - PSRR at 100 kHz, model (dB)
-     - 64.9
-     - 55.1
-     - 62.9
-   * - PSRR at 100 kHz, transistors (dB)
      - 65.0
+     - 55.1
+     - 63.0
+   * - PSRR at 100 kHz, transistors (dB)
+     - 65.1
      - 54.8
      - 63.2
    * - model against transistors (dB)
-     - 0.12
+     - 0.11
      - 0.24
-     - 0.27
+     - 0.26
    * - share of the body feedforward (dB)
-     - 6.505
+     - 6.578
      - 0.017
-     - 5.511
+     - 5.584
    * - well per volt on VIN at 100 kHz (k)
-     - 1.2815
+     - 1.2807
      - 1.0013
-     - 1.2228
+     - 1.2220
    * - path: VIN into VREF_SS (dB)
      - -13.5
      - -21.5
-     - -14.7
+     - -14.6
    * - path: VIN into FB (dB)
-     - 1.5
+     - 1.6
      - -6.9
-     - -1.5
+     - -1.4
    * - path: gate against VIN through the mirror (dB)
-     - 4.0
+     - 4.1
      - -6.0
-     - 4.0
+     - 4.1
    * - path: amplifier's own supply (dB)
      - -22.5
      - -31.1
-     - -21.4
+     - -21.3
    * - path: gds (dB)
-     - -14.0
+     - -13.9
      - -8.5
-     - -14.5
+     - -14.4
    * - path: gmb with the injection (dB)
      - 9.5
      - -48.4
@@ -1049,8 +1049,8 @@ transistors' own benches at the same points. The transistor figures come from
 The PSRR sweep over line and load (``make psrr-sweep``, recorded in
 ``doc/psrr_sweep.rst``) ran at all 27 points. At 100 kHz the model and the
 transistors agree within 1.5 dB everywhere. From 10 Hz to 10 MHz they agree
-within 2.1 dB at 24 points. At the other three (tt at 1.6 V and 0.1 mA, fast at
-2.5 and 3.3 V and 1 mA) they differ by 5.2 to 5.4 dB, but only in the notch
+within 2.3 dB at 24 points. At the other three (tt at 1.6 V and 0.1 mA, fast at
+2.5 and 3.3 V and 1 mA) they differ by 5.4 to 6.2 dB, but only in the notch
 where the injection cancels the other paths (50 to 80 kHz and 200 kHz), and
 both lie above 73 dB there.
 
@@ -1058,8 +1058,8 @@ With the driver's clamp at rest off, the injection moves the well by more than
 VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other
 paths need 1.18 and 1.15 (k_cancel_100k), so the injection overshoots. The
 gmb path then reads above the total, because it cancels the mirror and FB
-paths and adds its excess in the other sense, and the feedforward adds 6.5 dB
-at tt and 5.5 dB at fast. At slow's own 1.6 V the clamp's comparator has no
+paths and adds its excess in the other sense, and the feedforward adds 6.6 dB
+at tt and 5.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
 headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
 feedforward adds nothing. The shares at 2.5 V, where the share rows are
 judged, are in the next section.
@@ -1070,8 +1070,8 @@ moves 1.26 to 1.32 times the input ripple at 100 kHz, and the rejection at
 100 kHz rose from 48.2 to 53.5 dB at the worst corner.
 
 Next to the injection, the largest paths are now the mirror and FB. VIN into
-VREF_SS lies 13 to 22 dB under the total. The model reads 64.9, 55.1 and
-62.9 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
+VREF_SS lies 13 to 22 dB under the total. The model reads 65.0, 55.1 and
+63.0 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
 (50 dB) is met at each corner's own input. Slow is lowest, because at 1.6 V
 the injection does nothing and the pass device's gds is at its largest.
 
@@ -1125,14 +1125,14 @@ drawn cells extracted.
      - 46.6
    * - share of the body feedforward, 2.5 V (dB)
      - model
-     - 6.51
-     - 7.34
-     - 6.73
+     - 6.58
+     - 7.42
+     - 6.80
    * - well per volt on VIN at 100 kHz, 2.5 V (k)
      - model
-     - 1.282
-     - 1.313
-     - 1.218
+     - 1.281
+     - 1.312
+     - 1.217
    * - k that cancels the other paths, 2.5 V (k_cancel)
      - model
      - 1.18
@@ -1144,8 +1144,8 @@ the new driver, and have not been run again since. The three model rows come
 from ``signoff sim signoff/ldo.toml model --corner tt`` (and slow, fast) with
 the cascoded amplifier and the new driver, at the rows' 2.5 V. None of the
 three rows on the rejection was met in those older runs. The feedforward's
-share misses its row at tt (6.5 dB against 10) and meets it at slow and fast
-(7.3 and 6.7 dB against 6). The open rows are listed in ``signoff/pending``.
+share misses its row at tt (6.6 dB against 10) and meets it at slow and fast
+(7.4 and 6.8 dB against 6). The open rows are listed in ``signoff/pending``.
 
 The feedforward's share is judged from the model at 2.5 V and 10 mA at every
 corner, at least 10 dB at tt (feedforward_share_typical) and 6 dB at slow and

@@ -587,7 +587,7 @@ pole, and the best is kept. That gives 0.003 dB for k at slow, and 0.04 dB for
 V1's supply path at tt, 3.3 V and 10 mA, which the PSRR sweep found at 1.3 dB.
 The bound was 0.5 dB at first, but with the driver's 220 kOhm tie k's least
 fit at tt was 0.47 dB off, 1.6 % on k at 100 kHz. Since the well path carries
-k - 1, that moved the model's PSRR by 1.6 dB and the feedforward's share from
+k - 1, that moved the model's PSRR by 1.5 dB and the feedforward's share from
 6.5 to 5.0 dB.
 
 Mismatch samples that changed from run to run

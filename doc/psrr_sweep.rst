@@ -27,22 +27,22 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 0.1
      - 73.2
      - 73.1
-     - 74.8
-     - 74.2
+     - 74.7
+     - 74.1
      - 72.2
      - 72.4
-     - 5.43
+     - 5.45
      - ok
    * - tt
      - 1.6
      - 1
-     - 69.4
+     - 69.5
      - 69.4
      - 62.4
-     - 62.6
+     - 62.7
      - 61.8
      - 62.0
-     - 1.02
+     - 1.01
      - ok
    * - tt
      - 1.6
@@ -53,7 +53,7 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 59.6
      - 48.8
      - 49.1
-     - 0.48
+     - 0.49
      - ok
    * - tt
      - 2.5
@@ -71,22 +71,22 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 1
      - 74.5
      - 74.5
-     - 63.9
-     - 63.9
+     - 64.0
+     - 64.0
      - 61.8
      - 62.0
-     - 1.80
+     - 1.91
      - ok
    * - tt
      - 2.5
      - 10
      - 73.4
-     - 73.4
-     - 64.9
+     - 73.3
      - 65.0
+     - 65.1
      - 47.9
      - 48.1
-     - 1.39
+     - 1.16
      - ok
    * - tt
      - 3.3
@@ -105,10 +105,10 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 74.5
      - 74.5
      - 64.3
-     - 64.2
+     - 64.3
      - 62.0
      - 62.2
-     - 2.02
+     - 2.17
      - ok
    * - tt
      - 3.3
@@ -119,7 +119,7 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 64.2
      - 48.3
      - 48.5
-     - 1.54
+     - 1.53
      - ok
    * - slow
      - 1.6
@@ -170,22 +170,22 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 1
      - 73.3
      - 73.2
+     - 66.2
      - 66.1
-     - 66.0
      - 56.8
      - 56.9
-     - 0.87
+     - 0.83
      - ok
    * - slow
      - 2.5
      - 10
      - 72.3
      - 72.2
-     - 66.3
      - 66.4
+     - 66.5
      - 44.4
      - 44.5
-     - 0.31
+     - 0.28
      - ok
    * - slow
      - 3.3
@@ -204,10 +204,10 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 73.4
      - 73.3
      - 66.6
-     - 66.4
+     - 66.5
      - 56.8
      - 57.0
-     - 0.94
+     - 0.90
      - ok
    * - slow
      - 3.3
@@ -215,10 +215,10 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 72.7
      - 72.6
      - 65.5
-     - 65.5
+     - 65.6
      - 44.7
      - 44.9
-     - 0.27
+     - 0.28
      - ok
    * - fast
      - 1.6
@@ -229,29 +229,29 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 71.4
      - 80.2
      - 80.5
-     - 1.50
+     - 1.48
      - ok
    * - fast
      - 1.6
      - 1
      - 72.3
      - 72.2
-     - 64.6
+     - 64.7
      - 64.8
      - 68.4
      - 69.0
-     - 1.11
+     - 1.10
      - ok
    * - fast
      - 1.6
      - 10
      - 60.0
-     - 59.7
+     - 59.8
      - 58.3
-     - 58.0
+     - 57.9
      - 54.5
      - 55.1
-     - 0.63
+     - 0.64
      - ok
    * - fast
      - 2.5
@@ -269,22 +269,22 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 1
      - 74.1
      - 74.1
-     - 63.5
+     - 63.6
      - 63.6
      - 68.9
      - 69.5
-     - 5.42
+     - 6.24
      - ok
    * - fast
      - 2.5
      - 10
      - 68.8
      - 68.6
-     - 63.7
-     - 64.0
+     - 63.8
+     - 64.1
      - 53.5
      - 54.0
-     - 1.62
+     - 2.23
      - ok
    * - fast
      - 3.3
@@ -302,25 +302,25 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
      - 1
      - 74.6
      - 74.6
-     - 63.8
+     - 63.9
      - 63.9
      - 69.2
      - 69.9
-     - 5.23
+     - 5.40
      - ok
    * - fast
      - 3.3
      - 10
      - 70.7
      - 70.6
-     - 62.9
+     - 63.0
      - 63.2
      - 53.9
      - 54.4
-     - 0.93
+     - 0.86
      - ok
 
 Every one of the 27 points ran.
 The regulator's operating point converged by Newton at every point.
 
-The sweep took 2 min 54 s of wall time.
+The sweep took 3 min 35 s of wall time.
