@@ -605,3 +605,28 @@ When the driver's schematic changed ahead of its layout, ``make all`` stopped
 at the LVS match, but the old driver's extraction stayed in ``build/merged``,
 where the regulator benches would have simulated it. The rule now removes the
 merged netlist before it extracts.
+
+Feedforward's share at typical
+------------------------------
+
+With the clamp at rest off and the input pair cascoded, the model gives the
+feedforward 6.6 dB at tt, 7.4 dB at slow and 6.8 dB at fast (2.5 V, 10 mA,
+extracted core), against our own 10 dB at tt. The paths that the well must
+cancel shrank once the cascode was in, so the cancelling k fell to 1.17 at
+-4.9 degrees, while the injection gives k near 1.28. Note that k - 1 has to
+lag by about 31 degrees to cancel them (1.17 at -4.9 degrees is 0.165 - j0.101
+above 1), and the injection lags by only a few degrees, so a smaller k alone
+does not help much. Three what-if runs at tt on the schematic
+(``signoff sim signoff/ldo.toml psrr model --corner tt --schematic`` with the
+driver's netlist edited by hand):
+
+#. CC from six to four units (2.4 pF): k 1.25, share 6.1 dB against 3.6 dB
+   with six units on the same schematic run.
+#. CC at two units (1.2 pF): k 1.15, close to the cancelling magnitude, but
+   the share fell to 5.0 dB, because the phase is still wrong.
+#. 2.4 and 4.8 pF from DF to VSS, to lag the injection: the capacitor took
+   the magnitude instead (k 1.07 and 0.97, share 1.3 and -2.1 dB).
+
+The driver is kept as drawn. Closing the row needs a lag of about 30 degrees
+at 100 kHz in the injection with its gain held, for example a pole in MF's
+current ahead of MDF rather than at DF, which loads CC.
