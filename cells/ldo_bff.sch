@@ -397,9 +397,10 @@ C {devices/lab_pin.sym} 8340 0 0 0 {name=l55 sig_type=std_logic lab=NSI}
 N 8420 0 8420 30 {lab=VSS}
 N 8420 30 8420 80 {lab=VSS}
 C {devices/lab_pin.sym} 8420 80 3 0 {name=l56 sig_type=std_logic lab=VSS}
-T {pulls CLG to VSS within
-a few ns} 8660 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8600 0 0 0 {name=MCD model=sg13_hv_nmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {pulls CLG to VSS within a few
+ns. No wider, as a sharper edge
+stalls the simulator's time step} 8660 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 0 0 0 {name=MCD model=sg13_hv_nmos w=1u l=1u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 8580 0 8580 -100 {lab=CLX}
 N 8620 -30 8620 -70 {lab=CLG}
 C {devices/lab_pin.sym} 8620 -70 1 0 {name=l57 sig_type=std_logic lab=CLG}

@@ -383,8 +383,8 @@ stated. The attempts:
 #. MCR from VIN, with the 140 kOhm tie. The clamp rested off (3 uV on its gate)
    and k rose to 1.10, 1.17 and 1.04 at tt, slow and fast, but with 4 degrees
    of phase, because the tie's 7 uS was as large as the well's admittance at
-   100 kHz. RW is now 1.1 MOhm, which leaves the well 5.5 mV under VIN at fast
-   from its junction leakage (``well_rest``).
+   100 kHz. RW went to 1.1 MOhm, which left the well 5.5 mV under VIN at fast
+   from its junction leakage (``well_rest``), and is now 220 kOhm (below).
 #. Pair and mirror at 36 um2 (2.5/14 and 12/3). Three sigma of the trip point
    fell to 4 mV, but the comparator was slow: 90 mV on the line steps and
    75 mV on the brown-out at slow. A 6/6 pair with 8/2 loads gave 35.4 and
@@ -396,26 +396,27 @@ stated. The attempts:
 #. After a rising step GF needs tens of microseconds to follow VIN, so MF ran
    far above its 0.4 uA and DF stayed near VIN. The relaxing DF pulled NW down
    to the comparator's trip point, and the next falling edge began 14 to
-   25 mV into the budget (42.7 mV on the line steps at slow). MFC now caps MF
-   at five times its current. A cap at four times (8/1) degenerated MF so much
-   that k fell to 1.06, and MDF is 13.5 um long to restore the gain.
+   25 mV into the budget (42.7 mV on the line steps at slow). MFC caps MF's
+   current. A cap at four times (8/1 at 0.4 uA) degenerated MF so much that k
+   fell to 1.06, and a longer MDF restores the gain (below).
 #. An rhigh load in place of MDF gave k from 1.04 at fast to 1.86 at slow,
    since a weak-inversion gm and rhigh both rise as the temperature falls. The
    diode load tracks MF, so it stays.
-#. CG, 1 pF from CLG to VSS, makes CLG lag a rising VIN through MCR and keeps
-   the clamp on for a while after it fires. The line steps at slow fell from
-   41.6 to 16.9 mV with it.
+#. CG, 1 pF from CLG to VSS, made CLG lag a rising VIN through MCR and kept
+   the clamp on for a while after it fired. The line steps at slow fell from
+   41.6 to 16.9 mV with it. It is gone again (below).
 #. With CG and a 0.5 um MCD the transient operating point failed (well_rest at
    tt and iq at 3.3 V, every cell from its schematic). A 1 um MCD cured both.
 #. Drawn with the comparator, its driver and the injection in a block of their
    own on the right, the brown-out at fast read 60.1 mV against 43.7 mV on the
    schematic. Dropping SELG's wiring capacitance alone in the extracted netlist
-   brought it to 49.7 mV, because the rising crossing waits for SELG. MCK went,
-   since MCE already holds the clamp off while the selector picks VOUT, MCE moved
-   into the main NMOS row beside the selector, and MPY moved beside MPX, which
-   left 53.2 mV. MSEL at half its width (4 um) gives 46.5 mV, since SELG rises
-   sooner and CW then carries NW over the crossing. A 20 to 50 fF kick from
-   SELG into CLX made it worse (58.4 and 63.2 mV), as it loads SELG.
+   brought it to 49.7 mV, because the rising crossing waits for SELG. MCK went
+   for a while, since MCE holds the pull-down off while the selector picks
+   VOUT, MCE moved into the main NMOS row beside the selector, and MPY moved
+   beside MPX, which left 53.2 mV. MSEL at half its width (4 um) gave 46.5 mV,
+   since SELG rises sooner and CW then carries NW over the crossing. A 20 to
+   50 fF kick from SELG into CLX made it worse (58.4 and 63.2 mV), as it loads
+   SELG.
 #. The output short then read 69 mV at tt and 63 mV at fast. As the short
    begins, the loop pulls the pass gate down by 1.5 V within 100 ns, and the
    pass device's gate couples that into NW faster than the comparator answers.
@@ -429,13 +430,36 @@ stated. The attempts:
    fast, the brown-out 31, 35 and 35 mV, the line steps at slow 20 mV, and the
    short 42.4 mV at tt but 55.2 mV at fast. With CLP's and CLY's wiring taken
    out the short at fast reads 34 mV, so the comparator's block is drawn again
-   with the pair under its mirror.
+   with the pair beside its mirror, CLP and CLY on short lines above the
+   devices. The short then read 41.5 and 44.4 mV at tt and fast.
+#. After the 100 us input ramp GF lags VIN by 0.65 V, and with the cap at five
+   times DF relaxed by 0.6 V over 100 us. Through CC that drew about 20 nA
+   from NW, 20 mV across the 1.1 MOhm tie, so the clamp fired every few
+   microseconds at rest, and one of those edges stopped startup_nobias at tt
+   and 0.1 mA with a time step too small in the soft start. The tie is now
+   220 kOhm and MFC caps MF at twice its 0.8 uA, so NW stays within 5 mV of
+   VIN after the ramp and the clamp rests off. MDF is 36 um long to restore
+   k. The stronger tie let the well sit closer to VIN before an output short,
+   and the short at fast rose to 49.9 mV (44.5 mV with the 1.1 MOhm tie). A
+   mirror ratio of 1.125 in place of 1.15 trips the comparator 2 mV sooner and
+   brings it to 46.1 mV, with the trip point 8.4 mV under VIN at slow and
+   2.5 V, 9.0 mV at tt and 10.8 mV at fast and 3.3 V. A weaker MCD or a
+   smaller CG changed the short by under 2 mV.
+#. The driver's own bench then failed at slow, 100.2 mV in its brown-out. Its
+   VOUT is held at 1.2 V, and as VIN fell through 1.3 V the comparator, out of
+   headroom, fired with NW above VIN. When VIN passed under VOUT, MCE took the
+   pull-down off, but CG held the clamp's gate low and MCR, at 1 V on its gate,
+   could not lift it. MCK, 2/0.4 from NW to CLG and gated by SELG, now pulls
+   the gate up as soon as the selector picks VOUT (76.4 mV). CG out gave
+   52.7 mV, and MSEL back at 8 um, which takes the well back to VOUT sooner,
+   40.1 mV. MCK four times wider gave 80.1 mV, as it loads SELG. The regulator
+   rows were run again with this driver (table below).
 
 The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
 deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
-trip offset is 10.2 mV at 2.5 V, three sigma over 20 mismatch samples is
-6.1 mV, and the clamp's gate reaches its threshold 32 ns after the trip point,
-which adds 32 mV. The regulator's own edges are gentler, because the well
+trip offset was 10.2 mV at 2.5 V with the 1.15 mirror and is 8.4 mV now,
+three sigma over 20 mismatch samples is 6.1 mV, and the clamp's gate reaches
+its threshold 32 ns after the trip point, which adds 32 mV. The regulator's own edges are gentler, because the well
 follows VIN through CW and the pass device's source junction, and every well
 row holds on the extracted driver (table below). A faster first stage needs
 more than the 1 uA that the quiescent budget leaves.
@@ -444,5 +468,10 @@ At 1.6 V, ss and -40 C the comparator has no headroom and rests tripped. The
 clamp then ties the well to VIN and the feedforward does nothing at that
 point. The supply rejection row runs at 2.5 V, where it rests off.
 
-The injection's phase at 100 kHz is -4 to -7 degrees (fast and slow),
+The injection's phase at 100 kHz is -2 to -8.6 degrees (fast and slow),
 because CC loads DF, whose impedance is MDF's 1/gm.
+
+With the trip point 8.4 mV under VIN at slow, the well's dip on a 20 mV tone
+(6 mV with k at 1.31) leaves about one sigma of the comparator's mismatch, so
+in some parts the clamp will touch the bottom of a large tone at slow. It
+clips the well there, which is safe and costs some of the feedforward.

@@ -91,7 +91,7 @@ device ldo_bff_n2l2 sg13_hv_nmos {w 2 l 2 nf 1 topc 1 botc 0}
 device ldo_bff_n15l2x2 sg13_hv_nmos {w 1.5 l 2 nf 2 topc 1 botc 0}
 device ldo_bff_n8l45 sg13_hv_nmos {w 8 l 4.5 nf 1 topc 1 botc 0}
 device ldo_bff_n05l4 sg13_hv_nmos {w 0.5 l 4 nf 1 topc 1 botc 0}
-device ldo_bff_n2l1 sg13_hv_nmos {w 2 l 1 nf 1 topc 1 botc 0}
+device ldo_bff_n1l1 sg13_hv_nmos {w 1 l 1 nf 1 topc 1 botc 0}
 device ldo_bff_n2l05 sg13_hv_nmos {w 2 l 0.5 nf 1 topc 1 botc 0}
 device ldo_bff_n1l36 sg13_hv_nmos {w 1 l 36 nf 1 topc 1 botc 0}
 device ldo_bff_n18l2 sg13_hv_nmos {w 1.8 l 2 nf 1 topc 1 botc 0}
@@ -427,13 +427,13 @@ set ya -44.0
 place ldo_bff_n18l2 232.0 $ya
 place ldo_bff_n05l4 238.0 $ya
 place ldo_bff_n05l5 245.0 $ya
-place ldo_bff_n2l1 251.0 $ya
+place ldo_bff_n1l1 251.0 $ya
 place ldo_bff_n1l36 272.0 $ya
 foreach {x w net g drain source} {
     232.0 1.8 CLS NB 1.19 VSS
     238.0 0.5 CLX NB 2.19 VSS
     245.0 0.5 CLX NSI 2.69 VSS
-    251.0 2 CLG CLX 0.69 CLE
+    251.0 1 CLG CLX 0.69 CLE
     272.0 1 DF DF 18.19 VSS
 } {
     set ys [expr {$ya - $w / 2.0 - 0.025}]
