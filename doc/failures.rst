@@ -368,9 +368,6 @@ clamp MCL conducts at its trip point in steady state (NW 3.9 mV under VIN at
 tt) and its loop holds the well to VIN well past 100 kHz. With MCL's gate tied
 to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
 The clamp is now driven so that it rests off, as the next section describes.
-No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
-carries the well's DC current without the clamp, and every well row must still
-hold.
 
 Soft-start capacitor larger than the kit's cell
 -----------------------------------------------
