@@ -97,24 +97,25 @@ scales with load.
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 1.1 MOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
+* a 220 kOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
   weak against the well's admittance at 100 kHz, so that the injection below
   moves the well there;
-* a clamp from VIN conducts only when NW falls 10 to 12 mV under VIN. Its
+* a clamp from VIN conducts only when NW falls 8 to 11 mV under VIN. Its
   comparator is fed from VIN alone, and a three-stage driver holds the clamp's
   gate at VIN at rest, so the clamp is off and draws nothing then. 9.4 pF
-  from NW to VIN carries the well over the steepest edges, and 1 pF on the
-  clamp's gate keeps it on through a rising edge once it has fired;
+  from NW to VIN carries the well over the steepest edges;
 * a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
   VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the
   clamp is held off while they do.
 
 A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
 ripple current into the well through 3.6 pF, so the body effect cancels part
-of the channel's own ripple current. The well moves 1.26 to 1.32 times the
-input ripple at 100 kHz (2.5 V, 10 mA), within 4 to 7 degrees of phase. The
-sensing PMOS is capped at five times its 0.8 uA, so that a rising input step
-cannot leave the injection far from rest while its filter settles.
+of the channel's own ripple current. The well moves 1.22 to 1.31 times the
+input ripple at 100 kHz (2.5 V, 10 mA). The sensing PMOS is capped at twice
+its 0.8 uA, so that an input step or ramp cannot leave the injection far from
+rest while its filter settles. Below about 1.6 V at ss and -40 C the clamp's
+comparator has no headroom and rests tripped, so there the clamp ties the well
+to VIN and the feedforward is off.
 
 Start-up and the power-up order
 -------------------------------
@@ -929,9 +930,9 @@ transistors within 0.2 dB at 100 kHz at every corner, and the PSRR sweep over
 line and load (``make psrr-sweep``, recorded in ``doc/psrr_sweep.rst``) agrees
 within 2.1 dB from 10 Hz to 10 MHz at all 27 points.
 
-The body feedforward now moves the well 1.26 to 1.32 times the input ripple
+The body feedforward now moves the well 1.22 to 1.31 times the input ripple
 at 100 kHz (``signoff sim signoff/ldo.toml psrr``, extracted driver), and the
-transistor-level rejection at 100 kHz rose from 48.2 to 53.5 dB at the worst
+transistor-level rejection at 100 kHz rose from 48.2 to 52.2 dB at the worst
 corner. The clamp no longer holds the well, because its gate rests at VIN.
 The model's split of the paths above predates this driver.
 

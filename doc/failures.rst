@@ -452,8 +452,14 @@ stated. The attempts:
    could not lift it. MCK, 2/0.4 from NW to CLG and gated by SELG, now pulls
    the gate up as soon as the selector picks VOUT (76.4 mV). CG out gave
    52.7 mV, and MSEL back at 8 um, which takes the well back to VOUT sooner,
-   40.1 mV. MCK four times wider gave 80.1 mV, as it loads SELG. The regulator
-   rows were run again with this driver (table below).
+   40.1 mV. MCK four times wider gave 80.1 mV, as it loads SELG.
+#. Without CG, the start-up bench at tt and 0.1 mA stopped with a time step
+   too small at 88 us, and iq at 3.3 V and 0.1 mA lost its operating point,
+   both while the clamp fired on the supply ramp. MCD at 1/1 in place of 2/1
+   softens that edge, and both ran through in those two decks. In the
+   regulator's iq run that followed, the point at 3.3 V and 10 mA lost its
+   operating point instead, and the start-up row at slow rose from 271 to
+   295 mV, over the 280 mV it read before this driver. Both are open.
 
 The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
 deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
@@ -475,3 +481,67 @@ With the trip point 8.4 mV under VIN at slow, the well's dip on a 20 mV tone
 (6 mV with k at 1.31) leaves about one sigma of the comparator's mismatch, so
 in some parts the clamp will touch the bottom of a large tone at slow. It
 clips the well there, which is safe and costs some of the feedforward.
+
+The well rows with the driver drawn and extracted, from ``signoff sim
+signoff/ldo.toml BENCH --corner tt,slow,fast --samples 0 -j 2`` (psrr and
+well_rest at 2.5 V), and ``signoff run signoff/ldo_bff.toml`` for the
+driver's own bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - k at 100 kHz (psrr)
+     - 1.277
+     - 1.308
+     - 1.215
+   * - rejection at 100 kHz, tone (psrr)
+     - 53.3 dB
+     - 53.9 dB
+     - 52.2 dB
+   * - well in the tone (psrr)
+     - 5.9 mV
+     - 7.0 mV
+     - 5.5 mV
+   * - clamp source-gate voltage at rest (well_rest)
+     - 0.002 mV
+     - 0.003 mV
+     - 0.48 mV
+   * - well below VIN at rest (well_rest)
+     - 0.03 mV
+     - 0.08 mV
+     - 1.17 mV
+   * - tone at 1.6 V, rise to 1.8 V (well)
+     - 4.8, 8.7 mV
+     - 0.03, 7.1 mV
+     - 5.8, 10.0 mV
+   * - line steps (line_step)
+     - 27.7 mV
+     - 28.2 mV
+     - 23.7 mV
+   * - brown-out (brownout)
+     - 30.3 mV
+     - 26.3 mV
+     - 39.8 mV
+   * - output short (short)
+     - 40.9 mV
+     - 2.0 mV
+     - 41.8 mV
+   * - bias cut on the ramp down, 0.1 and 10 mA (startup_nobias)
+     - 14.2, 27.1 mV
+     - 18.3, 36.3 mV
+     - 12.1, 11.8 mV
+   * - start-up ramps (startup)
+     - 206 mV
+     - 295 mV
+     - 74 mV
+   * - driver's own bench (bff)
+     - 22.2 mV
+     - 40.7 mV
+     - 25.6 mV
+
+Over 30 mismatch samples at slow the brown-out reads 24.6 to 31.8 mV
+(``signoff sim signoff/ldo.toml brownout --corner slow --samples 30 -j 2``).
