@@ -89,11 +89,24 @@ pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
 OTA with an 80/2 NMOS pair on a 6 uA tail, turned round by an NMOS mirror to
 VSS whose diode runs at the current density of stage two at the 1 mA point, so
-the amplifier has no built-in offset there. Its output is tied through a
-600 kOhm rppd resistor to the turn-round diode, which sets the stage gain.
-Stage two is a wide NMOS near weak inversion that loads the mirror diode, so
-the pass gate follows VIN through a low impedance and the loop crossover
-scales with load.
+the amplifier has no built-in offset there. A 20/1 NMOS cascode on each pair
+device holds its drain still against VIN, so that the pair's gate-drain
+capacitance no longer carries input ripple into the soft-started reference
+and into FB. The cascodes' gate sits one diode above the pair's tail, so it
+follows the pair through the soft start and not VIN.
+
+Stage one's output V1 is tied through 450 kOhm (R1) and 16.2 pF (CZ) in series
+to the turn-round diode. At DC only the output resistance of MN2 and MPA2
+loads V1, which gives 37 to 43 dB of gain and under 2 mV of load regulation,
+and above a zero near 22 kHz R1 sets the gain as before, which keeps the V1
+pole out of the loop's way. Two long thin-oxide diodes hold R1's lower end
+within a diode of the turn-round diode, so that CZ does not charge up while
+V1 sits at a rail in dropout and on the input ramp. The doublet that the
+shaping leaves shows as a slow tail of 20 to 75 us after a 10 to 0.1 mA load
+release. Stage two is a wide NMOS near weak inversion that loads the mirror
+diode, so the pass gate follows VIN through a low impedance and the loop
+crossover scales with load. A 2 uA source into the gate keeps stage two awake
+at light load, where the loop would otherwise cross over at 12 kHz.
 
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:

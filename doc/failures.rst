@@ -447,7 +447,10 @@ has no way down. Clamps on RZ were tried at tt, 0.1 mA:
 
 The design uses the last with 0.5/5 devices (MQU, MQD): 1.214 V at slow and tt
 and 1.211 V at fast, overshoot 1.47 % at most, load regulation 1.81 mV at fast.
-RZ stays under 1.2 V, so the thin oxide is within its rating.
+RZ stays under 1.2 V in the start-up runs. It does not everywhere: on an
+output short at ss, -40 C and 3.3 V it sits at 1.40 V for the whole short,
+and at 1.385 V on the brown-out at slow, above the thin oxide's 1.2 V rating
+(under the model's 1.6 V ceiling). That is open (R41 in the design review).
 
 Slow recovery after a load release
 ----------------------------------
@@ -553,16 +556,19 @@ stated. The attempts:
    softens that edge, and both ran through in those two decks. In the
    regulator's iq run that followed, the point at 3.3 V and 10 mA lost its
    operating point instead, and the start-up row at slow rose from 271 to
-   295 mV, over the 280 mV it read before this driver. Both are open.
+   295 mV, over the 280 mV it read before this driver. The start-up row stays
+   out of reach with its new figure. The lost operating points were cured in
+   the fixture instead (below).
 
 The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
 deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
 trip offset was 10.2 mV at 2.5 V with the 1.15 mirror and is 8.4 mV now,
 three sigma over 20 mismatch samples is 6.1 mV, and the clamp's gate reaches
-its threshold 32 ns after the trip point, which adds 32 mV. The regulator's own edges are gentler, because the well
-follows VIN through CW and the pass device's source junction, and every well
-row holds on the extracted driver (table below). A faster first stage needs
-more than the 1 uA that the quiescent budget leaves.
+its threshold 32 ns after the trip point, which adds 32 mV. The regulator's
+own edges are gentler, because the well follows VIN through CW and the pass
+device's source junction, and every well row holds on the extracted driver
+(the results in the datasheet). A faster first stage needs more than the 1 uA
+that the quiescent budget leaves.
 
 At 1.6 V, ss and -40 C the comparator has no headroom and rests tripped. The
 clamp then ties the well to VIN and the feedforward does nothing at that
@@ -725,3 +731,27 @@ driver's own bench:
 
 Over 30 mismatch samples at slow the brown-out reads 24.6 to 31.8 mV
 (``signoff sim signoff/ldo.toml brownout --corner slow --samples 30 -j 2``).
+
+Operating point lost at ss, 3.3 V and 10 mA
+-------------------------------------------
+
+With the new driver the loop bench found no operating point at slow, 3.3 V
+and 10 mA at 100 mOhm ESR: Newton, gmin and source stepping failed, and the
+fixture's transient fallback stopped at once with a time step too small. The
+schematic of the same point converged. A run by hand of the failing deck gave
+these results:
+
+#. A ``.nodeset`` with the well, the clamp's gate and SELG at VIN and VOUT at
+   1.2 V: it converged at 100 mOhm but failed at 10 mOhm.
+#. The supplies ramped over 10 us in the fallback: it converged, but to a
+   state whose loop gain had the wrong sign at 1 Hz.
+#. The fallback's first step cut from 1 us to 100 ns: it converged at
+   100 mOhm and failed at 10 mOhm; at 20 ns both ends converged, with the
+   margins the schematic gives (60.2 and 82.1 degrees).
+
+The loop bench now starts the fallback with 20 ns steps. In the fixture,
+for every bench, the same change made each slow line_load sample run for about
+ten minutes instead of seconds, so it stays in the loop bench alone. This mends
+the simulation, not the circuit: the clamp's driver has no capacitor on its gate
+any more (CG went), so its edges are fast wherever it fires from a cold
+start, and the start-up benches lean on the same fallback.

@@ -10,12 +10,9 @@
 * Where Newton still fails, ngspice falls back to a transient operating point
 * of only 10 us. The soft start and the in-rush limit's slow release need tens
 * of microseconds, so that fallback runs for 1 ms, or it stops before the
-* output has settled and a sweep starts from a wrong point. Its first step is
-* 20 ns, because with 1 us it stalled at once (timestep too small) at ss,
-* -40 C, 3.3 V and 10 mA, and with 100 ns at one ESR end of that point. A
-* supply ramp instead left the loop in a wrong state there.
+* output has settled and a sweep starts from a wrong point.
 .control
-optran 1 1 1 20n 1m 0
+optran 1 1 1 1u 1m 0
 .endc
 
 * input and logic supply
