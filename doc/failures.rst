@@ -557,8 +557,8 @@ stated. The attempts:
    regulator's iq run that followed, the point at 3.3 V and 10 mA lost its
    operating point instead, and the start-up row at slow rose from 271 to
    295 mV, over the 280 mV it read before this driver. The start-up row stays
-   out of reach with its new figure. The lost operating points were cured in
-   the fixture instead (below).
+   out of reach with its new figure. The lost operating points are mended in
+   the loop bench instead (below).
 
 The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
 deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
