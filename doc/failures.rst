@@ -390,3 +390,20 @@ runs were lost too. The two benches now run 800 us past the late arrival (VOUT
 settles after 302 to 316 us at slow), the in-rush peak keeps its 300 us window,
 and the time's measures are listed in the benches' ``may_fail``, so a missing
 time can no longer take the in-rush figures with it.
+
+Revised amplifier and driver lost the line sweep's operating point
+------------------------------------------------------------------
+
+The cascoded amplifier with its shaped stage one and the driver whose clamp
+rests off were drawn and each passed its own configuration, but with both in
+the regulator ``signoff run signoff/ldo.toml`` (in ``.ci/run`` on commit
+360de41) gave no value for the output rows in 1 of 30 mismatch samples at tt
+and 10 of 60 at slow and fast, and for psrr_range at slow. In each run Newton
+failed and ngspice's transient fallback stopped at once with a time step too
+small. The driver's clamp gate had lost its capacitor (CG), so its edges are
+very fast from a cold start. A 20 ns first step in the fallback mends the loop
+bench, but in the fixture it made each slow line_load sample run for about ten
+minutes. The revision was therefore taken out of the tree again (commit
+2f1d60b), and its notes, attempts and figures stay in the history before that
+commit. The fix still to make is a softer clamp edge, or an operating point
+that does not rest on the fallback.
