@@ -21,6 +21,11 @@ xrmpa2 rmpa2_d rmpa2_g 0 rmpa2_b sg13_hv_pmos w=16u l=2u ng=2 m=1 as=5.44e-12 ad
 xrmpb2 rmpb2_d rmpb2_g 0 rmpb2_b sg13_hv_pmos w=16u l=2u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05
 xrmn2 rmn2_d rmn2_g 0 rmn2_b sg13_hv_nmos w=240u l=1u ng=24 m=1 as=4.86e-11 ad=4.56e-11 ps=0.0002697 pd=0.0002491
 xrm2 rm2_d rm2_g 0 rm2_b sg13_hv_nmos w=40u l=0.5u ng=4 m=1 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05
+xrmca rmca_d rmca_g 0 rmca_b sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+xrmcb rmcb_d rmcb_g 0 rmcb_b sg13_hv_nmos w=20u l=1u ng=2 m=1 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+xrmnc rmnc_d rmnc_g 0 rmnc_b sg13_hv_nmos w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xrmpk rmpk_d rmpk_g 0 rmpk_b sg13_hv_pmos w=2u l=2u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xrmpf rmpf_d rmpf_g 0 rmpf_b sg13_hv_pmos w=8u l=2u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 vrm1a_d rm1a_d 0 0
 vrm1a_g rm1a_g 0 0
 vrm1a_b rm1a_b 0 0
@@ -42,8 +47,23 @@ vrmn2_b rmn2_b 0 0
 vrm2_d rm2_d 0 0
 vrm2_g rm2_g 0 0
 vrm2_b rm2_b 0 0
+vrmca_d rmca_d 0 0
+vrmca_g rmca_g 0 0
+vrmca_b rmca_b 0 0
+vrmcb_d rmcb_d 0 0
+vrmcb_g rmcb_g 0 0
+vrmcb_b rmcb_b 0 0
+vrmnc_d rmnc_d 0 0
+vrmnc_g rmnc_g 0 0
+vrmnc_b rmnc_b 0 0
+vrmpk_d rmpk_d 0 0
+vrmpk_g rmpk_g 0 0
+vrmpk_b rmpk_b 0 0
+vrmpf_d rmpf_d 0 0
+vrmpf_g rmpf_g 0 0
+vrmpf_b rmpf_b 0 0
 
-* margin is |vds| - |vdss|, the least over the seven devices
+* margin is |vds| - |vdss|, the least over the twelve devices
 .control
 set num_threads=1
 set points = ( light full )
@@ -60,11 +80,11 @@ foreach k 1 2
   * terminal voltages
   let s_m1a = v(xdut.xcore.xea.tail)
   let g_m1a = v(xdut.xcore.vref_ss)
-  let d_m1a = v(xdut.xcore.xea.da)
+  let d_m1a = v(xdut.xcore.xea.ca)
   let b_m1a = 0
   let s_m1b = v(xdut.xcore.xea.tail)
   let g_m1b = v(xdut.xcore.fb)
-  let d_m1b = v(xdut.xcore.xea.db)
+  let d_m1b = v(xdut.xcore.xea.cb)
   let b_m1b = 0
   let s_mtail = 0
   let g_mtail = v(xdut.xcore.nb)
@@ -86,9 +106,29 @@ foreach k 1 2
   let g_m2 = v(xdut.xcore.xea.v1)
   let d_m2 = v(xdut.gate)
   let b_m2 = 0
+  let s_mca = v(xdut.xcore.xea.ca)
+  let g_mca = v(xdut.xcore.xea.vcas)
+  let d_mca = v(xdut.xcore.xea.da)
+  let b_mca = 0
+  let s_mcb = v(xdut.xcore.xea.cb)
+  let g_mcb = v(xdut.xcore.xea.vcas)
+  let d_mcb = v(xdut.xcore.xea.db)
+  let b_mcb = 0
+  let s_mnc = 0
+  let g_mnc = v(xdut.xcore.nb)
+  let d_mnc = v(xdut.xcore.xea.pc)
+  let b_mnc = 0
+  let s_mpk = v(vin)
+  let g_mpk = v(xdut.xcore.xea.pc)
+  let d_mpk = v(xdut.xcore.xea.vcas)
+  let b_mpk = v(vin)
+  let s_mpf = v(vin)
+  let g_mpf = v(xdut.xcore.xea.pc)
+  let d_mpf = v(xdut.gate)
+  let b_mpf = v(vin)
 
   * replicas biased alike, second operating point
-  foreach dev m1a m1b mtail mpa2 mpb2 mn2 m2
+  foreach dev m1a m1b mtail mpa2 mpb2 mn2 m2 mca mcb mnc mpk mpf
     let bias = d_$dev - s_$dev
     alter vr{$dev}_d dc = $&bias
     let bias = g_$dev - s_$dev
@@ -100,13 +140,13 @@ foreach k 1 2
   op
 
   let margin = 1e4
-  foreach dev m1a m1b mtail mn2 m2
+  foreach dev m1a m1b mtail mn2 m2 mca mcb mnc
     let here = 1000 * (abs(@vr{$dev}_d[dc]) - abs(@n.xr{$dev}.nsg13_hv_nmos[vdss]))
     if here < margin
       let margin = here
     end
   end
-  foreach dev mpa2 mpb2
+  foreach dev mpa2 mpb2 mpk mpf
     let here = 1000 * (abs(@vr{$dev}_d[dc]) - abs(@n.xr{$dev}.nsg13_hv_pmos[vdss]))
     if here < margin
       let margin = here

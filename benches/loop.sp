@@ -13,6 +13,10 @@ iprobe 0 gate_pass dc 0 ac 0
 .save v(gate_pass) i(vprobe)
 .control
 set num_threads=1
+* At ss, -40 C, 3.3 V and 10 mA the fixture's transient fallback stalled at
+* once (timestep too small) with 1 us steps, so this bench starts it with
+* 20 ns steps. The other benches keep 1 us, which is many times faster.
+optran 1 1 1 20n 1m 0
 ac dec 20 1 100meg
 alter vprobe acmag=0
 alter iprobe acmag=1

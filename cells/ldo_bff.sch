@@ -7,7 +7,7 @@ E {}
 T {selector bias} -260 -520 0 0 0.4 0.4 {}
 T {well selector} 220 -520 0 0 0.4 0.4 {}
 T {well ties} 860 -520 0 0 0.4 0.4 {}
-T {clamp from VIN, off until VIN is a few mV above the well} 1700 -520 0 0 0.4 0.4 {}
+T {clamp from VIN, off at rest with its gate at VIN} 1700 -520 0 0 0.4 0.4 {}
 T {ripple transconductor} 3200 -520 0 0 0.4 0.4 {}
 T {CC couples the ripple current into NW} 5600 -520 0 0 0.4 0.4 {}
 T {CW couples the well to VIN on fast edges, through MCW} 6560 -600 0 0 0.4 0.4 {}
@@ -42,50 +42,41 @@ VIN leads by about
 tens of ns} 550 300 0 0 0.15 0.15 {}
 T {ties NW to VOUT when the
 selector picks VOUT, against
-CW on a 2.3 V/us fall. No
-wider, as it fights MCL
-until SELG rises} 700 -120 0 0 0.15 0.15 {}
+CW on a 2.3 V/us fall, and takes
+the well back from a clamp that
+fired near 1 V} 700 -120 0 0 0.15 0.15 {}
 T {ties NW to VOUT once VIN is
 a threshold below it, where
 the selector is too slow} 940 -202 0 0 0.15 0.15 {}
 T {DC tie to VIN once VIN leads
 VOUT by a threshold,
 no bias needed} 1340 -202 0 0 0.15 0.15 {}
-T {about 140 kOhm. Meant to let
-the injection set the well above
-0.4 MHz, but it cannot carry
-MPX's 1.2 uA, so the clamp
-conducts and holds the well} 1140 180 0 0 0.15 0.15 {}
+T {about 220 kOhm, a third of the
+well's admittance at 100 kHz. It
+carries the injection's slow drift
+after an input ramp within 5 mV,
+so the clamp stays off at rest} 1140 180 0 0 0.15 0.15 {}
 T {pulls the well up to VIN,
 and carries the pass well
 current at 30 mA and 3.3 V} 1500 48 0 0 0.15 0.15 {}
 T {holds the clamp off once
 VOUT leads VIN, wide for
 the leakage at -40 C} 1730 -390 0 0 0.15 0.15 {}
-T {holds the clamp off while the
-selector picks VOUT, or clamp
-and selector feed VOUT from VIN
-at light load. Weak, so the
-rising crossing still clamps} 1855 -140 0 0 0.15 0.15 {}
-T {holds CLG a threshold
-below CLP, so the clamp
-is at its threshold
-when CLP is at VIN} 2400 -90 0 0 0.15 0.15 {}
-T {1.25 times MPY, trips about
-8 mV above the well. Fed
-from NW so that MCL stays
-off when NW is above VIN} 2340 -390 0 0 0.15 0.15 {}
+T {1.125 times MPY, so CLP rests
+at VIN and the comparator trips
+with the well 8 to 11 mV under
+VIN. Fed from VIN, so the
+sensing draws nothing from NW} 2340 -390 0 0 0.15 0.15 {}
 T {mirror diode of the
 clamp comparator} 2580 -202 0 0 0.15 0.15 {}
-T {input on VIN,
-long for offset} 2130 140 0 0 0.15 0.15 {}
+T {input on VIN, 36 um2 for
+3 sigma near 5 mV, W/L 1.8
+for gm and headroom at 1.6 V} 2130 140 0 0 0.15 0.15 {}
 T {input on the well,
 matches MNI} 2590 140 0 0 0.15 0.15 {}
 T {1 uA tail,
 one bias unit} 2320 230 0 0 0.15 0.15 {}
-T {second tail unit, 2 uA
-in all to slew the
-wider clamp gate} 2560 220 0 0 0.15 0.15 {}
+T {second tail unit} 2560 220 0 0 0.15 0.15 {}
 T {keeps the clamp alive
 without IBIAS, slowly} 2790 335 0 0 0.15 0.15 {}
 T {0.3 uA at 2.5 V, none
@@ -98,12 +89,15 @@ a 6 kHz corner} 3160 -60 0 0 0.15 0.15 {}
 T {CF1 to CF9, about 8 pF in all, holds GF steady at 100 kHz.
 Each unit is one ninth of CF} 3400 10 0 0 0.15 0.15 {}
 T {0.8 uA, gm sets k - 1} 5540 -202 0 0 0.15 0.15 {}
-T {sets DF at DC, 1/gm near
-45 kOhm at 0.8 uA} 5540 298 0 0 0.15 0.15 {}
-T {CC1 to CC4, about 2.4 pF in all,
-each unit one quarter of CC} 5640 140 0 0 0.15 0.15 {}
-T {CW1 to CW5, each one fifth
-of CW, about 4.7 pF} 6600 140 0 0 0.15 0.15 {}
+T {long, so its 1/gm against
+MF's gm gives k - 1 near
+0.3 at 2.5 V} 5540 298 0 0 0.15 0.15 {}
+T {CC1 to CC6, about 3.6 pF in all,
+each unit one sixth of CC} 5640 140 0 0 0.15 0.15 {}
+T {CW1 to CW10, each one tenth of CW,
+about 9.4 pF. It also holds NW within
+50 mV when the pass gate falls 1.5 V
+in 100 ns on an output short} 6600 140 0 0 0.15 0.15 {}
 T {on from a threshold of VIN,
 20 uA at 1 V and slow} 7840 -202 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 2 0 {name=p1 lab=VIN}
@@ -192,7 +186,7 @@ N 1320 -250 1400 -250 {lab=NW}
 C {devices/lab_pin.sym} 1400 -250 2 0 {name=l15 sig_type=std_logic lab=NW}
 N 1320 -220 1320 170 {lab=RWT}
 C {devices/lab_wire.sym} 1320 0 3 0 {name=l16 sig_type=std_logic lab=RWT}
-C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=RW model=rhigh w=0.5e-6 l=50e-6 b=0 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1320 200 0 0 {name=RW model=rhigh w=0.5e-6 l=80e-6 b=0 m=1 body=VSS spiceprefix=X}
 N 1320 230 1320 300 {lab=NW}
 C {devices/lab_pin.sym} 1320 300 3 0 {name=l17 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1740 0 0 1 {name=MCL model=sg13_hv_pmos w=20u l=0.4u ng=4 m=1 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -200,7 +194,7 @@ N 1720 -30 1720 -400 {lab=VIN}
 N 1720 0 1720 30 {lab=NW}
 N 1720 30 1720 100 {lab=NW}
 C {devices/lab_pin.sym} 1720 100 3 0 {name=l18 sig_type=std_logic lab=NW}
-N 1760 0 2300 0 {lab=CLG}
+N 1760 0 2000 0 {lab=CLG}
 C {devices/lab_wire.sym} 1960 0 0 0 {name=l19 sig_type=std_logic lab=CLG}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -200 0 1 {name=MCU model=sg13_hv_pmos w=8u l=0.4u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1840 -170 1840 0 {lab=CLG}
@@ -210,18 +204,11 @@ N 1840 -200 1780 -200 {lab=NW}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l21 sig_type=std_logic lab=NW}
 N 1880 -200 1920 -200 {lab=VIN}
 C {devices/lab_pin.sym} 1920 -200 2 0 {name=l22 sig_type=std_logic lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=MCK model=sg13_hv_pmos w=0.5u l=2u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2080 -200 2040 -200 {lab=SELG}
-C {devices/lab_pin.sym} 2040 -200 0 0 {name=l23 sig_type=std_logic lab=SELG}
-N 2120 -200 2120 -230 {lab=NW}
-N 2120 -230 2120 -280 {lab=NW}
-C {devices/lab_pin.sym} 2120 -280 1 0 {name=l24 sig_type=std_logic lab=NW}
-N 2120 -170 2120 0 {lab=CLG}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -250 0 1 {name=MPX model=sg13_hv_pmos w=2.5u l=1u ng=1 m=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2300 -250 2300 -280 {lab=NW}
-N 2300 -280 2300 -330 {lab=NW}
-C {devices/lab_pin.sym} 2300 -330 1 0 {name=l25 sig_type=std_logic lab=NW}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -250 0 0 {name=MPY model=sg13_hv_pmos w=2u l=1u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -250 0 1 {name=MPX model=sg13_hv_pmos w=4.5u l=1u ng=1 m=1 as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2300 -250 2300 -280 {lab=VIN}
+N 2300 -280 2300 -330 {lab=VIN}
+C {devices/lab_pin.sym} 2300 -330 1 0 {name=l25 sig_type=std_logic lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 -250 0 0 {name=MPY model=sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2540 -250 2540 -280 {lab=VIN}
 N 2540 -280 2540 -400 {lab=VIN}
 N 2340 -250 2500 -250 {lab=CLY}
@@ -229,22 +216,15 @@ N 2540 -180 2420 -180 {lab=CLY}
 N 2420 -180 2420 -250 {lab=CLY}
 N 2540 -220 2540 70 {lab=CLY}
 C {devices/lab_wire.sym} 2540 -60 3 0 {name=l26 sig_type=std_logic lab=CLY}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -100 0 1 {name=MPD model=sg13_hv_pmos w=16u l=0.4u ng=2 m=1 as=5.44e-12 ad=3.04e-12 ps=3.336e-05 pd=1.676e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 2300 -220 2300 -130 {lab=CLP}
+N 2300 -220 2300 70 {lab=CLP}
 C {devices/lab_wire.sym} 2300 -160 3 0 {name=l27 sig_type=std_logic lab=CLP}
-N 2300 -100 2220 -100 {lab=NW}
-C {devices/lab_pin.sym} 2220 -100 0 0 {name=l28 sig_type=std_logic lab=NW}
-N 2340 -100 2380 -100 {lab=CLG}
-N 2380 -100 2380 -40 {lab=CLG}
-N 2380 -40 2300 -40 {lab=CLG}
-N 2300 -70 2300 70 {lab=CLG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 100 0 0 {name=MNI model=sg13_hv_nmos w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 100 0 0 {name=MNI model=sg13_hv_nmos w=8u l=4.5u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2260 100 2220 100 {lab=VIN}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l29 sig_type=std_logic lab=VIN}
 N 2300 100 2370 100 {lab=VSS}
 C {devices/lab_pin.sym} 2370 100 2 0 {name=l30 sig_type=std_logic lab=VSS}
 N 2300 130 2300 200 {lab=CLS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2560 100 0 1 {name=MNW model=sg13_hv_nmos w=1u l=2u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2560 100 0 1 {name=MNW model=sg13_hv_nmos w=8u l=4.5u ng=1 m=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 2540 100 2470 100 {lab=VSS}
 C {devices/lab_pin.sym} 2470 100 0 0 {name=l31 sig_type=std_logic lab=VSS}
 N 2580 100 2620 100 {lab=NW}
@@ -321,13 +301,16 @@ C {sg13g2_pr/cap_cmim.sym} 5320 120 0 0 {name=CF9 model=cap_cmim w=25e-6 l=25e-6
 N 5320 90 5320 60 {lab=GF}
 N 5320 150 5320 400 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5500 -250 0 0 {name=MF model=sg13_hv_pmos w=4u l=1u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 5520 -250 5520 -280 {lab=VIN}
-N 5520 -280 5520 -400 {lab=VIN}
+N 5520 -250 5580 -250 {lab=VIN}
+C {devices/lab_pin.sym} 5580 -250 2 0 {name=l43 sig_type=std_logic lab=VIN}
+N 5520 -280 5520 -340 {lab=SF}
+C {devices/lab_wire.sym} 5520 -310 3 0 {name=l44 sig_type=std_logic lab=SF}
+C {devices/lab_pin.sym} 5520 -340 1 0 {name=l45 sig_type=std_logic lab=SF}
 N 5480 -250 5440 -250 {lab=GF}
 N 5440 -250 5440 60 {lab=GF}
 N 5520 -220 5520 220 {lab=DF}
 C {devices/lab_wire.sym} 5520 -160 3 0 {name=l39 sig_type=std_logic lab=DF}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5500 250 0 0 {name=MDF model=sg13_hv_nmos w=1u l=4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5500 250 0 0 {name=MDF model=sg13_hv_nmos w=1u l=36u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 5480 250 5460 250 {lab=DF}
 N 5460 250 5460 180 {lab=DF}
 N 5460 180 5520 180 {lab=DF}
@@ -370,3 +353,140 @@ N 7820 -280 7820 -400 {lab=VIN}
 N 7820 -220 7820 -100 {lab=CWB}
 N 7780 -250 7740 -250 {lab=VSS}
 C {devices/lab_pin.sym} 7740 -250 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {clamp driver: CLG sits at VIN at rest and falls to VSS when the comparator trips} 8000 -520 0 0 0.4 0.4 {}
+T {caps MF at twice its 0.8 uA, so
+an input step or ramp cannot leave
+DF far up for the tens of us GF
+needs. Its Vds costs some of MF's
+gain, which MDF's length restores} 5360 -790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -700 0 0 {name=MFC model=sg13_hv_pmos w=8u l=1u ng=2 m=1 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 5320 -700 5320 -730 {lab=VIN}
+N 5320 -730 5320 -770 {lab=VIN}
+C {devices/lab_pin.sym} 5320 -770 1 0 {name=l46 sig_type=std_logic lab=VIN}
+N 5280 -700 5220 -700 {lab=IBFF}
+C {devices/lab_pin.sym} 5220 -700 0 0 {name=l47 sig_type=std_logic lab=IBFF}
+N 5320 -670 5320 -600 {lab=SF}
+C {devices/lab_wire.sym} 5320 -640 3 0 {name=l48 sig_type=std_logic lab=SF}
+C {devices/lab_pin.sym} 5320 -600 3 0 {name=l49 sig_type=std_logic lab=SF}
+T {small, fires once CLP
+falls near CLY} 8240 -202 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8200 -250 0 0 {name=MCI model=sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8220 -250 8220 -280 {lab=VIN}
+N 8220 -280 8220 -320 {lab=VIN}
+C {devices/lab_pin.sym} 8220 -320 1 0 {name=l50 sig_type=std_logic lab=VIN}
+N 8180 -250 8120 -250 {lab=CLP}
+C {devices/lab_pin.sym} 8120 -250 0 0 {name=l51 sig_type=std_logic lab=CLP}
+N 8220 -220 8220 -100 {lab=CLX}
+C {devices/lab_wire.sym} 8220 -160 3 0 {name=l52 sig_type=std_logic lab=CLX}
+N 8220 -100 8580 -100 {lab=CLX}
+T {0.25 uA from IBIAS holds
+CLX low at rest} 8240 48 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8200 0 0 0 {name=MNX model=sg13_hv_nmos w=0.5u l=4u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8220 -30 8220 -100 {lab=CLX}
+N 8180 0 8120 0 {lab=NB}
+C {devices/lab_pin.sym} 8120 0 0 0 {name=l53 sig_type=std_logic lab=NB}
+N 8220 0 8220 30 {lab=VSS}
+N 8220 30 8220 80 {lab=VSS}
+C {devices/lab_pin.sym} 8220 80 3 0 {name=l54 sig_type=std_logic lab=VSS}
+T {holds CLX low
+without IBIAS} 8440 48 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8400 0 0 0 {name=MNXS model=sg13_hv_nmos w=0.5u l=5u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8420 -30 8420 -100 {lab=CLX}
+N 8380 0 8340 0 {lab=NSI}
+C {devices/lab_pin.sym} 8340 0 0 0 {name=l55 sig_type=std_logic lab=NSI}
+N 8420 0 8420 30 {lab=VSS}
+N 8420 30 8420 80 {lab=VSS}
+C {devices/lab_pin.sym} 8420 80 3 0 {name=l56 sig_type=std_logic lab=VSS}
+T {pulls CLG to VSS within a few
+ns. No wider, as a sharper edge
+stalls the simulator's time step} 8660 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 0 0 0 {name=MCD model=sg13_hv_nmos w=1u l=1u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8580 0 8580 -100 {lab=CLX}
+N 8620 -30 8620 -70 {lab=CLG}
+C {devices/lab_pin.sym} 8620 -70 1 0 {name=l57 sig_type=std_logic lab=CLG}
+N 8620 0 8680 0 {lab=VSS}
+C {devices/lab_pin.sym} 8680 0 2 0 {name=l58 sig_type=std_logic lab=VSS}
+N 8620 30 8620 170 {lab=CLE}
+C {devices/lab_wire.sym} 8620 100 3 0 {name=l59 sig_type=std_logic lab=CLE}
+T {lets the clamp fire only while the
+selector picks VIN, since the comparator
+has no headroom near 1 V and would tie
+NW to a VIN under VOUT. It also keeps
+clamp and selector from feeding VOUT
+from VIN through the well at light
+load. Small, as SELG must stay fast} 8660 160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8600 200 0 0 {name=MCE model=sg13_hv_nmos w=2u l=0.5u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8580 200 8520 200 {lab=SELG}
+C {devices/lab_pin.sym} 8520 200 0 0 {name=l60 sig_type=std_logic lab=SELG}
+N 8620 200 8620 230 {lab=VSS}
+N 8620 230 8620 280 {lab=VSS}
+C {devices/lab_pin.sym} 8620 280 3 0 {name=l61 sig_type=std_logic lab=VSS}
+T {weak pull-up, CLG at VIN
+with no current at rest} 8840 -202 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8800 -250 0 0 {name=MCR model=sg13_hv_pmos w=0.5u l=16u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8820 -250 8820 -280 {lab=VIN}
+N 8820 -280 8820 -320 {lab=VIN}
+C {devices/lab_pin.sym} 8820 -320 1 0 {name=l62 sig_type=std_logic lab=VIN}
+N 8780 -250 8740 -250 {lab=VSS}
+C {devices/lab_pin.sym} 8740 -250 0 0 {name=l63 sig_type=std_logic lab=VSS}
+N 8820 -220 8820 -150 {lab=CLG}
+C {devices/lab_pin.sym} 8820 -150 3 0 {name=l64 sig_type=std_logic lab=CLG}
+T {third tail unit, 0.9 uA, so the
+driver adds under 1 uA in all. A
+faster trip on fast edges} 8240 448 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8200 400 0 0 {name=MNT2 model=sg13_hv_nmos w=1.8u l=2u ng=1 m=1 as=6.12e-13 ad=6.12e-13 ps=4.28e-06 pd=4.28e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 8220 370 8220 330 {lab=CLS}
+C {devices/lab_pin.sym} 8220 330 1 0 {name=l67 sig_type=std_logic lab=CLS}
+N 8180 400 8120 400 {lab=NB}
+C {devices/lab_pin.sym} 8120 400 0 0 {name=l68 sig_type=std_logic lab=NB}
+N 8220 400 8220 430 {lab=VSS}
+N 8220 430 8220 480 {lab=VSS}
+C {devices/lab_pin.sym} 8220 480 3 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 6600 320 0 0 {name=CW6 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 6600 290 6600 250 {lab=CWB}
+C {devices/lab_pin.sym} 6600 250 1 0 {name=l70 sig_type=std_logic lab=CWB}
+N 6600 350 6600 390 {lab=NW}
+C {devices/lab_pin.sym} 6600 390 3 0 {name=l71 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 6840 320 0 0 {name=CW7 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 6840 290 6840 250 {lab=CWB}
+C {devices/lab_pin.sym} 6840 250 1 0 {name=l74 sig_type=std_logic lab=CWB}
+N 6840 350 6840 390 {lab=NW}
+C {devices/lab_pin.sym} 6840 390 3 0 {name=l75 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 7080 320 0 0 {name=CW8 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 7080 290 7080 250 {lab=CWB}
+C {devices/lab_pin.sym} 7080 250 1 0 {name=l78 sig_type=std_logic lab=CWB}
+N 7080 350 7080 390 {lab=NW}
+C {devices/lab_pin.sym} 7080 390 3 0 {name=l79 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 7320 320 0 0 {name=CW9 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 7320 290 7320 250 {lab=CWB}
+C {devices/lab_pin.sym} 7320 250 1 0 {name=l82 sig_type=std_logic lab=CWB}
+N 7320 350 7320 390 {lab=NW}
+C {devices/lab_pin.sym} 7320 390 3 0 {name=l83 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 7560 320 0 0 {name=CW10 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 7560 290 7560 250 {lab=CWB}
+C {devices/lab_pin.sym} 7560 250 1 0 {name=l86 sig_type=std_logic lab=CWB}
+N 7560 350 7560 390 {lab=NW}
+C {devices/lab_pin.sym} 7560 390 3 0 {name=l87 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 5760 320 0 0 {name=CC5 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 5760 290 5760 250 {lab=DF}
+C {devices/lab_pin.sym} 5760 250 1 0 {name=l90 sig_type=std_logic lab=DF}
+N 5760 350 5760 390 {lab=NW}
+C {devices/lab_pin.sym} 5760 390 3 0 {name=l91 sig_type=std_logic lab=NW}
+C {sg13g2_pr/cap_cmim.sym} 6000 320 0 0 {name=CC6 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 6000 290 6000 250 {lab=DF}
+C {devices/lab_pin.sym} 6000 250 1 0 {name=l92 sig_type=std_logic lab=DF}
+N 6000 350 6000 390 {lab=NW}
+C {devices/lab_pin.sym} 6000 390 3 0 {name=l93 sig_type=std_logic lab=NW}
+T {pulls CLG up to the well while the
+selector picks VOUT, so a clamp that
+fired near 1 V lets go as VIN falls
+under VOUT. Small, as SELG must stay
+fast} 1855 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=MCK model=sg13_hv_pmos w=2u l=0.4u ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2080 -200 2040 -200 {lab=SELG}
+C {devices/lab_pin.sym} 2040 -200 0 0 {name=l23 sig_type=std_logic lab=SELG}
+N 2120 -200 2120 -230 {lab=NW}
+N 2120 -230 2120 -280 {lab=NW}
+C {devices/lab_pin.sym} 2120 -280 1 0 {name=l24 sig_type=std_logic lab=NW}
+N 2120 -170 2120 -120 {lab=CLG}
+C {devices/lab_pin.sym} 2120 -120 3 0 {name=l42 sig_type=std_logic lab=CLG}

@@ -89,31 +89,47 @@ pass device through a 1:500 diode-connected mirror, with its feedback taken
 from a 240 kOhm rppd divider at 5/6 of the output. Stage one is a current-mirror
 OTA with an 80/2 NMOS pair on a 6 uA tail, turned round by an NMOS mirror to
 VSS whose diode runs at the current density of stage two at the 1 mA point, so
-the amplifier has no built-in offset there. Its output is tied through a
-600 kOhm rppd resistor to the turn-round diode, which sets the stage gain.
-Stage two is a wide NMOS near weak inversion that loads the mirror diode, so
-the pass gate follows VIN through a low impedance and the loop crossover
-scales with load.
+the amplifier has no built-in offset there. A 20/1 NMOS cascode on each pair
+device holds its drain still against VIN, so that the pair's gate-drain
+capacitance no longer carries input ripple into the soft-started reference
+and into FB. The cascodes' gate sits one diode above the pair's tail, so it
+follows the pair through the soft start and not VIN.
+
+Stage one's output V1 is tied through 450 kOhm (R1) and 16.2 pF (CZ) in series
+to the turn-round diode. At DC only the output resistance of MN2 and MPA2
+loads V1, which gives 37 to 43 dB of gain and under 2 mV of load regulation,
+and above a zero near 22 kHz R1 sets the gain as before, which keeps the V1
+pole out of the loop's way. Two long thin-oxide diodes hold R1's lower end
+within a diode of the turn-round diode, so that CZ does not charge up while
+V1 sits at a rail in dropout and on the input ramp. The doublet that the
+shaping leaves shows as a slow tail of 20 to 75 us after a 10 to 0.1 mA load
+release. Stage two is a wide NMOS near weak inversion that loads the mirror
+diode, so the pass gate follows VIN through a low impedance and the loop
+crossover scales with load. A 2 uA source into the gate keeps stage two awake
+at light load, where the loop would otherwise cross over at 12 kHz.
 
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 140 kOhm tie to VIN was meant to set NW at DC while VIN leads by a
-  threshold, so that the injection below could still move it at 100 kHz.
-  It carries only 28 nA, far less than the 1.2 uA that the clamp's comparator
-  draws from NW, so in steady state the clamp sets the well instead;
-* a clamp from VIN, driven by a comparator with about 8 mV of offset, holds
-  NW a few mV under VIN and catches fast input edges, and 4.7 pF from NW to
-  VIN carries the well over the steepest ones;
+* a 220 kOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
+  weak against the well's admittance at 100 kHz, so that the injection below
+  moves the well there;
+* a clamp from VIN conducts only when NW falls 8 to 11 mV under VIN. Its
+  comparator is fed from VIN alone, and a three-stage driver holds the clamp's
+  gate at VIN at rest, so the clamp is off and draws nothing then. 9.4 pF
+  from NW to VIN carries the well over the steepest edges;
 * a selector biased from IBIAS and from VOUT, and a PMOS from VOUT gated by
   VIN, take the well to VOUT when VOUT leads, with or without IBIAS, and the
   clamp is held off while they do.
 
 A PMOS sensing VIN against a 6 kHz filtered copy of its own gate pushes the
-ripple current into the well through a 2.4 pF capacitor, so the body effect
-is meant to cancel part of the channel's own ripple current. Today it gives
-no measurable share of the rejection, for the reason given under the model's
-figures below.
+ripple current into the well through 3.6 pF, so the body effect cancels part
+of the channel's own ripple current. The well moves 1.22 to 1.31 times the
+input ripple at 100 kHz (2.5 V, 10 mA). The sensing PMOS is capped at twice
+its 0.8 uA, so that an input step or ramp cannot leave the injection far from
+rest while its filter settles. Below about 1.6 V at ss and -40 C the clamp's
+comparator has no headroom and rests tripped, so there the clamp ties the well
+to VIN and the feedforward is off.
 
 Start-up and the power-up order
 -------------------------------
@@ -863,12 +879,13 @@ Supply rejection, noise and spread from the model
 The Python model in ``model/`` takes the regulator apart into the currents
 that a volt on VIN drives into VOUT before the loop acts, one per path:
 
-* VIN into VREF_SS. The input pair's drains follow VIN through their diode
-  loads, so M1A's gate-drain capacitance couples VIN into the soft start's
-  output, which only its 10 pF holds at 100 kHz. The loop then follows a
+* VIN into VREF_SS. The cascodes MCA and MCB hold the input pair's drains,
+  but only as still as their gate VCAS, which MPK feeds from VIN. What is left
+  reaches the soft start's output through M1A's gate-drain capacitance, and
+  only its 10 pF holds that node at 100 kHz. The loop then follows a
   reference that moves.
-* VIN into FB, the same coupling through M1B against the divider and the
-  window comparators on its taps.
+* VIN into FB, the same coupling through M1B, and the window comparators on
+  the divider's taps, against the divider.
 * The gate against VIN through the 1:500 mirror, gm (1 - a).
 * The amplifier's own supply path into stage one's output.
 * gds of the pass device.
@@ -883,16 +900,32 @@ closed loop. The model bench (``model`` in ``signoff/ldo.toml``) simulates each
 block at the corner with its real neighbours as loads, fits the parameters,
 runs the model and runs the whole regulator's AC at the same point beside it.
 
+With 42 dB of stage-one gain at DC the amplifier cannot be held open loop at
+a chosen FB, because a few tens of uV at its input move the pass current by
+more than 10 %. Every block deck that holds the amplifier therefore closes the
+loop at DC through the real divider and the load, and 1 MF on VOUT and on the
+divider's tap holds both still for the AC and noise runs. One deck sweeps VIN
+from 1.6 to 3.3 V at 0.1 and 10 mA for FB, VOUT, line and load regulation,
+and the other decks start Newton from that sweep's node voltages. Each must
+land within 2 mV of the sweep's VOUT.
+
 Stage one is fitted with one zero and two poles. Where its gain is shaped by a
 zero and pole pair at low frequency, it is fitted again with one more of each,
 and the larger fit is kept when it finds a real pair in the left half plane,
 at least 20 % apart, that lowers the fit's error by 0.5 dB or more. The bench
 prints stage_one_doublet (1 or 0) and, with a pair, its two frequencies.
-Today's stage one is flat to its 2 MHz pole and takes the plain fit.
+Today's stage one takes the shaped fit. Its gain at DC is 42.5, 41.8 and
+37.2 dB at tt, slow and fast, with the pole at 3.7, 3.9 and 7.6 kHz and the
+zero that R1 and CZ set at 21.1, 17.6 and 29.7 kHz. The other blocks are fitted
+at fixed orders, with a spare pole or a spare zero and pole where the least
+order is more than 0.05 dB off, because the well path carries k - 1 and so
+magnifies any error in k. A fit that misses its block by more than 1 dB
+anywhere from 10 Hz to 10 MHz fails the bench. The worst fit in the runs below
+is 0.12 dB (VIN into FB at fast).
 
 .. model begin
 
-Typed out by tools/datasheet.py from the model bench's runs in ``signoff run signoff/ldo.toml``, at each corner's own input with 10 mA and 10 mOhm of ESR. A path's share is its current into VOUT against the sum of all paths, before the loop.
+From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and fast, at each corner's own input with 10 mA and 10 mOhm of ESR, with ldo_ea, ldo_pass and ldo_bff extracted. A path's share is its current into VOUT against the sum of all paths, before the loop.
 
 .. list-table::
    :header-rows: 1
@@ -902,122 +935,161 @@ Typed out by tools/datasheet.py from the model bench's runs in ``signoff run sig
      - slow
      - fast
    * - PSRR at 100 kHz, model (dB)
-     - 49.3
-     - 47.7
-     - 49.0
+     - 65.0
+     - 55.1
+     - 63.0
    * - PSRR at 100 kHz, transistors (dB)
-     - 49.2
-     - 47.6
-     - 48.9
+     - 65.1
+     - 54.8
+     - 63.2
    * - model against transistors (dB)
      - 0.11
-     - 0.13
-     - 0.11
+     - 0.24
+     - 0.26
    * - share of the body feedforward (dB)
-     - -0.005
-     - -0.015
-     - -0.004
+     - 6.578
+     - 0.017
+     - 5.584
    * - well per volt on VIN at 100 kHz (k)
-     - 1.0004
-     - 0.9989
-     - 1.0003
+     - 1.2807
+     - 1.0013
+     - 1.2220
    * - path: VIN into VREF_SS (dB)
-     - -2.7
-     - -4.5
-     - -2.9
+     - -13.5
+     - -21.5
+     - -14.6
    * - path: VIN into FB (dB)
-     - -9.1
-     - -9.3
-     - -10.7
+     - 1.6
+     - -6.9
+     - -1.4
    * - path: gate against VIN through the mirror (dB)
-     - -14.2
-     - -15.6
-     - -12.7
+     - 4.1
+     - -6.0
+     - 4.1
    * - path: amplifier's own supply (dB)
-     - -27.6
-     - -22.2
-     - -27.1
+     - -22.5
+     - -31.1
+     - -21.3
    * - path: gds (dB)
-     - -31.8
-     - -17.8
-     - -30.7
+     - -13.9
+     - -8.5
+     - -14.4
    * - path: gmb with the injection (dB)
-     - -50.4
-     - -51.8
-     - -49.1
-   * - output noise, 10 Hz to 100 kHz (uVrms)
-     - 31.2
-     - 27.0
-     - 37.1
-   * - of it, the soft start (uVrms)
-     - 23.6
-     - 19.9
-     - 28.4
-   * - of it, the amplifier (uVrms)
-     - 18.3
-     - 16.3
-     - 21.8
-   * - of it, the divider (uVrms)
-     - 8.9
+     - 9.5
+     - -48.4
      - 8.2
-     - 9.8
+   * - output noise, 10 Hz to 100 kHz (uVrms)
+     - 31.6
+     - 27.2
+     - 38.0
+   * - of it, the soft start (uVrms)
+     - 23.5
+     - 19.8
+     - 28.5
+   * - of it, the amplifier (uVrms)
+     - 19.1
+     - 16.7
+     - 22.9
+   * - of it, the divider (uVrms)
+     - 9.1
+     - 8.3
+     - 10.2
    * - of it, the well (uVrms)
-     - 0.03
-     - 0.02
-     - 0.05
+     - 0.08
+     - 0.00
+     - 0.12
    * - nominal output (V)
-     - 1.1963
-     - 1.1962
-     - 1.1951
+     - 1.1990
+     - 1.1988
+     - 1.1985
    * - output spread from offset and divider mismatch, sigma (mV)
-     - 1.34
-     - 1.37
-     - 1.31
+     - 1.28
+     - 1.27
+     - 1.29
    * - line regulation, 1.6 to 3.3 V (mV)
-     - 1.54
-     - 1.34
-     - 1.99
+     - 0.35
+     - 0.37
+     - 0.72
    * - load regulation, 0.1 to 10 mA (mV)
-     - 7.00
-     - 4.94
-     - 11.83
+     - 0.94
+     - 0.84
+     - 1.79
    * - phase margin, ESR 10 mOhm (deg)
-     - 59.2
-     - 54.4
-     - 69.1
+     - 66.2
+     - 62.0
+     - 72.2
    * - phase margin, ESR 100 mOhm (deg)
-     - 80.0
-     - 77.2
      - 84.0
+     - 82.5
+     - 84.4
 
 .. model end
 
-In ``signoff run signoff/ldo.toml`` the model agrees with the extracted
-transistors within 0.2 dB at 100 kHz at every corner, and the PSRR sweep over
-line and load (``make psrr-sweep``, recorded in ``doc/psrr_sweep.rst``) agrees
-within 2.1 dB from 10 Hz to 10 MHz at all 27 points.
+In these runs the model agrees with the extracted transistors within 0.27 dB
+at 100 kHz at every corner. Its regulation and its loop follow the
+transistors' own benches at the same points. The transistor figures come from
+``signoff sim signoff/ldo.toml line_load --corner C --samples 0`` and
+``signoff sim signoff/ldo.toml loop --corner C --at vdd=V --at iload=0.01
+--at esr=0.01,0.1``, with each corner's own input.
 
-The body feedforward gives no measurable share of the rejection today. At
-100 kHz the well follows VIN within 0.2 %, so the gmb path lies about 50 dB
-under the total. The cause is the clamp. Its comparator's mirror leg MPX is fed
-from NW and draws 1.2 uA there, while the 140 kOhm tie to VIN carries only
-28 nA, so the clamp MCL conducts at its trip point in steady state (NW sits
-3.9 mV under VIN) and its loop holds the well to VIN at 100 kHz. These two
-currents and the well's level come from the model bench's driver deck at tt,
-run by hand with a probe on MPX's source. With MCL's gate tied to VIN in the
-same deck, k rises to 1.04 at 100 kHz, but the well falls 113 mV under VIN at
-DC, which the well rule forbids. Making the injection work needs the clamp's
-comparator fed from elsewhere and a tie that carries the well's DC current
-without the clamp. That is later work, and until then the rejection must not
-be credited to the feedforward.
+.. list-table::
+   :header-rows: 1
 
-The floor of 48 to 49 dB at 100 kHz is set by VIN reaching VREF_SS, and next by
-VIN reaching FB. Raising it needs those two nodes shielded from VIN (a cascode
-between the input pair and its loads, or more capacitance on VREF_SS) rather
-than a stronger injection. The stretch row psrr_100k_model (50 dB) is not met
-at any corner.
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - load regulation, model and line_load (mV)
+     - 0.94, 0.94
+     - 0.84, 0.84
+     - 1.80, 1.8
+   * - line regulation, model and line_load (mV)
+     - 0.35, 0.35
+     - 0.37, 0.37
+     - 0.72, 0.7
+   * - crossover at 10 mOhm, model and loop (kHz)
+     - 579, 575
+     - 693, 677
+     - 381, 378
+   * - phase margin at 10 mOhm, model and loop (deg)
+     - 66.2, 66.7
+     - 62.0, 62.8
+     - 72.2, 72.5
+   * - phase margin at 100 mOhm, model and loop (deg)
+     - 84.0, 84.2
+     - 82.5, 82.8
+     - 84.4, 84.6
 
-The output noise is 27 to 37 uVrms from 10 Hz to 100 kHz, within the stretch
+The PSRR sweep over line and load (``make psrr-sweep``, recorded in
+``doc/psrr_sweep.rst``) ran at all 27 points. At 100 kHz the model and the
+transistors agree within 1.5 dB everywhere. From 10 Hz to 10 MHz they agree
+within 2.3 dB at 24 points. At the other three (tt at 1.6 V and 0.1 mA, fast at
+2.5 and 3.3 V and 1 mA) they differ by 5.4 to 6.2 dB, but only in the notch
+where the injection cancels the other paths (50 to 80 kHz and 200 kHz), and
+both lie above 73 dB there.
+
+With the driver's clamp at rest off, the injection moves the well by more than
+VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other
+paths need 1.18 and 1.15 (k_cancel_100k), so the injection overshoots. The
+gmb path then reads above the total, because it cancels the mirror and FB
+paths and adds its excess in the other sense, and the feedforward adds 6.6 dB
+at tt and 5.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
+headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
+feedforward adds nothing. The shares at 2.5 V, where the share rows are
+judged, are in the next section.
+
+On transistors, in the driver's own runs with the amplifier before its
+cascodes (``signoff sim signoff/ldo.toml psrr``, extracted driver), the well
+moves 1.26 to 1.32 times the input ripple at 100 kHz, and the rejection at
+100 kHz rose from 48.2 to 53.5 dB at the worst corner.
+
+Next to the injection, the largest paths are now the mirror and FB. VIN into
+VREF_SS lies 13 to 22 dB under the total. The model reads 65.0, 55.1 and
+63.0 dB at 100 kHz at tt, slow and fast, so the stretch row psrr_100k_model
+(50 dB) is met at each corner's own input. Slow is lowest, because at 1.6 V
+the injection does nothing and the pass device's gds is at its largest.
+
+The output noise is 27 to 38 uVrms from 10 Hz to 100 kHz, within the stretch
 row noise_model (60 uVrms). The largest part is the soft start's 4 MOhm
 resistor, whose noise the 10 pF filters only above 4 kHz. The amplifier comes
 next. The pass device's own channel noise is left out of the model. An
@@ -1067,22 +1139,27 @@ drawn cells extracted.
      - 46.6
    * - share of the body feedforward, 2.5 V (dB)
      - model
-     - -0.005
-     - -0.007
-     - -0.003
+     - 6.58
+     - 7.42
+     - 6.80
    * - well per volt on VIN at 100 kHz, 2.5 V (k)
      - model
-     - 1.0004
-     - 1.0005
-     - 1.0003
+     - 1.281
+     - 1.312
+     - 1.217
    * - k that cancels the other paths, 2.5 V (k_cancel)
      - model
-     - 1.76
-     - 1.88
-     - 1.59
+     - 1.18
+     - 1.20
+     - 1.15
 
-None of the three rows on the rejection is met today, and neither are the two
-share rows below. They are listed in ``signoff/pending``.
+The psrr and psrr_range figures were made before the amplifier's cascodes and
+the new driver, and have not been run again since. The three model rows come
+from ``signoff sim signoff/ldo.toml model --corner tt`` (and slow, fast) with
+the cascoded amplifier and the new driver, at the rows' 2.5 V. None of the
+three rows on the rejection was met in those older runs. The feedforward's
+share misses its row at tt (6.6 dB against 10) and meets it at slow and fast
+(7.4 and 6.8 dB against 6). The open rows are listed in ``signoff/pending``.
 
 The feedforward's share is judged from the model at 2.5 V and 10 mA at every
 corner, at least 10 dB at tt (feedforward_share_typical) and 6 dB at slow and
@@ -1091,9 +1168,10 @@ because signoff passes the row's input to it as SIGNOFF_VDD. Beside the fitted
 k the bench prints k_cancel, the well gain at which the well path cancels the
 sum of all other paths at 100 kHz, 1 + I/gmb where I is the current that the
 other paths drive into VOUT with the well tied. It is complex, so its
-magnitude and phase are printed (k_cancel_100k, k_cancel_phase_deg, -5 to -12
-degrees today). Note that it counts the paths through VREF_SS and FB, which
-are the largest today, so it will fall once those are shielded from VIN.
+magnitude and phase are printed (k_cancel_100k, k_cancel_phase_deg, -4 to -8.5
+degrees at 2.5 V). It counts the paths through VREF_SS and FB, so it fell from
+1.59 to 1.88 before the cascode to 1.15 to 1.20 with it, and an injection set
+for k near 1.3 now overshoots.
 
 ``make psrr-injection`` checks the model's verdict on transistors. It runs the
 psrr bench at tt and runs the same deck again on a copy of its netlist in

@@ -6,7 +6,13 @@ two cases (R10, R11). The first transistor-level circuit was reviewed next
 (R12 to R17), and the revised well tie and the in-rush bound that answer R12,
 R16 and R17 were reviewed once more, before the core was drawn, by trying to
 break them with short runs (R18 to R22). R23 and R24 were found later, in
-the benches' own runs. Each finding below has the case that fails, its severity,
+the benches' own runs. The drawn core was reviewed next (R25 to R32), and the
+plan of its revision once more before the work began (R33 to R37). The revised
+amplifier and driver were then given to a reviewer who had no part in them and
+tried to break them with short runs (R38 to R45). Note that the amplifier had
+already been drawn by then, and the driver's later changes came after the
+review had started, so two of its findings (R38, R40) were run again here on
+the final driver. Each finding below has the case that fails, its severity,
 the fix in the design, the run that covers it and its figure today. Today's
 figures come from ``signoff run signoff/ldo.toml`` with ldo_ea, ldo_bff and
 ldo_pass extracted from their layouts (worst over the corners the row runs at)

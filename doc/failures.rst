@@ -34,6 +34,9 @@ With R1 in rhigh, load regulation was 19.8 mV at the fast corner against our own
 The row stays open. More gain without more current or a lower V1 pole needs
 another structure, for example a turn-round current that tracks the load.
 
+The row is now met and tightened to 2 mV: stage one's gain is shaped, high at
+DC and R1's above a zero near 22 kHz (see the shaped stage one below).
+
 Phase margin at slow and 10 mA
 ------------------------------
 
@@ -364,9 +367,7 @@ VIN, and draws 1.2 uA there. The 140 kOhm tie to VIN cannot carry that, so the
 clamp MCL conducts at its trip point in steady state (NW 3.9 mV under VIN at
 tt) and its loop holds the well to VIN well past 100 kHz. With MCL's gate tied
 to VIN, k at 100 kHz rises to 1.04 but the well sits 113 mV under VIN at DC.
-No fix yet: the clamp's comparator must be fed from elsewhere, with a tie that
-carries the well's DC current without the clamp, and every well row must still
-hold.
+The clamp is now driven so that it rests off, as the next section describes.
 
 Soft-start capacitor larger than the kit's cell
 -----------------------------------------------
@@ -390,20 +391,367 @@ runs were lost too. The two benches now run 800 us past the late arrival (VOUT
 settles after 302 to 316 us at slow), the in-rush peak keeps its 300 us window,
 and the time's measures are listed in the benches' ``may_fail``, so a missing
 time can no longer take the in-rush figures with it.
+Cascode bias from a fixed level
+-------------------------------
 
-Revised amplifier and driver lost the line sweep's operating point
-------------------------------------------------------------------
+The cascodes on the input pair (MCA, MCB, 20/1) first took their gate from a
+0.5/16 NMOS diode to VSS at 0.5 uA. It sat at 1.31, 1.26 and 1.21 V at slow, tt
+and fast. At fast the pair's own saturation margin was -15 mV, because TAIL
+sits at 0.45 V and the pair's vdsat at 125 C is 143 mV, so the gate must be at
+1.28 V or more there. At slow DA is only 0.64 V, which caps the gate near
+1.34 V. A diode falls by about 0.1 V from slow to fast, and an rppd level would
+need 2.5 MOhm, so neither fits that window. VCAS now sits one strongly
+inverted diode (MKD, 0.5/4) above TAIL, fed with 0.5 uA from the PC diode, and
+that current returns through MTAIL. The least margin in the amplifier is then
+101, 119 and 128 mV at slow, tt and fast (ea_headroom on the schematic), and
+it follows the pair through the soft start.
 
-The cascoded amplifier with its shaped stage one and the driver whose clamp
-rests off were drawn and each passed its own configuration, but with both in
-the regulator ``signoff run signoff/ldo.toml`` (in ``.ci/run`` on commit
-360de41) gave no value for the output rows in 1 of 30 mismatch samples at tt
-and 10 of 60 at slow and fast, and for psrr_range at slow. In each run Newton
-failed and ngspice's transient fallback stopped at once with a time step too
-small. The driver's clamp gate had lost its capacitor (CG), so its edges are
-very fast from a cold start. A 20 ns first step in the fallback mends the loop
-bench, but in the fixture it made each slow line_load sample run for about ten
-minutes. The revision was therefore taken out of the tree again (commit
-2f1d60b), and its notes, attempts and figures stay in the history before that
-commit. The fix still to make is a softer clamp edge, or an operating point
-that does not rest on the fallback.
+Shaped stage one and the light-load loop
+----------------------------------------
+
+R1 now ends on CZ instead of DN, so at DC V1 sees only MN2 and MPA2 and above
+the zero the gain falls back to R1's. These attempts were made in hand runs of
+the loop testbench on the schematic before the one kept:
+
+#. R1 at 600 kOhm with 2.7 pF (a zero near 100 kHz) and MN2 at 120/2: 49 dB at
+   DC, but 47.6 degrees at slow, 3.3 V and 10 mA. The doublet cost 3 degrees
+   and the higher gain at V1 the rest.
+#. R1 at 450 kOhm lifted that point to 62.1 degrees without the capacitor.
+   With 8.1 pF the doublet then sat on the light-load crossover, and the margin
+   at fast, 0.1 mA was 39.5 degrees at 42 kHz.
+#. MN2 back at 240/1 (42 dB at DC, so a narrower doublet), the stage-two floor
+   at 2 uA, which lifts the light-load crossover to 50 to 160 kHz, and 16.2 pF,
+   a zero near 22 kHz.
+
+The third is the design. Load regulation is 0.84, 0.94 and 1.21 mV at slow, tt
+and fast (line_load), and 1.81 mV at fast once the clamps below leak into R1's
+branch at 125 C. PSRR at 100 kHz rose from 49 to 59 dB with the cascodes.
+
+Start-up overshoot from the shaped stage one
+--------------------------------------------
+
+With CZ in place the output overshot on the 100 us input ramp and, at 0.1 mA,
+stayed high for good: 1.255 V at tt and 1.229 V at slow 100 us after the ramp,
+against 1.224 V (startup). In dropout V1 rails to VIN and RZ follows it through
+R1, so when the loop takes over, V1 can only come down once FB has passed
+VREF by RZ's excess over R1's gain, about 18 mV at FB. With 0.1 mA the output
+has no way down. Clamps on RZ were tried at tt, 0.1 mA:
+
+#. an hv PMOS from RZ to VSS, gate at VSS: 1.232 V;
+#. an hv PMOS clamp on V1 itself: 1.213 V, but V1 must still rise in dropout
+   for the dropout_gate row, so it was not kept;
+#. hv NMOS diodes both ways between RZ and DN: 1.224 V at slow;
+#. thin-oxide NMOS diodes both ways between RZ and DN, 0.5/1: 1.210 V, but
+   their leakage at 125 C cost 3 dB of gain at DC and load regulation read
+   2.33 mV at fast.
+
+The design uses the last with 0.5/5 devices (MQU, MQD): 1.214 V at slow and tt
+and 1.211 V at fast, overshoot 1.47 % at most, load regulation 1.81 mV at fast.
+RZ stays under 1.2 V in the start-up runs. It does not everywhere: on an
+output short at ss, -40 C and 3.3 V it sits at 1.40 V for the whole short,
+and at 1.385 V on the brown-out at slow, above the thin oxide's 1.2 V rating
+(under the model's 1.6 V ceiling). That is open (R41 in the design review).
+
+Slow recovery after a load release
+----------------------------------
+
+The doublet leaves a tail on a 10 to 0.1 mA release. The output takes 35.6,
+56.7 and 73.2 us at slow, tt and fast to stay within 0.5 mV of its final value
+(load_step on the schematic), against 14.7 us at tt before the stage was
+shaped. At 0.1 mA the loop gain is only 10 to 25 dB across the doublet, so
+the tail closes slowly and rings once. Two attempts at tt did not pay: 8.1 pF
+instead of 16.2 pF (48.9 us) and a 3.2 uA floor (51.1 us, and 2.5 uA more
+quiescent current). Our own row bounds the recovery at 100 us.
+
+Clamp at rest and the clamp's driver
+------------------------------------
+
+The comparator now runs from VIN alone. MPX moved from NW to VIN, MPD went,
+and the comparator's output CLP drives a PMOS stage (MCI) and an NMOS pull-down
+(MCD) on the clamp gate CLG, which a weak PMOS (MCR) holds at VIN. At rest MCD
+is off, so nothing flows through MCR and CLG sits at VIN. The figures below come
+from scratch copies of the regulator's decks as ``signoff sim`` wrote them, with
+the driver's netlist swapped in and ldo_ea and ldo_pass extracted, unless
+stated. The attempts:
+
+#. MCR fed from NW instead of VIN. Once MCD conducted, MCR drew current from
+   the well, which pulled NW further down and held the comparator tripped. The
+   well sat 21 mV under VIN at tt with the clamp conducting, and k was 0.997.
+#. MCR from VIN, with the 140 kOhm tie. The clamp rested off (3 uV on its gate)
+   and k rose to 1.10, 1.17 and 1.04 at tt, slow and fast, but with 4 degrees
+   of phase, because the tie's 7 uS was as large as the well's admittance at
+   100 kHz. RW went to 1.1 MOhm, which left the well 5.5 mV under VIN at fast
+   from its junction leakage (``well_rest``), and is now 220 kOhm (below).
+#. Pair and mirror at 36 um2 (2.5/14 and 12/3). Three sigma of the trip point
+   fell to 4 mV, but the comparator was slow: 90 mV on the line steps and
+   75 mV on the brown-out at slow. A 6/6 pair with 8/2 loads gave 35.4 and
+   44.5 mV, and 65 mV on the output short at tt. The pair is now 8/4.5 with
+   4/1 loads and a 3 uA tail (MNT2 added), which gives 43 mV on the short.
+#. Without MCE the comparator, which has no headroom near 1 V, tripped during
+   the brown-out and tied NW to a VIN under VOUT (44.5 mV at slow). MCE now
+   lets the clamp fire only while the selector picks VIN.
+#. After a rising step GF needs tens of microseconds to follow VIN, so MF ran
+   far above its 0.4 uA and DF stayed near VIN. The relaxing DF pulled NW down
+   to the comparator's trip point, and the next falling edge began 14 to
+   25 mV into the budget (42.7 mV on the line steps at slow). MFC caps MF's
+   current. A cap at four times (8/1 at 0.4 uA) degenerated MF so much that k
+   fell to 1.06, and a longer MDF restores the gain (below).
+#. An rhigh load in place of MDF gave k from 1.04 at fast to 1.86 at slow,
+   since a weak-inversion gm and rhigh both rise as the temperature falls. The
+   diode load tracks MF, so it stays.
+#. CG, 1 pF from CLG to VSS, made CLG lag a rising VIN through MCR and kept
+   the clamp on for a while after it fired. The line steps at slow fell from
+   41.6 to 16.9 mV with it. It is gone again (below).
+#. With CG and a 0.5 um MCD the transient operating point failed (well_rest at
+   tt and iq at 3.3 V, every cell from its schematic). A 1 um MCD cured both.
+#. Drawn with the comparator, its driver and the injection in a block of their
+   own on the right, the brown-out at fast read 60.1 mV against 43.7 mV on the
+   schematic. Dropping SELG's wiring capacitance alone in the extracted netlist
+   brought it to 49.7 mV, because the rising crossing waits for SELG. MCK went
+   for a while, since MCE holds the pull-down off while the selector picks
+   VOUT, MCE moved into the main NMOS row beside the selector, and MPY moved
+   beside MPX, which left 53.2 mV. MSEL at half its width (4 um) gave 46.5 mV,
+   since SELG rises sooner and CW then carries NW over the crossing. A 20 to
+   50 fF kick from SELG into CLX made it worse (58.4 and 63.2 mV), as it loads
+   SELG.
+#. The output short then read 69 mV at tt and 63 mV at fast. As the short
+   begins, the loop pulls the pass gate down by 1.5 V within 100 ns, and the
+   pass device's gate couples that into NW faster than the comparator answers.
+   Without the wiring capacitance of CLP and CLY the figure fell to 48 mV, and
+   with CW doubled to 9.4 pF it fell to 42.6 mV at tt. The larger CW dilutes
+   the injection (k 1.16), so CC grew from 2.4 to 3.6 pF and MF and MDF now
+   run at 0.8 uA, which also halves DF's impedance and the injection's phase.
+   MFC is 20/1 for the same cap of five times. The third tail unit is 0.9 uA
+   so the driver stays within 1 uA of added current. In the extracted netlist
+   with these changes made by hand, k is 1.29, 1.32 and 1.26 at tt, slow and
+   fast, the brown-out 31, 35 and 35 mV, the line steps at slow 20 mV, and the
+   short 42.4 mV at tt but 55.2 mV at fast. With CLP's and CLY's wiring taken
+   out the short at fast reads 34 mV, so the comparator's block is drawn again
+   with the pair beside its mirror, CLP and CLY on short lines above the
+   devices. The short then read 41.5 and 44.4 mV at tt and fast.
+#. After the 100 us input ramp GF lags VIN by 0.65 V, and with the cap at five
+   times DF relaxed by 0.6 V over 100 us. Through CC that drew about 20 nA
+   from NW, 20 mV across the 1.1 MOhm tie, so the clamp fired every few
+   microseconds at rest, and one of those edges stopped startup_nobias at tt
+   and 0.1 mA with a time step too small in the soft start. The tie is now
+   220 kOhm and MFC caps MF at twice its 0.8 uA, so NW stays within 5 mV of
+   VIN after the ramp and the clamp rests off. MDF is 36 um long to restore
+   k. The stronger tie let the well sit closer to VIN before an output short,
+   and the short at fast rose to 49.9 mV (44.5 mV with the 1.1 MOhm tie). A
+   mirror ratio of 1.125 in place of 1.15 trips the comparator 2 mV sooner and
+   brings it to 46.1 mV, with the trip point 8.4 mV under VIN at slow and
+   2.5 V, 9.0 mV at tt and 10.8 mV at fast and 3.3 V. A weaker MCD or a
+   smaller CG changed the short by under 2 mV.
+#. The driver's own bench then failed at slow, 100.2 mV in its brown-out. Its
+   VOUT is held at 1.2 V, and as VIN fell through 1.3 V the comparator, out of
+   headroom, fired with NW above VIN. When VIN passed under VOUT, MCE took the
+   pull-down off, but CG held the clamp's gate low and MCR, at 1 V on its gate,
+   could not lift it. MCK, 2/0.4 from NW to CLG and gated by SELG, now pulls
+   the gate up as soon as the selector picks VOUT (76.4 mV). CG out gave
+   52.7 mV, and MSEL back at 8 um, which takes the well back to VOUT sooner,
+   40.1 mV. MCK four times wider gave 80.1 mV, as it loads SELG.
+#. Without CG, the start-up bench at tt and 0.1 mA stopped with a time step
+   too small at 88 us, and iq at 3.3 V and 0.1 mA lost its operating point,
+   both while the clamp fired on the supply ramp. MCD at 1/1 in place of 2/1
+   softens that edge, and both ran through in those two decks. In the
+   regulator's iq run that followed, the point at 3.3 V and 10 mA lost its
+   operating point instead, and the start-up row at slow rose from 271 to
+   295 mV, over the 280 mV it read before this driver. The start-up row stays
+   out of reach with its new figure. The lost operating points are mended in
+   the loop bench instead (below).
+
+The clamp's turn-on budget on 1 V/us edges at slow is not closed. In a scratch
+deck of the driver alone, with the well ramped down against VIN at 1 V/us, the
+trip offset was 10.2 mV at 2.5 V with the 1.15 mirror and is 8.4 mV now,
+three sigma over 20 mismatch samples is 6.1 mV, and the clamp's gate reaches
+its threshold 32 ns after the trip point, which adds 32 mV. The regulator's
+own edges are gentler, because the well follows VIN through CW and the pass
+device's source junction, and every well row holds on the extracted driver
+(the results in the datasheet). A faster first stage needs more than the 1 uA
+that the quiescent budget leaves.
+
+At 1.6 V, ss and -40 C the comparator has no headroom and rests tripped. The
+clamp then ties the well to VIN and the feedforward does nothing at that
+point. The supply rejection row runs at 2.5 V, where it rests off.
+
+The injection's phase at 100 kHz is -2 to -8.6 degrees (fast and slow),
+because CC loads DF, whose impedance is MDF's 1/gm.
+
+Model decks lost their operating point
+--------------------------------------
+
+After the amplifier got its cascodes and the shaped stage one, the model bench
+stopped at tt on a singular matrix in the reference deck (at DN and MPB2's
+gate). The block decks ran the amplifier open loop, with FB held at the value
+that a sweep of FB had found for the pass current. With 42 dB of stage-one
+gain at DC that value was too coarse, and the reference deck's own VREF_SS,
+50 uV under the reference, already put the pass current at 8.7 mA instead of
+10 mA. Each deck also started Newton from zero and reached its operating point
+only through gmin stepping, and one of its steps met the singular matrix.
+
+Every deck that holds the amplifier now closes the loop at DC through the real
+divider and the load, so FB and VOUT are the circuit's own, and 1 MF on VOUT
+and on the divider's tap holds both still for the AC and noise runs. The core's
+DC comes from a sweep of VIN at each load in one deck, and the other decks
+start Newton from that sweep's node voltages (a ``.nodeset``), so no gmin
+stepping runs in them. Each deck must land within 2 mV of the sweep's VOUT.
+The whole regulator's deck, which the bench runs beside the model, found no
+operating point at slow, 3.3 V and 10 mA in the PSRR sweep, even through the
+fixture's transient fallback. It now starts from the same node voltages and
+the well's level from the driver's deck, and converges through gmin stepping.
+Before the nodeset, the divider-tap fault at slow still met a singular matrix
+in gmin stepping in one of the 30 mismatch samples.
+
+Model fits that missed their blocks
+-----------------------------------
+
+Once the bench ran again, two fits were off by 46 dB (VIN into VREF_SS) and
+11 dB (the amplifier's own supply path), yet the bench printed its figures.
+With the cascode VREF_SS follows VIN through capacitance alone, a zero near
+DC, and V1's supply path carries stage one's doublet. They are now fitted
+with two zeros and three poles and with three of each, and a fit that misses
+its block by more than 1 dB fails the bench.
+
+The new driver's k has a dip and a hump near a few kHz. Its fit settled at
+1.1 dB after eight iterations at tt and at 1.2 dB for good at slow, 2.5 V. The
+iterations now run until the coefficients settle, and a fit that is not
+within 0.05 dB is tried again with one spare pole and with a spare zero and
+pole, and the best is kept. That gives 0.003 dB for k at slow, and 0.04 dB for
+V1's supply path at tt, 3.3 V and 10 mA, which the PSRR sweep found at 1.3 dB.
+The bound was 0.5 dB at first, but with the driver's 220 kOhm tie k's least
+fit at tt was 0.47 dB off, 1.6 % on k at 100 kHz. Since the well path carries
+k - 1, that moved the model's PSRR by 1.5 dB and the feedforward's share from
+6.5 to 5.0 dB.
+
+Mismatch samples that changed from run to run
+---------------------------------------------
+
+The first sample of the mismatch deck was the draw made while ngspice read
+the deck, before ``setseed``, so it changed from run to run and with it the
+output's sigma (1.28 and 1.42 mV in two runs at tt). Every sample is now drawn
+after the seed is set.
+
+Stale extraction after a failed LVS
+-----------------------------------
+
+When the driver's schematic changed ahead of its layout, ``make all`` stopped
+at the LVS match, but the old driver's extraction stayed in ``build/merged``,
+where the regulator benches would have simulated it. The rule now removes the
+merged netlist before it extracts.
+
+Feedforward's share at typical
+------------------------------
+
+With the clamp at rest off and the input pair cascoded, the model gives the
+feedforward 6.6 dB at tt, 7.4 dB at slow and 6.8 dB at fast (2.5 V, 10 mA,
+extracted core), against our own 10 dB at tt. The paths that the well must
+cancel shrank once the cascode was in, so the cancelling k fell to 1.17 at
+-4.9 degrees, while the injection gives k near 1.28. Note that k - 1 has to
+lag by about 31 degrees to cancel them (1.17 at -4.9 degrees is 0.165 - j0.101
+above 1), and the injection lags by only a few degrees, so a smaller k alone
+does not help much. Three what-if runs at tt on the schematic
+(``signoff sim signoff/ldo.toml psrr model --corner tt --schematic`` with the
+driver's netlist edited by hand):
+
+#. CC from six to four units (2.4 pF): k 1.25, share 6.1 dB against 3.6 dB
+   with six units on the same schematic run.
+#. CC at two units (1.2 pF): k 1.15, close to the cancelling magnitude, but
+   the share fell to 5.0 dB, because the phase is still wrong.
+#. 2.4 and 4.8 pF from DF to VSS, to lag the injection: the capacitor took
+   the magnitude instead (k 1.07 and 0.97, share 1.3 and -2.1 dB).
+
+The driver is kept as drawn. Closing the row needs a lag of about 30 degrees
+at 100 kHz in the injection with its gain held, for example a pole in MF's
+current ahead of MDF rather than at DF, which loads CC.
+With the trip point 8.4 mV under VIN at slow, the well's dip on a 20 mV tone
+(6 mV with k at 1.31) leaves about one sigma of the comparator's mismatch, so
+in some parts the clamp will touch the bottom of a large tone at slow. It
+clips the well there, which is safe and costs some of the feedforward.
+
+The well rows with the driver drawn and extracted, from ``signoff sim
+signoff/ldo.toml BENCH --corner tt,slow,fast --samples 0 -j 2`` (psrr and
+well_rest at 2.5 V), and ``signoff run signoff/ldo_bff.toml`` for the
+driver's own bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - k at 100 kHz (psrr)
+     - 1.277
+     - 1.308
+     - 1.215
+   * - rejection at 100 kHz, tone (psrr)
+     - 53.3 dB
+     - 53.9 dB
+     - 52.2 dB
+   * - well in the tone (psrr)
+     - 5.9 mV
+     - 7.0 mV
+     - 5.5 mV
+   * - clamp source-gate voltage at rest (well_rest)
+     - 0.002 mV
+     - 0.003 mV
+     - 0.48 mV
+   * - well below VIN at rest (well_rest)
+     - 0.03 mV
+     - 0.08 mV
+     - 1.17 mV
+   * - tone at 1.6 V, rise to 1.8 V (well)
+     - 4.8, 8.7 mV
+     - 0.03, 7.1 mV
+     - 5.8, 10.0 mV
+   * - line steps (line_step)
+     - 27.7 mV
+     - 28.2 mV
+     - 23.7 mV
+   * - brown-out (brownout)
+     - 30.3 mV
+     - 26.3 mV
+     - 39.8 mV
+   * - output short (short)
+     - 40.9 mV
+     - 2.0 mV
+     - 41.8 mV
+   * - bias cut on the ramp down, 0.1 and 10 mA (startup_nobias)
+     - 14.2, 27.1 mV
+     - 18.3, 36.3 mV
+     - 12.1, 11.8 mV
+   * - start-up ramps (startup)
+     - 206 mV
+     - 295 mV
+     - 74 mV
+   * - driver's own bench (bff)
+     - 22.2 mV
+     - 40.7 mV
+     - 25.6 mV
+
+Over 30 mismatch samples at slow the brown-out reads 24.6 to 31.8 mV
+(``signoff sim signoff/ldo.toml brownout --corner slow --samples 30 -j 2``).
+
+Operating point lost at ss, 3.3 V and 10 mA
+-------------------------------------------
+
+With the new driver the loop bench found no operating point at slow, 3.3 V
+and 10 mA at 100 mOhm ESR: Newton, gmin and source stepping failed, and the
+fixture's transient fallback stopped at once with a time step too small. The
+schematic of the same point converged. A run by hand of the failing deck gave
+these results:
+
+#. A ``.nodeset`` with the well, the clamp's gate and SELG at VIN and VOUT at
+   1.2 V: it converged at 100 mOhm but failed at 10 mOhm.
+#. The supplies ramped over 10 us in the fallback: it converged, but to a
+   state whose loop gain had the wrong sign at 1 Hz.
+#. The fallback's first step cut from 1 us to 100 ns: it converged at
+   100 mOhm and failed at 10 mOhm; at 20 ns both ends converged, with the
+   margins the schematic gives (60.2 and 82.1 degrees).
+
+The loop bench now starts the fallback with 20 ns steps. In the fixture,
+for every bench, the same change made each slow line_load sample run for about
+ten minutes instead of seconds, so it stays in the loop bench alone. This mends
+the simulation, not the circuit: the clamp's driver has no capacitor on its gate
+any more (CG went), so its edges are fast wherever it fires from a cold
+start, and the start-up benches lean on the same fallback.

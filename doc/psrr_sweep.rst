@@ -25,303 +25,302 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
    * - tt
      - 1.6
      - 0.1
-     - 58.1
-     - 58.1
-     - 67.4
-     - 67.6
-     - 90.3
-     - 90.3
-     - 1.55
+     - 73.2
+     - 73.1
+     - 74.7
+     - 74.1
+     - 72.2
+     - 72.4
+     - 5.45
      - ok
    * - tt
      - 1.6
      - 1
-     - 57.3
-     - 57.3
-     - 50.8
-     - 50.8
-     - 59.9
-     - 60.3
-     - 0.48
+     - 69.5
+     - 69.4
+     - 62.4
+     - 62.7
+     - 61.8
+     - 62.0
+     - 1.01
      - ok
    * - tt
      - 1.6
      - 10
-     - 53.3
-     - 53.2
-     - 46.8
-     - 46.7
-     - 41.4
-     - 41.7
-     - 0.42
-     - ok
-   * - tt
-     - 2.5
-     - 0.1
-     - 58.4
-     - 58.2
-     - 67.8
-     - 68.0
-     - 92.5
-     - 92.4
-     - 1.47
-     - ok
-   * - tt
-     - 2.5
-     - 1
-     - 58.5
-     - 58.4
-     - 51.6
-     - 51.6
-     - 60.3
-     - 60.8
+     - 65.3
+     - 65.1
+     - 59.8
+     - 59.6
+     - 48.8
+     - 49.1
      - 0.49
      - ok
    * - tt
      - 2.5
-     - 10
-     - 58.1
-     - 58.1
-     - 49.3
-     - 49.2
-     - 40.7
-     - 41.0
-     - 0.39
-     - ok
-   * - tt
-     - 3.3
      - 0.1
-     - 58.4
-     - 58.4
-     - 68.3
-     - 68.7
-     - 94.4
-     - 94.1
-     - 2.07
-     - ok
-   * - tt
-     - 3.3
-     - 1
-     - 58.8
-     - 58.8
-     - 52.2
-     - 52.2
-     - 61.1
-     - 61.6
-     - 0.53
-     - ok
-   * - tt
-     - 3.3
-     - 10
-     - 58.8
-     - 58.8
-     - 50.0
-     - 49.9
-     - 41.2
-     - 41.5
-     - 0.43
-     - ok
-   * - slow
-     - 1.6
-     - 0.1
-     - 56.6
-     - 56.5
-     - 64.7
-     - 64.9
-     - 82.2
-     - 82.6
-     - 1.13
-     - ok
-   * - slow
-     - 1.6
-     - 1
-     - 56.0
-     - 56.0
-     - 50.4
-     - 50.4
-     - 55.3
-     - 55.6
-     - 0.46
-     - ok
-   * - slow
-     - 1.6
-     - 10
-     - 53.1
-     - 53.1
-     - 47.7
-     - 47.6
-     - 38.0
-     - 38.3
-     - 0.40
-     - ok, regulator operating point by transient
-   * - slow
-     - 2.5
-     - 0.1
-     - 57.0
-     - 57.0
-     - 65.2
-     - 65.5
-     - 84.1
-     - 84.8
+     - 75.6
+     - 75.5
+     - 68.4
+     - 67.3
+     - 72.1
+     - 72.2
      - 1.04
      - ok
-   * - slow
+   * - tt
      - 2.5
      - 1
-     - 57.1
-     - 57.1
-     - 51.3
-     - 51.2
-     - 55.6
-     - 56.0
-     - 0.51
+     - 74.5
+     - 74.5
+     - 64.0
+     - 64.0
+     - 61.8
+     - 62.0
+     - 1.91
      - ok
-   * - slow
+   * - tt
      - 2.5
      - 10
-     - 56.8
-     - 56.7
-     - 50.0
-     - 49.9
-     - 37.7
-     - 37.9
-     - 0.39
+     - 73.4
+     - 73.3
+     - 65.0
+     - 65.1
+     - 47.9
+     - 48.1
+     - 1.16
      - ok
-   * - slow
+   * - tt
      - 3.3
      - 0.1
-     - 57.4
-     - 57.3
-     - 65.8
-     - 66.2
-     - 86.5
-     - 87.1
-     - 0.97
-     - ok
-   * - slow
-     - 3.3
-     - 1
-     - 57.6
-     - 57.6
-     - 51.8
-     - 51.8
-     - 56.3
-     - 56.7
-     - 0.52
-     - ok
-   * - slow
-     - 3.3
-     - 10
-     - 57.5
-     - 57.5
-     - 50.7
-     - 50.6
-     - 38.2
-     - 38.4
-     - 0.39
-     - ok
-   * - fast
-     - 1.6
-     - 0.1
-     - 58.5
-     - 58.4
-     - 71.4
-     - 71.5
-     - 95.7
-     - 95.0
-     - 2.11
-     - ok
-   * - fast
-     - 1.6
-     - 1
-     - 57.4
-     - 57.3
-     - 52.3
-     - 52.4
-     - 66.6
-     - 67.2
-     - 0.61
-     - ok
-   * - fast
-     - 1.6
-     - 10
-     - 51.3
-     - 51.2
-     - 45.1
-     - 44.9
-     - 47.1
-     - 47.6
-     - 0.57
-     - ok
-   * - fast
-     - 2.5
-     - 0.1
-     - 58.4
-     - 58.3
-     - 71.9
+     - 75.4
+     - 75.3
+     - 67.3
+     - 66.5
      - 72.1
-     - 94.7
-     - 94.4
-     - 2.04
+     - 72.2
+     - 0.92
+     - ok
+   * - tt
+     - 3.3
+     - 1
+     - 74.5
+     - 74.5
+     - 64.3
+     - 64.3
+     - 62.0
+     - 62.2
+     - 2.17
+     - ok
+   * - tt
+     - 3.3
+     - 10
+     - 74.0
+     - 74.0
+     - 64.1
+     - 64.2
+     - 48.3
+     - 48.5
+     - 1.53
+     - ok
+   * - slow
+     - 1.6
+     - 0.1
+     - 74.0
+     - 73.8
+     - 61.2
+     - 61.1
+     - 66.2
+     - 66.5
+     - 0.39
+     - ok
+   * - slow
+     - 1.6
+     - 1
+     - 72.4
+     - 72.3
+     - 59.2
+     - 59.1
+     - 56.4
+     - 56.6
+     - 0.38
+     - ok
+   * - slow
+     - 1.6
+     - 10
+     - 67.2
+     - 67.0
+     - 55.1
+     - 54.8
+     - 44.5
+     - 44.7
+     - 0.39
+     - ok
+   * - slow
+     - 2.5
+     - 0.1
+     - 74.4
+     - 74.2
+     - 66.5
+     - 65.8
+     - 66.0
+     - 66.2
+     - 0.86
+     - ok
+   * - slow
+     - 2.5
+     - 1
+     - 73.3
+     - 73.2
+     - 66.2
+     - 66.1
+     - 56.8
+     - 56.9
+     - 0.83
+     - ok
+   * - slow
+     - 2.5
+     - 10
+     - 72.3
+     - 72.2
+     - 66.4
+     - 66.5
+     - 44.4
+     - 44.5
+     - 0.28
+     - ok
+   * - slow
+     - 3.3
+     - 0.1
+     - 74.4
+     - 74.2
+     - 65.9
+     - 65.2
+     - 65.9
+     - 66.1
+     - 0.78
+     - ok
+   * - slow
+     - 3.3
+     - 1
+     - 73.4
+     - 73.3
+     - 66.6
+     - 66.5
+     - 56.8
+     - 57.0
+     - 0.90
+     - ok
+   * - slow
+     - 3.3
+     - 10
+     - 72.7
+     - 72.6
+     - 65.5
+     - 65.6
+     - 44.7
+     - 44.9
+     - 0.28
+     - ok
+   * - fast
+     - 1.6
+     - 0.1
+     - 75.2
+     - 75.1
+     - 72.9
+     - 71.4
+     - 80.2
+     - 80.5
+     - 1.48
+     - ok
+   * - fast
+     - 1.6
+     - 1
+     - 72.3
+     - 72.2
+     - 64.7
+     - 64.8
+     - 68.4
+     - 69.0
+     - 1.10
+     - ok
+   * - fast
+     - 1.6
+     - 10
+     - 60.0
+     - 59.8
+     - 58.3
+     - 57.9
+     - 54.5
+     - 55.1
+     - 0.64
+     - ok
+   * - fast
+     - 2.5
+     - 0.1
+     - 75.5
+     - 75.5
+     - 70.4
+     - 69.2
+     - 80.8
+     - 81.0
+     - 1.37
      - ok
    * - fast
      - 2.5
      - 1
-     - 58.9
-     - 58.9
-     - 53.3
-     - 53.3
-     - 67.2
-     - 67.8
-     - 0.60
+     - 74.1
+     - 74.1
+     - 63.6
+     - 63.6
+     - 68.9
+     - 69.5
+     - 6.24
      - ok
    * - fast
      - 2.5
      - 10
-     - 58.6
-     - 58.6
-     - 48.3
-     - 48.2
-     - 46.1
-     - 46.6
-     - 0.51
+     - 68.8
+     - 68.6
+     - 63.8
+     - 64.1
+     - 53.5
+     - 54.0
+     - 2.23
      - ok
    * - fast
      - 3.3
      - 0.1
-     - 57.7
-     - 57.5
-     - 72.3
-     - 72.5
-     - 93.6
-     - 93.5
-     - 1.88
+     - 75.1
+     - 75.0
+     - 69.0
+     - 68.0
+     - 81.1
+     - 81.3
+     - 1.27
      - ok
    * - fast
      - 3.3
      - 1
-     - 58.9
-     - 58.9
-     - 53.8
-     - 53.8
-     - 68.2
-     - 68.8
-     - 0.63
+     - 74.6
+     - 74.6
+     - 63.9
+     - 63.9
+     - 69.2
+     - 69.9
+     - 5.40
      - ok
    * - fast
      - 3.3
      - 10
-     - 59.4
-     - 59.3
-     - 49.0
-     - 48.9
-     - 46.7
-     - 47.1
-     - 0.53
+     - 70.7
+     - 70.6
+     - 63.0
+     - 63.2
+     - 53.9
+     - 54.4
+     - 0.86
      - ok
 
 Every one of the 27 points ran.
-At 1 of them Newton did not converge on the regulator's operating point,
-and the fixture's transient fallback found it, as the status column says.
+The regulator's operating point converged by Newton at every point.
 
-The sweep took 3 min 54 s of wall time.
+The sweep took 3 min 35 s of wall time.

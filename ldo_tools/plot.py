@@ -214,12 +214,16 @@ def psrr_model(data, out):
     axes.semilogx(frequency, transistors, linewidth=1.2, label="transistors, extracted")
     axes.semilogx(frequency, feedforward, linewidth=1.2, linestyle="--", label="model, body feedforward")
     axes.semilogx(frequency, tied, linewidth=1.2, linestyle=":", label="model, NW tied to VIN")
-    axes.set_xlim(*PSRR_BAND_HZ)
+    _psrr_axes(axes, PSRR_BAND_HZ)
+    _save(figure, out)
+
+
+def _psrr_axes(axes, band):
+    axes.set_xlim(*band)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="best", fontsize=7)
-    _save(figure, out)
 
 
 def noise(data, out):
@@ -243,11 +247,7 @@ def psrr_injection(data, out):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.semilogx(frequency, injected, linewidth=1.2, label="as drawn")
     axes.semilogx(frequency, plain, linewidth=1.2, linestyle="--", label="CC driven plate on VIN")
-    axes.set_xlim(*INJECTION_BAND_HZ)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="best", fontsize=7)
+    _psrr_axes(axes, INJECTION_BAND_HZ)
     _save(figure, out)
 
 

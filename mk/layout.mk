@@ -34,6 +34,7 @@ all: merged
 merged: $(patsubst %,build/merged/%.spice,$(DRAWN_CELLS))
 
 build/merged/%.spice: build/layout/%.gds build/netlist/%.spice mk/extract.toml tools/merge_fingers.py | build/merged
+	rm -f $@
 	signoff extract mk/extract.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 

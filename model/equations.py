@@ -41,8 +41,9 @@ def mirror_following(s, params):
 
 
 def reference_following(s, params):
-    """VREF_SS per volt on VIN (r): the input pair's gate-drain capacitance and its
-    wiring to the load diodes, against the soft start's 4 MOhm and 10 pF."""
+    """VREF_SS per volt on VIN (r): the input pair's gate-drain capacitance to
+    drains that the cascode holds, but only as still as VCAS, which MPK feeds
+    from VIN, against the soft start's 4 MOhm and 10 pF."""
     return pole_zero(s, params["r"], params["r_zeros_hz"], params["r_poles_hz"])
 
 
@@ -57,8 +58,8 @@ def feedback_ratio(s, params):
 
 
 def feedback_following(s, params):
-    """FB per volt on VIN, the same coupling as r, against the divider and the
-    window comparators on its taps."""
+    """FB per volt on VIN, the same coupling as r through M1B, and the window
+    comparators on the divider's taps, against the divider."""
     return pole_zero(s, params["f_in"], params["f_in_zeros_hz"], params["f_in_poles_hz"])
 
 

@@ -9,11 +9,13 @@ class FitError(ValueError):
     pass
 
 
-def rational(frequency, response, zeros, poles, iterations=8):
+def rational(frequency, response, zeros, poles, iterations=50):
     """Gain, zeros and poles in Hz of a response, gain * prod(1 + s/wz) / prod(1 + s/wp).
 
     Sanathanan-Koerner iterations on the linearised form N - H D = 0, with
-    every point weighted by 1/|H D| so that each decade counts alike.
+    every point weighted by 1/|H D| so that each decade counts alike. They run
+    until the coefficients settle, because a response with a notch can sit
+    on a poor fit for the first ten or so.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -24,6 +26,7 @@ def rational(frequency, response, zeros, poles, iterations=8):
     scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
     s = 1j * 2 * np.pi * frequency / scale
     weight = 1 / np.abs(response)
+    previous = None
     for _ in range(iterations):
         # unknowns: n0..n_zeros, d1..d_poles, with d0 = 1
         columns = [s ** order for order in range(zeros + 1)]
@@ -32,8 +35,12 @@ def rational(frequency, response, zeros, poles, iterations=8):
         target = response * weight
         stacked = np.vstack([matrix.real, matrix.imag])
         solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
+        settled = previous is not None and np.allclose(solution, previous, rtol=1e-9, atol=0)
+        previous = solution
         numerator = solution[:zeros + 1]
         denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        if settled:
+            break
         weight = 1 / np.abs(response * np.polyval(denominator[::-1], s))
     gain = numerator[0]
     if gain == 0:
@@ -68,20 +75,19 @@ def low_frequency(frequency, response, below):
     return float(np.mean(np.real(np.asarray(response)[chosen])))
 
 
-def crossing(scale, values, target):
-    """Scale at which values pass through target, exactly once."""
+def on_line(scale, values, point, tolerance=1e-9):
+    """Value of a swept curve at a point inside the sweep, interpolated linearly."""
     scale = np.asarray(scale, dtype=float)
     values = np.asarray(values, dtype=float)
-    side = np.sign(values - target)
-    changes = np.nonzero(side[:-1] * side[1:] < 0)[0]
-    exact = np.nonzero(side == 0)[0]
-    if len(changes) + len(exact) != 1:
-        raise FitError(f"{target:g} is crossed {len(changes) + len(exact)} times in the sweep, expected once")
-    if len(exact):
-        return float(scale[exact[0]])
-    index = changes[0]
-    fraction = (target - values[index]) / (values[index + 1] - values[index])
-    return float(scale[index] + fraction * (scale[index + 1] - scale[index]))
+    if len(scale) < 2 or len(scale) != len(values) or not np.all(np.isfinite(values)):
+        raise FitError("swept curve is short, uneven or not finite")
+    order = np.argsort(scale)
+    scale, values = scale[order], values[order]
+    if np.any(np.diff(scale) <= 0):
+        raise FitError("swept curve repeats a point")
+    if not scale[0] - tolerance <= point <= scale[-1] + tolerance:
+        raise FitError(f"{point:g} is outside the sweep, {scale[0]:g} to {scale[-1]:g}")
+    return float(np.interp(point, scale, values))
 
 
 def pass_conductances(frequency, drain_per_gate, drain_per_well, drain_per_drain, below=1e3):
@@ -134,13 +140,38 @@ def shaped_stage(frequency, response, zeros, poles, gain_db=0.5):
     return (*shaped, shaped_error, pair)
 
 
+def best_rational(frequency, response, zeros, poles, good_db=0.05):
+    """Fit with zeros and poles, or with one spare pole, or a spare zero and pole,
+    where that is better; and its error in dB.
+
+    The iterations can settle on a poor fit at the least order (k with its dip
+    and hump at slow, or V1's supply path at 3.3 V), and a spare frees them.
+    The least order is kept whenever it is within good_db. That is tight,
+    because the well path carries k - 1, so 0.5 dB on k near 1.3 is 8 % on
+    the path that cancels the others.
+    """
+    plain = rational(frequency, response, zeros, poles)
+    best = (fit_error_db(frequency, response, *plain), plain)
+    if best[0] <= good_db:
+        return plain, best[0]
+    for spare_zeros in (0, 1):
+        try:
+            fitted = rational(frequency, response, zeros + spare_zeros, poles + 1)
+        except (np.linalg.LinAlgError, FloatingPointError):
+            continue
+        error = fit_error_db(frequency, response, *fitted)
+        if error < best[0]:
+            best = (error, fitted)
+    return best[1], best[0]
+
+
 def block_response(params, name, frequency, response, zeros, poles):
     """Fit one transfer and store it in params under name, name_zeros_hz and name_poles_hz."""
-    gain, zeros_hz, poles_hz = rational(frequency, response, zeros, poles)
+    (gain, zeros_hz, poles_hz), error = best_rational(frequency, response, zeros, poles)
     params[name] = gain
     params[f"{name}_zeros_hz"] = zeros_hz
     params[f"{name}_poles_hz"] = poles_hz
-    return fit_error_db(frequency, response, gain, zeros_hz, poles_hz)
+    return error
 
 
 def shaped_response(params, name, frequency, response, zeros, poles):

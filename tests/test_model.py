@@ -130,6 +130,29 @@ def test_fit_finds_a_zero_and_two_poles():
     assert poles == pytest.approx((3e3, 400e3), rel=1e-4)
 
 
+def test_spare_pole_frees_a_fit_that_settles_poorly():
+    # the well gain of the driver at slow, 2.5 V, as the model bench recorded it
+    frequency, (response,) = read_complex(CASES / "model_well_gain_slow.txt", 1)
+    assert fit.fit_error_db(frequency, response, *fit.rational(frequency, response, 3, 3)) > 1.0
+    (gain, zeros, poles), error = fit.best_rational(frequency, response, 3, 3)
+    assert error < 0.05
+    assert len(poles) == 4
+    assert gain == pytest.approx(1.0, abs=1e-3)
+    fitted = equations.pole_zero(equations.laplace(np.array([100e3])), gain, zeros, poles)[0]
+    assert abs(fitted) == pytest.approx(1.323, abs=0.005)
+
+
+def test_least_order_kept_when_it_fits():
+    frequency = np.logspace(1, 7, 61)
+    response = equations.pole_zero(equations.laplace(frequency), -2.0, (5e6,), (40e3,))
+    (gain, zeros, poles), error = fit.best_rational(frequency, response, 1, 1)
+    assert (gain, len(poles)) == (pytest.approx(-2.0, rel=1e-6), 1)
+    assert poles[0] == pytest.approx(40e3, rel=1e-6)
+    response[7] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.best_rational(frequency, response, 1, 1)
+
+
 def test_pass_conductances_from_drain_transfers():
     frequency = np.logspace(1, 5, 5)
     ones = np.ones(5)
@@ -137,12 +160,62 @@ def test_pass_conductances_from_drain_transfers():
     assert result == pytest.approx({"gm": 0.05, "gmb": 0.02, "gds": 0.0004})
 
 
-def test_feedback_crossing_found_once():
-    fb = np.linspace(0.99, 1.01, 201)
-    drain = np.clip((fb - 0.997) * 5.0, 0, None)
-    assert fit.crossing(fb, drain, 0.010) == pytest.approx(0.999, abs=1e-9)
+def test_value_on_a_swept_line():
+    vin = np.arange(1.6, 3.3001, 0.05)
+    fb = 0.999 + 1e-4 * (vin - 1.6)
+    assert fit.on_line(vin, fb, 2.5) == pytest.approx(0.999 + 0.9e-4, abs=1e-12)
+    assert fit.on_line(vin[::-1], fb[::-1], 2.52) == pytest.approx(0.999 + 0.92e-4, abs=1e-12)
+    assert fit.on_line(vin, fb, 3.3) == pytest.approx(0.999 + 1.7e-4, abs=1e-12)
+
+
+@pytest.mark.parametrize("scale, values, point", [
+    ([1.6, 2.5, 3.3], [1.0, 1.0, 1.0], 3.4),
+    ([1.6, 2.5, 3.3], [1.0, np.nan, 1.0], 2.0),
+    ([1.6, 2.5, 2.5], [1.0, 1.0, 1.0], 2.0),
+    ([1.6, 2.5], [1.0], 2.0),
+])
+def test_value_off_or_on_a_garbled_line_raises(scale, values, point):
     with pytest.raises(fit.FitError):
-        fit.crossing(fb, drain, 1.0)
+        fit.on_line(scale, values, point)
+
+
+def test_divider_transfers_with_a_capacitor_holding_vout():
+    beta, coupling, leak = 0.8, 5e-4j, 3e-5
+    # VOUT moves by leak on the VIN run and by 1 + leak on its own
+    fb_vout, vout_vout = beta * (1 + leak), 1 + leak
+    fb_vin, vout_vin = coupling + beta * leak, leak
+    per_vout, per_vin = bench.held_transfers(fb_vout, vout_vout, fb_vin, vout_vin)
+    assert per_vout == pytest.approx(beta, rel=1e-12)
+    assert per_vin == pytest.approx(coupling, rel=1e-9)
+
+
+def test_block_decks_must_land_on_the_core_output():
+    bench.check_operating_point("ea", 1.1990, 1.1985)
+    with pytest.raises(ngspice.SimulationError):
+        bench.check_operating_point("ea", 1.1990, 1.1960)
+    with pytest.raises(ngspice.SimulationError):
+        bench.check_operating_point("ea", math.nan, 1.1960)
+
+
+def test_nodeset_names_every_core_node_once():
+    core = {node: 0.5 + index / 100 for index, node in enumerate(bench.CORE_NODES)}
+    line = bench.nodeset(core)
+    assert line.startswith(".nodeset v(vout)=0.5 v(fb)=0.51 v(gate)=0.52 ")
+    assert line.count("=") == len(bench.CORE_NODES)
+    deeper = bench.nodeset(core, bench.REGULATOR_NODES, {"xdut.xcore.nw": 2.5})
+    assert " v(xdut.gate)=0.52 " in deeper and " v(xdut.xcore.xea.v1)=0.55 " in deeper
+    assert deeper.endswith(" v(xdut.xcore.nw)=2.5")
+    del core["xea.dn"]
+    with pytest.raises(ngspice.SimulationError):
+        bench.nodeset(core)
+
+
+def test_a_fit_that_misses_its_block_fails_the_bench():
+    bench.check_fits({"a1": 0.02, "r": 0.9})
+    with pytest.raises(fit.FitError, match="r by 46"):
+        bench.check_fits({"a1": 0.02, "r": 46.5})
+    with pytest.raises(fit.FitError):
+        bench.check_fits({"a1": math.nan})
 
 
 # missing or garbled inputs

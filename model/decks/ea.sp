@@ -1,15 +1,22 @@
-model ea: error amplifier into the pass device, loop open at FB, VOUT held
+model ea: error amplifier into the pass device, loop closed at DC only, open at FB for AC
 .include {{HEADER}}
 .include {{NETLIST}}
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 vvin vin 0 dc {{VIN}} ac 0
 vvref vref 0 dc 1.0
-vfb fb 0 dc {{FB}} ac 0
+vfb fb fb_divider dc 0 ac 0
 xea vin vref fb gate nb 0 0 ldo_ea
-* pass device with its well on VIN, its drain current sensed into the held VOUT
+* pass device with its well on VIN, its drain current sensed into VOUT
 xpass vin gate drain vin 0 ldo_pass
 vsense drain vout 0
-vvout vout 0 dc {{VOUT}}
+iload vout 0 dc {{ILOAD}}
+{{NODESET}}
+
+* The divider closes the loop at DC, so FB is the circuit's own there. The
+* 1 MF capacitors hold VOUT and the divider's tap still in every AC run.
+cvout vout 0 1meg
+xdiv vout fb_divider tap_hi tap_lo tap_lim 0 ldo_divider
+cfb fb_divider 0 1meg
 
 * bias as in the regulator, test mode off
 iibias 0 ibias 1u
@@ -18,12 +25,13 @@ xbias vin ibias nb 0 isink icmp_hi icmp_lo vin 0 ldo_bias
 .control
 set num_threads=1
 
-* operating point at the corner's input and full load
+* operating point at the input and load of the run
 op
 let gate_v = v(gate)
 let v1_v = v(xea.v1)
 let drain_a = i(vsense)
-print gate_v v1_v drain_a
+let ea_vout_v = v(vout)
+print gate_v v1_v drain_a ea_vout_v
 
 * stage gains from FB, supply paths from VIN
 alter vfb ac = 1

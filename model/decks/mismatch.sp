@@ -8,6 +8,7 @@ xea vin vref fb gate nb 0 0 ldo_ea
 xpass vin gate vout vin 0 ldo_pass
 xdiv vout fb tap_hi tap_lo tap_lim 0 ldo_divider
 iload vout 0 dc {{ILOAD}}
+{{NODESET}}
 
 * bias as in the regulator, test mode off
 iibias 0 ibias 1u
@@ -15,12 +16,12 @@ xbias vin ibias nb 0 isink icmp_hi icmp_lo vin 0 ldo_bias
 
 .control
 set num_threads=1
+* The draw made while the deck was read comes before setseed, so every
+* sample is drawn again after it, the first one too.
 setseed {{SEED}}
 let sample = 0
 repeat {{SAMPLES}}
-  if sample > 0
-    mc_source
-  end
+  mc_source
   op
   let mc_vout = v(vout)
   let mc_fb = v(fb)

@@ -7,13 +7,16 @@ vvref vref_src 0 dc 1.0 ac 0
 rvref vref_src vref 1k
 cvref vref 0 2p
 xss vin vref vref_ss tap_lim sl nb 0 ldo_softstart
-vtaplim tap_lim 0 dc {{TAP_LIM}}
 
-* the amplifier at its operating point, into the pass device
-vfb fb 0 dc {{FB}}
+* the amplifier into the pass device, the loop closed through the divider at
+* DC only, with VOUT and FB held for AC by 1 MF each
 xea vin vref_ss fb gate nb sl 0 ldo_ea
 xpass vin gate vout vin 0 ldo_pass
-vvout vout 0 dc {{VOUT}}
+iload vout 0 dc {{ILOAD}}
+{{NODESET}}
+cvout vout 0 1meg
+xdiv vout fb tap_hi tap_lo tap_lim 0 ldo_divider
+cfb fb 0 1meg
 
 * bias as in the regulator, test mode off
 iibias 0 ibias 1u
@@ -24,7 +27,8 @@ set num_threads=1
 op
 let vref_ss_v = v(vref_ss)
 let sl_v = v(sl)
-print vref_ss_v sl_v
+let reference_vout_v = v(vout)
+print vref_ss_v sl_v reference_vout_v
 ac dec 10 10 10meg
 wrdata reference_ac.txt v(vref_ss)
 

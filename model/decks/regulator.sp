@@ -5,6 +5,7 @@ model regulator: supply rejection of the whole regulator at the model's point
 vvin vin_src 0 dc {{VIN}} ac 1
 xdut vin vout 0 vref ibias dvdd tm_en sink_hi win_hi win_lo aarripple_ldo
 iload vout 0 {iload}
+{{NODESET}}
 .include {{ROOT}}/benches/include/fixture.sp
 .include {{ROOT}}/benches/include/testmode_off.sp
 

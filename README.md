@@ -18,9 +18,10 @@ model in `model/`, with its parameters fitted to block simulations at each
 corner, splits the supply rejection into its paths and gives the output noise
 and spread; in `signoff run signoff/ldo.toml` it agrees with the extracted
 regulator within 0.2 dB at 100 kHz.
-It also shows that the body feedforward adds no measurable rejection today,
-because the well clamp holds the well to VIN (see the datasheet). The rows
-still open are listed in `signoff/pending`.
+With the well clamp at rest off, the injection moves the well about 1.2 to
+1.3 times the input ripple at 100 kHz, and the model credits the feedforward
+with several dB of the rejection (see the datasheet). The rows still open are
+listed in `signoff/pending`.
 
 ## Block diagram
 
