@@ -8,68 +8,69 @@ iload vout 0 {iload}
 
 .control
 set num_threads=1
-save v(vin) v(vout)
+save v(vin) v(vout) v(vin_src)
 
-* light load
-alterparam iload=100u
-reset
-dc vvin 1.6 3.3 0.05
-meas dc light_min min v(vout)
-set light_min = $&light_min
-meas dc light_max max v(vout)
-set light_max = $&light_max
-let light_16 = v(vout)[0]
-set light_16 = $&light_16
-let light_33 = v(vout)[length(v(vout)) - 1]
-set light_33 = $&light_33
-meas dc light_25 find v(vout) at=2.5
-set light_25 = $&light_25
+* One sweep of the input a load, 25 mV a step. With 50 mV steps Newton lost
+* one step near 3.2 V in a slow, -40 C mismatch sample and the sweep stopped
+* there, so every sweep must now reach 3.3 V. One that stops short is run
+* again once with 10 mV steps; one that stops short again gives no figures.
+set complete = 0
+foreach load 100u 1m 10m
+  alter iload dc = $load
+  dc vvin 1.6 3.3 0.025
+  let sweep_end = v(vin_src)[length(v(vin_src)) - 1]
+  if sweep_end < 3.299
+    echo "line_load: sweep at $load stopped at $&sweep_end V, again with 10 mV steps"
+    reset
+    alter iload dc = $load
+    dc vvin 1.6 3.3 0.01
+    let sweep_end = v(vin_src)[length(v(vin_src)) - 1]
+  end
+  if sweep_end > 3.299
+    let counted = $complete + 1
+    set complete = "$&counted"
+  else
+    echo "line_load: sweep at $load stopped at $&sweep_end V"
+  end
+  meas dc sweep_min min v(vout)
+  meas dc sweep_max max v(vout)
+  meas dc sweep_25 find v(vout) at=2.5
+  let sweep_16 = v(vout)[0]
+  let sweep_33 = v(vout)[length(v(vout)) - 1]
+  set min_$load = "$&sweep_min"
+  set max_$load = "$&sweep_max"
+  set at25_$load = "$&sweep_25"
+  set at16_$load = "$&sweep_16"
+  set at33_$load = "$&sweep_33"
+  if $load = 10m
+    wrdata line_full.txt v(vin) v(vout)
+  end
+end
 
-* medium load
-alterparam iload=1m
-reset
-dc vvin 1.6 3.3 0.05
-meas dc mid_min min v(vout)
-set mid_min = $&mid_min
-meas dc mid_max max v(vout)
-set mid_max = $&mid_max
-
-* full load
-alterparam iload=10m
-reset
-dc vvin 1.6 3.3 0.05
-meas dc full_min min v(vout)
-set full_min = $&full_min
-meas dc full_max max v(vout)
-set full_max = $&full_max
-let full_16 = v(vout)[0]
-set full_16 = $&full_16
-let full_33 = v(vout)[length(v(vout)) - 1]
-set full_33 = $&full_33
-meas dc full_25 find v(vout) at=2.5
-wrdata line_full.txt v(vin) v(vout)
-set full_25 = $&full_25
-
-* figures, worst over the three loads
-let vout_min_v = $light_min
-if $mid_min < vout_min_v
-  let vout_min_v = $mid_min
+* figures, worst over the three loads, from three whole sweeps or none
+if $complete = 3
+  let vout_min_v = $min_100u
+  if $min_1m < vout_min_v
+    let vout_min_v = $min_1m
+  end
+  if $min_10m < vout_min_v
+    let vout_min_v = $min_10m
+  end
+  let vout_max_v = $max_100u
+  if $max_1m > vout_max_v
+    let vout_max_v = $max_1m
+  end
+  if $max_10m > vout_max_v
+    let vout_max_v = $max_10m
+  end
+  let load_reg_mv = 1000 * abs($at25_100u - $at25_10m)
+  let line_reg_mv = 1000 * abs($at33_100u - $at16_100u)
+  if abs($at33_10m - $at16_10m) > abs($at33_100u - $at16_100u)
+    let line_reg_mv = 1000 * abs($at33_10m - $at16_10m)
+  end
+  print vout_min_v vout_max_v load_reg_mv line_reg_mv
+else
+  echo "line_load: $complete of 3 sweeps reached 3.3 V"
 end
-if $full_min < vout_min_v
-  let vout_min_v = $full_min
-end
-let vout_max_v = $light_max
-if $mid_max > vout_max_v
-  let vout_max_v = $mid_max
-end
-if $full_max > vout_max_v
-  let vout_max_v = $full_max
-end
-let load_reg_mv = 1000 * abs($light_25 - $full_25)
-let line_reg_mv = 1000 * abs($light_33 - $light_16)
-if abs($full_33 - $full_16) > abs($light_33 - $light_16)
-  let line_reg_mv = 1000 * abs($full_33 - $full_16)
-end
-print vout_min_v vout_max_v load_reg_mv line_reg_mv
 .endc
 .end

@@ -13,14 +13,29 @@ iprobe 0 gate_pass dc 0 ac 0
 .save v(gate_pass) i(vprobe)
 .control
 set num_threads=1
-* At ss, -40 C, 3.3 V and 10 mA the fixture's transient fallback stalled at
-* once (timestep too small) with 1 us steps, so this bench starts it with
-* 20 ns steps. The other benches keep 1 us, which is many times faster.
-optran 1 1 1 20n 1m 0
+* Each ac run finds its own operating point. Where Newton fails, ngspice
+* falls back to a transient operating point. At ss, -40 C, 3.3 V, 10 mA and
+* 10 mOhm the fixture's 20 ns first steps once ended at NaN, where 10 ns ran
+* through both ac runs, so this bench starts the fallback with 10 ns, and an
+* ac run that leaves no plot runs once more with 5 ns first steps. A run that
+* fails twice leaves no figure.
+optran 1 1 1 10n 1m 0
 ac dec 20 1 100meg
+strcmp missing $curplot const
+if $missing = 0
+  echo "first ac run found no operating point, again with 5 ns first steps"
+  optran 1 1 1 5n 1m 0
+  ac dec 20 1 100meg
+end
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 100meg
+strcmp missing $curplot ac1
+if $missing = 0
+  echo "second ac run found no operating point, again with 5 ns first steps"
+  optran 1 1 1 5n 1m 0
+  ac dec 20 1 100meg
+end
 wrdata loop_tian.txt ac1.v(gate_pass) ac1.i(vprobe) ac2.v(gate_pass) ac2.i(vprobe)
 .endc
 .end

@@ -48,9 +48,15 @@ fired near 1 V} 700 -120 0 0 0.15 0.15 {}
 T {ties NW to VOUT once VIN is
 a threshold below it, where
 the selector is too slow} 940 -202 0 0 0.15 0.15 {}
-T {DC tie to VIN once VIN leads
-VOUT by a threshold,
-no bias needed} 1340 -202 0 0 0.15 0.15 {}
+T {DC tie to VIN while the selector
+picks VIN. Its gate is XG, SELG
+inverted down to NS, so it is on at
+1.6 V in the cold, where a gate on
+VOUT left it in weak inversion and
+the well floated onto the clamp's
+trip. 1/0.4: well under RW there,
+and weak once VIN nears VOUT with
+the bias gone} 1340 -202 0 0 0.15 0.15 {}
 T {about 220 kOhm, a third of the
 well's admittance at 100 kHz. It
 carries the injection's slow drift
@@ -174,13 +180,12 @@ N 1120 -280 1120 -330 {lab=VOUT}
 N 1120 -220 1120 -20 {lab=NW}
 N 1080 -250 1040 -250 {lab=VIN}
 C {devices/lab_pin.sym} 1040 -250 0 0 {name=l12 sig_type=std_logic lab=VIN}
-N 860 -330 1240 -330 {lab=VOUT}
+N 860 -330 1120 -330 {lab=VOUT}
 C {devices/lab_pin.sym} 860 -330 0 0 {name=l13 sig_type=std_logic lab=VOUT}
 N 860 -20 1120 -20 {lab=NW}
 C {devices/lab_pin.sym} 860 -20 0 0 {name=l14 sig_type=std_logic lab=NW}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -250 0 0 {name=MXA model=sg13_hv_pmos w=4u l=0.4u ng=1 m=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1280 -250 1240 -250 {lab=VOUT}
-N 1240 -250 1240 -330 {lab=VOUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -250 0 0 {name=MXA model=sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1280 -250 0 0 {name=lxg1 sig_type=std_logic lab=XG}
 N 1320 -280 1320 -400 {lab=VIN}
 N 1320 -250 1400 -250 {lab=NW}
 C {devices/lab_pin.sym} 1400 -250 2 0 {name=l15 sig_type=std_logic lab=NW}
@@ -490,3 +495,31 @@ N 2120 -230 2120 -280 {lab=NW}
 C {devices/lab_pin.sym} 2120 -280 1 0 {name=l24 sig_type=std_logic lab=NW}
 N 2120 -170 2120 -120 {lab=CLG}
 C {devices/lab_pin.sym} 2120 -120 3 0 {name=l42 sig_type=std_logic lab=CLG}
+T {MXP 1/0.4 and MXN 1/1 invert SELG
+for MXA's gate. Small, as SELG must
+stay fast; no current at rest. MXP
+sits in the well beside MXA, its body
+on NW. MXN pulls XG down to NS, one
+NMOS threshold fed from VOUT, not to
+VSS: with IBIAS cut SELG falls late
+at 0.6 V, and a gate at VSS kept MXA
+on into the crossing (84 mV forward
+on startup_nobias at tt, 40 mV now)} 1420 -880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -800 0 0 {name=MXP model=sg13_hv_pmos w=1u l=0.4u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -700 0 0 {name=MXN model=sg13_hv_nmos w=1u l=1u ng=1 m=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1320 -830 1320 -860 {lab=VIN}
+C {devices/lab_pin.sym} 1320 -860 1 0 {name=lxg2 sig_type=std_logic lab=VIN}
+N 1320 -800 1360 -800 {lab=NW}
+C {devices/lab_pin.sym} 1360 -800 2 0 {name=lxg3 sig_type=std_logic lab=NW}
+N 1320 -770 1320 -730 {lab=XG}
+N 1320 -750 1400 -750 {lab=XG}
+C {devices/lab_pin.sym} 1400 -750 2 0 {name=lxg4 sig_type=std_logic lab=XG}
+N 1320 -670 1320 -640 {lab=NS}
+C {devices/lab_pin.sym} 1320 -640 3 0 {name=lxg5 sig_type=std_logic lab=NS}
+N 1320 -700 1360 -700 {lab=VSS}
+C {devices/lab_pin.sym} 1360 -700 2 0 {name=lxg6 sig_type=std_logic lab=VSS}
+N 1280 -800 1240 -800 {lab=SELG}
+N 1240 -800 1240 -700 {lab=SELG}
+N 1240 -700 1280 -700 {lab=SELG}
+N 1200 -750 1240 -750 {lab=SELG}
+C {devices/lab_pin.sym} 1200 -750 0 0 {name=lxg7 sig_type=std_logic lab=SELG}

@@ -238,3 +238,27 @@ N 2680 150 2640 150 {lab=X}
 C {devices/lab_pin.sym} 2640 150 0 0 {name=l24 sig_type=std_logic lab=X}
 N 2720 150 2720 180 {lab=VSS}
 N 2720 180 2720 400 {lab=VSS}
+T {MPL1 and MPL2 hold P1 and P2 at VIN
+while the bias is off, so no node of the
+latch floats with TM_EN low. 0.5/160,
+about 0.2 uA each at 3.3 V and tt
+against the 1 uA of each load when the
+comparator runs, the same on both sides} 3000 -480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -250 0 0 {name=MPL1 model=sg13_hv_pmos w=0.5u l=160u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 3120 -280 3120 -320 {lab=VIN}
+C {devices/lab_pin.sym} 3120 -320 1 0 {name=lpl1a sig_type=std_logic lab=VIN}
+N 3120 -250 3160 -250 {lab=VIN}
+C {devices/lab_pin.sym} 3160 -250 2 0 {name=lpl1b sig_type=std_logic lab=VIN}
+N 3120 -220 3120 -180 {lab=P1}
+C {devices/lab_pin.sym} 3120 -180 3 0 {name=lpl1c sig_type=std_logic lab=P1}
+N 3080 -250 3040 -250 {lab=VSS}
+C {devices/lab_pin.sym} 3040 -250 0 0 {name=lpl1d sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -250 0 0 {name=MPL2 model=sg13_hv_pmos w=0.5u l=160u ng=1 m=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 3320 -280 3320 -320 {lab=VIN}
+C {devices/lab_pin.sym} 3320 -320 1 0 {name=lpl2a sig_type=std_logic lab=VIN}
+N 3320 -250 3360 -250 {lab=VIN}
+C {devices/lab_pin.sym} 3360 -250 2 0 {name=lpl2b sig_type=std_logic lab=VIN}
+N 3320 -220 3320 -180 {lab=P2}
+C {devices/lab_pin.sym} 3320 -180 3 0 {name=lpl2c sig_type=std_logic lab=P2}
+N 3280 -250 3240 -250 {lab=VSS}
+C {devices/lab_pin.sym} 3240 -250 0 0 {name=lpl2d sig_type=std_logic lab=VSS}

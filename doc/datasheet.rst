@@ -111,9 +111,11 @@ at light load, where the loop would otherwise cross over at 12 kHz.
 The pass device sits in its own n-well, NW, which must never sit more than
 50 mV under the higher of VIN and VOUT. The well tie in ldo_bff keeps it there:
 
-* a 220 kOhm tie to VIN sets NW at DC while VIN leads by a threshold. It is
-  weak against the well's admittance at 100 kHz, so that the injection below
-  moves the well there;
+* a 220 kOhm tie to VIN sets NW at DC while the selector picks VIN. Its
+  switch is driven from the selector's output, so it is on at 1.6 V in the
+  cold too, and weak near the crossing when the bias is gone. The tie is weak
+  against the well's admittance at 100 kHz, so that the injection below moves
+  the well there;
 * a clamp from VIN conducts only when NW falls 8 to 11 mV under VIN. Its
   comparator is fed from VIN alone, and a three-stage driver holds the clamp's
   gate at VIN at rest, so the clamp is off and draws nothing then. 9.4 pF
@@ -215,8 +217,10 @@ the input current rises for about a microsecond until the limit takes hold;
 no row bounds that edge.
 
 The test mode adds a 0.1 or 5 mA sink with its own 20 uA reference, two
-continuous-time comparators on the divider taps, and the sequencer. An
-unbiased comparator reads as out of window, so a dead window fails the
+continuous-time comparators on the divider taps, and the sequencer. With
+TM_EN low the comparators' bias is cut, and a weak PMOS holds each of their
+loads at VIN, so that no node of their latch floats. An unbiased comparator
+reads as out of window, so a dead window fails the
 self-test instead of passing it, and so does a comparator whose input has
 sagged too low for its loads to carry their tail: the self-test fails while
 the input cannot hold the output (row selftest_detect_low, with the input
@@ -1072,8 +1076,8 @@ With the driver's clamp at rest off, the injection moves the well by more than
 VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other
 paths need 1.18 and 1.15 (k_cancel_100k), so the injection overshoots. The
 gmb path then reads above the total, because it cancels the mirror and FB
-paths and adds its excess in the other sense, and the feedforward adds 6.6 dB
-at tt and 5.6 dB at fast. At slow's own 1.6 V the clamp's comparator has no
+paths and adds its excess in the other sense, and the feedforward adds 5.8 dB
+at tt and at fast (``signoff run signoff/ldo.toml``, model bench). At slow's own 1.6 V the clamp's comparator has no
 headroom and rests tripped, the clamp ties the well to VIN (k 1.001) and the
 feedforward adds nothing. The shares at 2.5 V, where the share rows are
 judged, are in the next section.
@@ -1103,11 +1107,10 @@ Our own rows hold the rejection above the locked 40 dB. The psrr bench's tone
 at 2.5 V and 10 mA must reach 60 dB (psrr_100k_own), and the small-signal
 figure at 100 kHz must stay above 50 dB over the whole input and load range
 (psrr_100k_range). The psrr_range bench runs the AC analysis at nine points
-(1.6, 2.5 and 3.3 V by 0.1, 1 and 10 mA) and prints the worst of them, and it
-prints nothing unless all nine regulate. The rejection at 1 MHz, near the
-loop's crossover, is a stretch row at 45 dB (psrr_1meg). Each figure below
-comes from ``signoff sim signoff/ldo.toml BENCH --corner CORNER`` with the
-drawn cells extracted.
+(1.6, 2.5 and 3.3 V by 0.1, 1 and 10 mA), walking from one to the next by DC
+sweeps, and prints the worst of them; it prints nothing unless all nine
+regulate and every walk ran. The rejection at 1 MHz, near the loop's
+crossover, is a stretch row at 45 dB (psrr_1meg).
 
 .. list-table::
    :header-rows: 1
@@ -1119,47 +1122,46 @@ drawn cells extracted.
      - fast
    * - tone at 100 kHz, 2.5 V, 10 mA (dB)
      - psrr
-     - 49.2
-     - 49.9
-     - 48.2
+     - 64.9
+     - 65.8
+     - 64.7
    * - worst of the nine points at 100 kHz (dB)
      - psrr_range
-     - 46.7
-     - 47.6
-     - 44.9
+     - 63.8
+     - 55.1
+     - 57.0
    * - where the worst point lies
      - psrr_range
-     - 1.6 V, 10 mA
+     - 2.5 V, 1 mA
      - 1.6 V, 10 mA
      - 1.6 V, 10 mA
    * - AC at 1 MHz, 2.5 V, 10 mA (dB)
      - psrr
-     - 41.0
-     - 37.9
-     - 46.6
+     - 49.9
+     - 46.3
+     - 55.8
    * - share of the body feedforward, 2.5 V (dB)
      - model
-     - 6.58
-     - 7.42
-     - 6.80
+     - 5.77
+     - 5.83
+     - 7.12
    * - well per volt on VIN at 100 kHz, 2.5 V (k)
      - model
      - 1.281
      - 1.312
-     - 1.217
+     - 1.219
    * - k that cancels the other paths, 2.5 V (k_cancel)
      - model
      - 1.18
-     - 1.20
+     - 1.19
      - 1.15
 
-The psrr and psrr_range figures were made before the amplifier's cascodes and
-the new driver, and have not been run again since. The three model rows come
-from ``signoff sim signoff/ldo.toml model --corner tt`` (and slow, fast) with
-the cascoded amplifier and the new driver, at the rows' 2.5 V. None of the
-three rows on the rejection was met in those older runs. The feedforward's
-share misses its row at tt (6.6 dB against 10) and meets it at slow and fast
-(7.4 and 6.8 dB against 6). The open rows are listed in ``signoff/pending``.
+All of these come from ``signoff run signoff/ldo.toml`` with the cascoded
+amplifier, the driver whose clamp rests off and its revised DC tie, all three
+drawn cells extracted. The rejection rows are met at every corner. The
+feedforward's share misses its rows at tt (5.8 dB against 10) and at slow
+(5.8 dB against 6), and meets the row at fast (7.1 dB). The open rows are
+listed in ``signoff/pending``.
 
 The feedforward's share is judged from the model at 2.5 V and 10 mA at every
 corner, at least 10 dB at tt (feedforward_share_typical) and 6 dB at slow and
@@ -1178,8 +1180,11 @@ psrr bench at tt and runs the same deck again on a copy of its netlist in
 which the four coupling capacitors CC1 to CC4 have their driven plate (DF)
 on VIN, so NW keeps the same capacitance but receives no injected current. It
 writes both curves to ``build/psrr_injection/psrr_injection.txt`` and a plot
-beside it. Today it reads 49.19 dB as drawn and 49.19 dB without the
-injection at 100 kHz (a share of -0.008 dB), which agrees with the model. If
+beside it. On the tree that the sign-off above ran on, it reads 64.75 dB as
+drawn and 57.76 dB without the injection at 100 kHz (a share of 6.99 dB, make
+psrr-injection). The model puts the share at 5.77 dB at tt, against a well
+tied to VIN rather than a well that keeps its capacitance without the
+injected current, so the two differ by 1.2 dB. If
 the driver's coupling capacitors are renamed or split differently, the target
 stops with an error instead of comparing the wrong circuit.
 
@@ -1209,6 +1214,13 @@ Supply rejection of the extracted regulator from its AC sweep at 10 mA
 Supply rejection from 10 Hz to 10 MHz three ways: the extracted regulator's
 AC sweep, the model with the body feedforward, and the model with the well
 tied to VIN, which is the regulator without the cancellation (model bench).
+
+.. image:: plots/psrr_injection.png
+
+Supply rejection of the extracted regulator at tt, 2.5 V and 10 mA, as drawn
+and with the injection's coupling capacitors driven from VIN instead of DF, so
+that the well keeps its capacitance but receives no injected current (make
+psrr-injection, outside CI): 64.75 and 57.76 dB at 100 kHz.
 
 .. image:: plots/line_well.png
 

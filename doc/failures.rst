@@ -755,3 +755,97 @@ ten minutes instead of seconds, so it stays in the loop bench alone. This mends
 the simulation, not the circuit: the clamp's driver has no capacitor on its gate
 any more (CG went), so its edges are fast wherever it fires from a cold
 start, and the start-up benches lean on the same fallback.
+
+Since then the fixture starts the fallback with 20 ns steps for every bench
+(see the next section). In the sign-off run after the window comparators were
+mended, the loop bench's first ac run at slow, 3.3 V, 10 mA and 10 mOhm still
+ended at NaN with 20 ns steps, while hand runs of the same deck with 5, 10 and
+50 ns first steps found that run's point (with 50 ns the second ac run then
+ended at NaN). The fallback's outcome turns on its first step here. The
+loop bench now starts the fallback with 10 ns steps, which found both of that
+deck's points in a hand run (11 min), and runs an ac run that leaves no plot
+once more with 5 ns first steps; the test-mode loop bench keeps the fixture's
+20 ns and retries with 10 ns. A run that fails twice still leaves no figure.
+
+Well tie in weak inversion at 1.6 V in the cold
+-----------------------------------------------
+
+With the revised amplifier and driver, ``signoff run signoff/ldo.toml`` (in
+``.ci/run`` on commit 360de41) gave no value for the output rows in 7 of 30
+line_load mismatch samples at slow, and none for psrr_range at slow: each DC
+sweep stopped between 1.70 and 1.75 V at 0.1 mA, and one cold operating point
+at 3.3 V and 10 mA was not found. The revision was taken out for a time
+(commit 2f1d60b) and put back once the cause below was found.
+
+Cause. MXA, the DC tie from VIN to the well, had its gate on VOUT. At 1.6 to
+1.8 V its source-gate voltage is only 0.4 to 0.6 V, under an hv PMOS threshold
+at ss and -40 C, so the tie was in weak inversion and the well floated onto
+the clamp comparator's trip. In slow sample 13 a transient of the regulator
+with VIN ramped from 1.70 to 1.80 V over 1 ms (scratch deck from that sample's
+folder) showed the clamp firing and letting go every 31 to 41 us between
+1.715 and 1.775 V: the well swung 2.7 mV under to 1.2 mV over VIN and the
+clamp's gate rail to rail. A clamp that oscillates at rest has no operating
+point for Newton to find, and the same well would carry the oscillation as a
+spur on the output.
+
+Fix. MXA's gate is now XG, SELG inverted by a small inverter (MXP 1/0.4 in
+the well beside MXA, MXN 1/1), so the tie is on whenever the selector picks
+VIN, and off once VIN falls under VOUT as before. In the same sample the sweep
+then ran through, with the clamp's gate at VIN from 1.8 V up and the well 8 to
+78 uV under VIN, and the sample ran in 20 s where it had failed after four
+minutes. At 1.6 V the clamp of that sample still rests on, now steadily, with
+the well held at VIN: its comparator's offset there exceeds the designed
+trip (R46 in the design review).
+
+The tie was not the whole cause. With it fixed, the line sweep at slow over
+30 mismatch samples (``signoff sim signoff/ldo.toml line_load --corner slow
+--samples 30``) still lost 7 samples, and Newton failed at random points of
+the sweep (2.2 to 3.25 V) even with 10 mV steps; the transient fallback then
+stopped with every node at NaN. Runs of the same 30 samples on scratch copies
+of the netlists told the cause apart:
+
+#. a 0.5 pF capacitor on the clamp's gate (CLG): 5 of 30 samples still had a
+   fallback that failed;
+#. the window comparators left out: all 30 ran, with two fallbacks in all;
+#. the window comparators with a weak PMOS from VIN to each of P1 and P2:
+   29 of 30 ran, with two fallbacks in all.
+
+With TM_EN low the comparators' bias is cut, so their loads P1 and P2 carry
+no current, and with the cross-coupled pair equal to the diodes the latch has
+no differential conductance at all: Newton's steps on P1 and P2 were limited
+only by the 1 TOhm shunt on every node. MPL1 and MPL2 (0.5/160) now hold P1 and
+P2 at VIN while the bias is off. The one sample left (12) fails Newton at its
+very first point; the fixture's transient fallback with 20 ns first steps
+finds it, where 1 us steps stopped at once.
+
+Two faults of the benches showed up on the way and are mended:
+
+#. line_load stepped the input by 50 mV, and Newton lost one step near 3.2 V
+   in slow sample 17 even with the tie fixed, while 25 mV steps ran through.
+   The sweep also let a sweep that stopped early give figures from the points
+   it had. It now steps by 25 mV, runs a short sweep again once with 10 mV
+   steps, and prints nothing unless all three sweeps reach 3.3 V.
+#. psrr_range found each of its nine points from a cold start, and the one at
+   3.3 V and 10 mA at slow failed Newton, gmin and source stepping, and then
+   the transient fallback. It now walks the points in a chain, moving the
+   load and the input by DC sweeps and trying plain Newton first, and prints
+   nothing unless all nine points and all eight walks ran.
+
+The first cut of this tie broke the ramp down with IBIAS cut
+(startup_nobias): with the inverter's pull-down on VSS and MXA at 4/0.4, the
+well was 83.6 mV forward at tt and 10 mA in ``signoff run
+signoff/ldo.toml`` (limit 50; 26.7 mV before). Without bias SELG falls only
+once VIN is well under VOUT near 0.6 V, so XG stayed at VSS and MXA, with
+0.5 V across it, pulled the well down with VIN. Hand runs of that deck on the
+extracted driver, altered in a scratch copy, at tt and 10 mA:
+
+#. MXP's source on VOUT, with or without a PMOS pulling XG to VOUT once VIN is
+   a threshold under it: 75.3 and 75.4 mV;
+#. a weak PMOS pulling XG up to VOUT: 71.1 mV;
+#. MXN's source on CX, a diode under VOUT: 53.8 mV, and 47.8 mV with MXA at
+   1/0.4;
+#. MXN's source on NS, one NMOS threshold fed from VOUT: 44.1 mV, and 40.4 mV
+   with MXA at 1/0.4 (37.0 mV at slow, 12.2 mV at fast).
+
+The last is the design: at rest MXA still sees VIN less one threshold on its
+gate, and near the crossing without bias its gate sits near VOUT's own level.

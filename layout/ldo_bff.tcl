@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib draw.tcl]
 
 # channel tracks on M3, one a net, quiet nets between the moving ones
-set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT NSI DF IBFF GF}
+set nets {VIN CLG VOUT SELG VSS CLS NB CX NW NS RWT NSI DF IBFF GF XG}
 set index 0
 foreach net $nets {
     set track($net) [expr {-8.0 - 1.6 * $index}]
@@ -74,9 +74,9 @@ set device_base {guard 0 doports 0 conn_gates 1 viasrc 0 viadrn 0}
 device ldo_bff_p05l16 sg13_hv_pmos {w 0.5 l 16 nf 1 topc 0 botc 1}
 device ldo_bff_p45l1 sg13_hv_pmos {w 4.5 l 1 nf 1 topc 0 botc 1}
 device ldo_bff_p1 sg13_hv_pmos {w 1 l 0.4 nf 1 topc 1 botc 0}
+device ldo_bff_p1b sg13_hv_pmos {w 1 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p4x2l1 sg13_hv_pmos {w 4 l 1 nf 2 topc 0 botc 1}
 device ldo_bff_p8l1 sg13_hv_pmos {w 8 l 1 nf 1 topc 0 botc 1}
-device ldo_bff_p4 sg13_hv_pmos {w 4 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p2l04 sg13_hv_pmos {w 2 l 0.4 nf 1 topc 0 botc 1}
 device ldo_bff_p2x4 sg13_hv_pmos {w 2 l 0.4 nf 4 topc 0 botc 1}
 device ldo_bff_p5x4 sg13_hv_pmos {w 5 l 0.4 nf 4 topc 0 botc 1}
@@ -119,8 +119,10 @@ place ldo_bff_p05l16 10.96 0
 place ldo_bff_p8l1 22.38 0
 place ldo_bff_p8l1 26.30 0
 place ldo_bff_p4x2 33.63 0
-place ldo_bff_p4 37.34 0
+place ldo_bff_p1b 37.34 0
 place ldo_bff_p4x2 43.98 0
+# MXP, the inverter that drives MXA's gate, in the well's last free space
+place ldo_bff_p1b 47.8 0
 place ldo_bff_p10l1 66.74 0
 place ldo_bff_p05l80 114.08 0
 
@@ -139,6 +141,8 @@ set yn -37.8
 place ldo_bff_n2l2 57.0 $yn
 place ldo_bff_n2l2 61.3 $yn
 place ldo_bff_n15l2x2 66.8 $yn
+# MXN, the inverter's pull-down, in the gap before MNS
+place ldo_bff_n1l1 72.8 $yn
 place ldo_bff_n05l5 79.11 $yn
 place ldo_bff_n05l5 86.33 $yn
 place ldo_bff_n1l5 93.55 $yn
@@ -201,14 +205,19 @@ sd 25.61 4.025 1 -1 VIN
 sd 26.99 4.025 1 1 SELG
 gate 26.30 -4.125 CX
 
-# MXB, MXA
+# MXB, MXA (gate on XG, SELG inverted)
 sd 32.85 2.025 1 -1 VOUT
 sd 34.41 2.025 1 1 VOUT
 sd 33.63 2.025 1 0 NW
 gate 34.02 -2.125 VIN
-sd 36.95 2.025 1 -1 VIN
-sd 37.73 2.025 1 1 RWT
-gate 37.34 -2.125 VOUT
+sd 36.95 0.525 1 -1 VIN
+sd 37.73 0.525 1 1 RWT
+gate 37.34 -0.625 XG
+
+# MXP: VIN to XG, gate on SELG
+sd 47.41 0.525 1 -1 VIN
+sd 48.19 0.525 1 1 XG
+gate 47.8 -0.625 SELG
 
 # MCU
 sd 43.20 2.025 1 -1 VOUT
@@ -299,6 +308,10 @@ gate 93.55 [expr {$yn + 0.625}] NS
 sd 117.56 [expr {$yn - 1.025}] -1 -1 CLE
 sd 118.44 [expr {$yn - 1.025}] -1 1 VSS
 gate 118.0 [expr {$yn + 1.125}] SELG
+# MXN: XG to NS, gate on SELG
+sd 72.11 [expr {$yn - 0.525}] -1 -1 NS
+sd 73.49 [expr {$yn - 0.525}] -1 1 XG
+gate 72.8 [expr {$yn + 0.625}] SELG
 sd 124.86 [expr {$yn - 1.025}] -1 -1 VSS
 sd 127.24 [expr {$yn - 1.025}] -1 1 CLS
 gate 126.05 [expr {$yn + 1.125}] NB

@@ -450,12 +450,14 @@ def test_no_settling_time_when_the_output_is_outside_the_band(bench, vout, tmp_p
 
 
 RANGE_CIRCUIT = """
-.param vdd=2.5 iload=10m
-vvin vin 0 dc {{vdd}} ac 1
-vdc dc 0 dc {{vdd}}
-vbase base 0 dc {{{base}}}
-* VOUT follows VIN by 1e-3 at 2.5 V and 1 mA, more at a higher input and load
-evout vout base vin dc {{1e-3 * vdd / 2.5 * (1 + 100 * iload) / 1.1}}
+vvin vin_src 0 dc 2.5 ac 1
+vsense vin_src vin dc 0
+* the load as a voltage: 1 V an ampere on li
+iload 0 li dc 10m
+rli li 0 1
+* VOUT follows VIN by 1e-3 at 2.5 V and 1 mA, more at a higher input and
+* load: the slope of this output in VIN is 1e-3 * VIN / 2.5 * (1 + 100 * I) / 1.1
+bvout vout 0 v = {base} + 1e-3 * v(vin) * v(vin) / 5 * (1 + 100 * v(li)) / 1.1
 """
 
 
@@ -469,9 +471,9 @@ def test_rejection_over_the_range_finds_the_worst_point(tmp_path):
 
 def test_rejection_over_the_range_needs_every_point(tmp_path):
     # the output leaves regulation at 1.6 V, so three points are missing
-    stdout, values = run_bench_control("psrr_range", RANGE_CIRCUIT.format(base="vdd < 2 ? 1.0 : 1.2"), tmp_path)
+    stdout, values = run_bench_control("psrr_range", RANGE_CIRCUIT.format(base="1.0 + 0.2 * u(v(vin) - 2)"), tmp_path)
     assert "worst_100k_db" not in values
-    assert "6 of 9 points ran" in stdout
+    assert "6 of 9 points and 8 of 8 walks ran" in stdout
 
 
 # injection disabled on a copy of the netlist

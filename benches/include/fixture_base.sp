@@ -10,9 +10,13 @@
 * Where Newton still fails, ngspice falls back to a transient operating point
 * of only 10 us. The soft start and the in-rush limit's slow release need tens
 * of microseconds, so that fallback runs for 1 ms, or it stops before the
-* output has settled and a sweep starts from a wrong point.
+* output has settled and a sweep starts from a wrong point. Its first step is
+* 20 ns: with 1 us the fallback stopped at once (time step too small) from a
+* cold start at ss and -40 C. The fallback is rare now that no node of the
+* window comparators floats with TM_EN low (doc/failures.rst): four times in
+* the line sweep's 93 runs of one sign-off, a few minutes each.
 .control
-optran 1 1 1 1u 1m 0
+optran 1 1 1 20n 1m 0
 .endc
 
 * input and logic supply
