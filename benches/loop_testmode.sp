@@ -14,34 +14,12 @@ rtm tm_src tm_en 1k
 vsinkhi sink_src 0 {sink * dvdd}
 rsinkhi sink_src sink_hi 1k
 
-* probe between the amplifier (driver) and the pass gate (load)
-vprobe gate_pass gate_ea dc 0 ac 1
-iprobe 0 gate_pass dc 0 ac 0
-
-.save v(gate_pass) i(vprobe)
 .control
 set num_threads=1
-* Each ac run finds its own operating point. Where Newton fails, the
-* fixture's transient fallback takes over with 20 ns first steps; in the
-* loop bench at ss, -40 C, 3.3 V and 10 mA that fallback once ended at NaN
-* where 10 ns steps ran through, so an ac run that leaves no plot runs once
-* more with 10 ns first steps. A run that fails twice leaves no figure.
-ac dec 20 1 100meg
-strcmp missing $curplot const
-if $missing = 0
-  echo "first ac run found no operating point, again with 10 ns first steps"
-  optran 1 1 1 10n 1m 0
-  ac dec 20 1 100meg
-end
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 20 1 100meg
-strcmp missing $curplot ac1
-if $missing = 0
-  echo "second ac run found no operating point, again with 10 ns first steps"
-  optran 1 1 1 10n 1m 0
-  ac dec 20 1 100meg
-end
-wrdata loop_tian.txt ac1.v(gate_pass) ac1.i(vprobe) ac2.v(gate_pass) ac2.i(vprobe)
+* The fixture's transient fallback starts with 20 ns steps; in the loop bench
+* at ss, -40 C, 3.3 V and 10 mA it once ended at NaN where 10 ns ran through,
+* so an ac run that finds no point runs once more with 10 ns.
+set retry_step = 10n
 .endc
+.include include/tian.sp
 .end

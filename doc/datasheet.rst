@@ -270,7 +270,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_pass
@@ -278,133 +278,133 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_cycles
      - clock cycles from reset release to the pass bit
      - at most 100 cycles
      - 73.5 cycles
-     - tt
-     - transistors
+     - slow
+     - extracted core
      - selftest
      - met
    * - vout_low
      - lowest output over the line and load range, 1.20 V less 2%
      - at least 1.176 V
-     - 1.193 V
-     - tt sample 25
-     - transistors
+     - 1.196 V
+     - tt sample 20
+     - extracted core
      - line_load
      - met
    * - vout_high
      - highest output over the line and load range, 1.20 V plus 2%
      - at most 1.224 V
-     - 1.206 V
-     - tt sample 13
-     - transistors
+     - 1.203 V
+     - tt sample 19
+     - extracted core
      - line_load
      - met
    * - vout_low_mismatch
      - lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners
      - at least 1.176 V
-     - 1.191 V
-     - fast sample 25
-     - transistors
+     - 1.195 V
+     - fast sample 20
+     - extracted core
      - line_load
      - met
    * - vout_high_mismatch
      - highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners
      - at most 1.224 V
-     - 1.209 V
-     - fast sample 13
-     - transistors
+     - 1.203 V
+     - slow sample 19
+     - extracted core
      - line_load
      - met
    * - dropout
      - dropout at 10 mA, at both ends of the temperature range
      - at most 300 mV
-     - 127.1 mV
+     - 125.7 mV
      - slow temp=125
-     - transistors
+     - extracted core
      - dropout
      - met
    * - undershoot
      - output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends
      - at most 40 mV
-     - 12.17 mV
+     - 7.882 mV
      - fast esr=0.01
-     - transistors
+     - extracted core
      - load_step
      - met
    * - phase_margin
      - regulation loop phase margin
      - at least 50 deg
-     - 51.77 deg
+     - 60.23 deg
      - slow esr=0.01 iload=0.01 vdd=3.3
-     - transistors
+     - extracted core
      - loop
      - met
    * - psrr_100k
      - supply rejection at 100 kHz from a 20 mV tone, 10 mA load
      - at least 40 dB
-     - 48.23 dB
+     - 64.74 dB
      - fast vdd=2.5
-     - transistors
+     - extracted core
      - psrr
      - met
    * - well_forward_tone
      - most forward bias of the pass n-well against the higher of VIN and VOUT during the tone
      - at most 50 mV
-     - 4.37 mV
-     - fast vdd=2.5
-     - transistors
+     - 7.006 mV
+     - slow vdd=2.5
+     - extracted core
      - psrr
      - met
    * - well_forward_startup
      - most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down
      - at most 50 mV
-     - 280.4 mV
+     - 348.6 mV
      - slow iload=0.0001
-     - transistors
+     - extracted core
      - startup
      - open
    * - quiescent
      - ground current with test mode off, from a transient
      - at most 60 uA
-     - 55.25 uA
+     - 57.47 uA
      - tt iload=0.01 vdd=1.6
-     - transistors
+     - extracted core
      - iq
      - met
    * - startup_overshoot
      - output overshoot above 1.20 V during start-up
      - at most 5 %
-     - 0.6046 %
-     - tt iload=0.0001
-     - transistors
+     - 1.49 %
+     - tt iload=0.01
+     - extracted core
      - startup
      - met
    * - startup_settled_low
      - output 100 us after the ramp ends, 1.20 V less 2%
      - at least 1.176 V
-     - 1.195 V
+     - 1.198 V
      - fast iload=0.01
-     - transistors
+     - extracted core
      - startup
      - met
    * - startup_settled_high
      - output 100 us after the ramp ends, 1.20 V plus 2%
      - at most 1.224 V
-     - 1.208 V
-     - fast iload=0.0001
-     - transistors
+     - 1.215 V
+     - tt iload=0.0001
+     - extracted core
      - startup
      - met
    * - model_agreement
      - model PSRR at 100 kHz against the transistor-level figure
      - at most 3 dB
-     - 0.1107 dB
+     - 0.08299 dB
      - tt
      - model
      - model
@@ -460,169 +460,169 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
    * - vout_low_corners
      - lowest output over the line and load range, nominal devices
      - at least 1.176 V
-     - 1.193 V
+     - 1.198 V
      - fast
-     - transistors
+     - extracted core
      - line_load
      - met
    * - vout_high_corners
      - highest output over the line and load range, nominal devices
      - at most 1.224 V
-     - 1.207 V
+     - 1.2 V
      - fast
-     - transistors
+     - extracted core
      - line_load
      - met
    * - load_regulation
      - output change from 0.1 to 10 mA at 2.5 V input
-     - at most 6 mV
-     - 11.93 mV
+     - at most 2 mV
+     - 1.81 mV
      - fast
-     - transistors
+     - extracted core
      - line_load
-     - open
+     - met
    * - ea_supply_rejection
      - stage-one output against VIN at 100 kHz
      - at most -30 dB
-     - -33.4 dB
-     - fast vdd=2.5
-     - transistors
+     - -32.94 dB
+     - slow vdd=2.5
+     - extracted core
      - psrr
      - met
    * - ea_margin_light
      - least saturation margin in the error amplifier at 0.1 mA
      - at least 50 mV
-     - 100.3 mV
-     - fast
-     - transistors
+     - 102.3 mV
+     - slow
+     - extracted core
      - ea_headroom
      - met
    * - ea_margin_full
      - least saturation margin in the error amplifier at 10 mA
      - at least 50 mV
-     - 112 mV
+     - 101.2 mV
      - slow
-     - transistors
+     - extracted core
      - ea_headroom
      - met
    * - dropout_gate
      - pass gate at the 24 mV dropout point
      - at most 0.1 V
-     - 0.02912 V
+     - 0.02193 V
      - fast temp=125
-     - transistors
+     - extracted core
      - dropout
      - met
    * - well_forward_low_tone
      - forward bias of the pass n-well with a 20 mV tone on 1.6 V
      - at most 50 mV
-     - 4.07 mV
-     - fast
-     - transistors
+     - 4.941 mV
+     - tt
+     - extracted core
      - well
      - met
    * - well_forward_low_rise
      - forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us
      - at most 50 mV
-     - 4.271 mV
+     - 9.965 mV
      - fast
-     - transistors
+     - extracted core
      - well
      - met
    * - line_step_excursion
      - output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band
      - at most 24 mV
-     - 6.693 mV
+     - 2.337 mV
      - fast
-     - transistors
+     - extracted core
      - line_step
      - met
    * - line_step_well
      - forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA
      - at most 50 mV
-     - 9.608 mV
+     - 28.5 mV
      - slow
-     - transistors
+     - extracted core
      - line_step
      - met
    * - nobias_well_forward
      - forward bias of the pass n-well on the ramp down with IBIAS cut as it begins
      - at most 50 mV
-     - 29.88 mV
-     - slow iload=0.01
-     - transistors
+     - 40.93 mV
+     - tt iload=0.01
+     - extracted core
      - startup_nobias
      - met
    * - inrush_vref_peak
      - peak input current while VREF steps from 0 to 1.0 V in 1 us
      - at most 50 mA
-     - 30.68 mA
+     - 30.25 mA
      - fast iload=0.01
-     - transistors
+     - extracted core
      - inrush_vref
      - met
    * - inrush_bias_peak
      - peak input current when IBIAS arrives 150 us after the input
      - at most 50 mA
-     - 30.68 mA
+     - 30.24 mA
      - fast iload=0.01
-     - transistors
+     - extracted core
      - inrush_bias
      - met
    * - startup_inrush
      - peak input current on the 100 us ramp up
      - at most 50 mA
-     - 28.9 mA
+     - 28.33 mA
      - fast iload=0.01
-     - transistors
+     - extracted core
      - startup
      - met
    * - brownout_inrush
      - peak input current once the input returns from 1.0 to 3.3 V in 1 us, 10 mA
      - at most 50 mA
-     - 32.79 mA
+     - 30.66 mA
      - fast
-     - transistors
+     - extracted core
      - brownout
      - met
    * - brownout_well
      - forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA
      - at most 50 mV
-     - 42.63 mV
-     - slow
-     - transistors
+     - 37.88 mV
+     - fast
+     - extracted core
      - brownout
      - met
    * - short_held
      - input current with the output shorted through 1 Ohm, once the limit holds
      - at most 50 mA
-     - 31.05 mA
+     - 29.8 mA
      - fast
-     - transistors
+     - extracted core
      - short
      - met
    * - short_release
      - peak input current after an output short is released
      - at most 50 mA
-     - 31.04 mA
+     - 30.81 mA
      - fast
-     - transistors
+     - extracted core
      - short
      - met
    * - short_well
      - forward bias of the pass n-well through an output short and its release
      - at most 50 mV
-     - 27.74 mV
-     - fast
-     - transistors
+     - 40.63 mV
+     - tt
+     - extracted core
      - short
      - met
    * - selftest_sink_low_min
      - sink current in a low phase of the self-test
      - at least 0.09 mA
-     - 0.09678 mA
+     - 0.09677 mA
      - slow
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_sink_low_max
@@ -630,7 +630,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 0.11 mA
      - 0.1052 mA
      - fast
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_sink_high_min
@@ -638,7 +638,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 4.5 mA
      - 4.866 mA
      - slow
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_sink_high_max
@@ -646,7 +646,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 5.5 mA
      - 5.176 mA
      - fast
-     - transistors
+     - extracted core
      - selftest
      - met
    * - selftest_detect_high
@@ -654,7 +654,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - extracted core
      - selftest_detect
      - met
    * - selftest_detect_low
@@ -662,7 +662,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - extracted core
      - selftest_detect
      - met
    * - selftest_detect_done
@@ -670,7 +670,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - extracted core
      - selftest_detect
      - met
    * - selftest_detect_fails
@@ -678,7 +678,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 0
      - 0
      - tt
-     - transistors
+     - extracted core
      - selftest_detect
      - met
    * - sink_edge
@@ -686,7 +686,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 500 ns
      - 280.1 ns
      - fast
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_settle
@@ -694,7 +694,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 2 us
      - 0.3332 us
      - fast
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_low_min
@@ -702,7 +702,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 0.09 mA
      - 0.09678 mA
      - slow
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_low_max
@@ -710,7 +710,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 0.11 mA
      - 0.1052 mA
      - fast
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_high_min
@@ -718,7 +718,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 4.5 mA
      - 4.866 mA
      - slow
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_high_max
@@ -726,7 +726,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 5.5 mA
      - 5.176 mA
      - fast
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_bias_dip
@@ -734,7 +734,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 5 %
      - 0.0008658 %
      - slow
-     - transistors
+     - schematic
      - sink
      - met
    * - sink_off
@@ -742,55 +742,55 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 1 uA
      - 0.01581 uA
      - fast
-     - transistors
+     - schematic
      - sink
      - met
    * - window_trip_high_low
      - VOUT at which WIN_HI rises, 1.236 V less 6 mV
      - at least 1.23 V
      - 1.232 V
-     - slow sample 4
-     - transistors
+     - fast sample 4
+     - schematic
      - window
      - met
    * - window_trip_high_high
      - VOUT at which WIN_HI rises, 1.236 V plus 6 mV
      - at most 1.242 V
      - 1.237 V
-     - tt sample 20
-     - transistors
+     - slow sample 20
+     - schematic
      - window
      - met
    * - window_trip_low_low
      - VOUT at which WIN_LO falls, 1.164 V less 6 mV
      - at least 1.158 V
-     - 1.162 V
+     - 1.161 V
      - slow sample 18
-     - transistors
+     - schematic
      - window
      - met
    * - window_trip_low_high
      - VOUT at which WIN_LO falls, 1.164 V plus 6 mV
      - at most 1.17 V
-     - 1.166 V
-     - fast sample 5
-     - transistors
+     - 1.165 V
+     - fast sample 11
+     - schematic
      - window
      - met
    * - window_hysteresis_min
      - comparator hysteresis referred to VOUT, smaller of the two
      - at least 1 mV
-     - 3.157 mV
-     - slow
-     - transistors
+     - 2.885 mV
+     - fast
+     - schematic
      - window
      - met
    * - window_hysteresis_max
      - comparator hysteresis referred to VOUT, larger of the two
      - at most 5 mV
-     - 4.054 mV
-     - fast
-     - transistors
+     - 3.179 mV
+     - slow
+     - schematic
      - window
      - met
    * - window_off
@@ -798,7 +798,7 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at most 0
      - 0
      - tt
-     - transistors
+     - schematic
      - window
      - met
    * - window_fail_safe
@@ -806,32 +806,160 @@ Typed out by tools/datasheet.py from ``signoff run signoff/ldo.toml`` (verdict O
      - at least 1
      - 1
      - tt
-     - transistors
+     - schematic
      - window
+     - met
+   * - psrr_100k_own
+     - supply rejection at 100 kHz from a 20 mV tone, 10 mA load, our own target
+     - at least 60 dB
+     - 64.74 dB
+     - fast vdd=2.5
+     - extracted core
+     - psrr
+     - met
+   * - psrr_100k_range
+     - small-signal rejection at 100 kHz, worst of 1.6, 2.5 and 3.3 V by 0.1, 1 and 10 mA
+     - at least 50 dB
+     - 55.09 dB
+     - slow
+     - extracted core
+     - psrr_range
+     - met
+   * - feedforward_share_typical
+     - rejection at 100 kHz that the body feedforward adds, from the model
+     - at least 10 dB
+     - 5.773 dB
+     - tt vdd=2.5
+     - model
+     - model
+     - open
+   * - feedforward_share_corners
+     - rejection at 100 kHz that the body feedforward adds, from the model, slow and fast
+     - at least 6 dB
+     - 5.828 dB
+     - slow vdd=2.5
+     - model
+     - model
+     - open
+   * - phase_margin_55
+     - regulation loop phase margin over the line, load and ESR range
+     - at least 55 deg
+     - 60.23 deg
+     - slow esr=0.01 iload=0.01 vdd=3.3
+     - extracted core
+     - loop
+     - met
+   * - testmode_pm_sink_low
+     - loop phase margin with TM_EN high and SINK_HI low, 0.1 mA sink and 9.9 mA outside
+     - at least 55 deg
+     - 57.88 deg
+     - slow esr=0.01 sink=0 vdd=3.3
+     - extracted core
+     - loop_testmode
+     - met
+   * - testmode_pm_sink_high
+     - loop phase margin with TM_EN high and SINK_HI high, 5 mA sink and 5 mA outside
+     - at least 55 deg
+     - 58 deg
+     - slow esr=0.01 sink=1 vdd=3.3
+     - extracted core
+     - loop_testmode
+     - met
+   * - load_release_settle
+     - time from the 10 to 0.1 mA release until VOUT stays within 0.5 mV of its final value
+     - at most 100 us
+     - 72.56 us
+     - fast esr=0.01
+     - extracted core
+     - load_step
+     - met
+   * - clamp_off_at_rest
+     - source-gate voltage of the well clamp at rest, 10 mA, no ripple
+     - at least -50 mV and at most 1 mV
+     - 0.48 mV
+     - fast vdd=2.5
+     - extracted core
+     - well_rest
+     - met
+   * - well_at_rest
+     - pass n-well below VIN at rest, 10 mA, no ripple
+     - at least -5 mV and at most 8 mV
+     - 0.033 mV
+     - tt vdd=2.5
+     - extracted core
+     - well_rest
+     - met
+   * - feedforward_k
+     - well ripple over input ripple at 100 kHz, 10 mA
+     - at least 1.15 and at most 1.4
+     - 1.216
+     - fast vdd=2.5
+     - extracted core
+     - psrr
+     - met
+   * - brownout_well_mismatch
+     - forward bias of the pass n-well through the 3.3 to 1.0 to 3.3 V brown-out, 10 mA, over mismatch
+     - at most 50 mV
+     - 31.15 mV
+     - slow sample 12
+     - extracted core
+     - brownout
      - met
    * - model_vout_nominal
      - nominal output from the model at 10 mA and the corner's input, (VREF + systematic offset) / beta
      - at least 1.1915 V and at most 1.2005 V
-     - 1.195 V
-     - fast
+     - 1.199 V
+     - tt
      - model
      - model
      - met
    * - psrr_100k_model
      - supply rejection at 100 kHz from the model
      - at least 50 dB
-     - 47.72 dB
+     - 55.33 dB
      - slow
      - model
      - model
-     - stretch, not met
+     - stretch, met
    * - noise_model
      - output noise 10 Hz to 100 kHz from the model, built from .noise
      - at most 60 uVrms
-     - 37.14 uVrms
+     - 37.96 uVrms
      - fast
      - model
      - model
+     - stretch, met
+   * - startup_time_input
+     - time from the start of the 100 us input ramp until VOUT stays within 2 % of 1.20 V
+     - none
+     - 112.8 us
+     - tt iload=0.0001
+     - extracted core
+     - startup
+     - printed
+   * - startup_time_vref
+     - time from the VREF step until VOUT stays within 2 % of 1.20 V, input and bias present
+     - none
+     - 189.3 us
+     - tt iload=0.0001
+     - extracted core
+     - inrush_vref
+     - printed
+   * - startup_time_bias
+     - time from the IBIAS step until VOUT stays within 2 % of 1.20 V, input and reference present
+     - none
+     - 189.7 us
+     - tt iload=0.0001
+     - extracted core
+     - inrush_bias
+     - printed
+   * - psrr_1meg
+     - small-signal rejection at 1 MHz, 10 mA load
+     - at least 45 dB
+     - 46.32 dB
+     - slow vdd=2.5
+     - extracted core
+     - psrr
      - stretch, met
 
 The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layout (DRC, LVS, extraction and its one row):
@@ -847,28 +975,28 @@ The drawn cells, each from its own ``signoff run signoff/CELL.toml`` on the layo
      - its row
      - verdict
    * - ldo_ea
-     - 5888 um2
-     - 400 fF
+     - 13346 um2
+     - 639 fF
      - pass
      - pass
-     - ea_offset_low: -2.8988 mV; ea_offset_high: 1.289 mV
+     - ea_offset_low: -2.8076 mV; ea_offset_high: 3.558 mV
      - PASS
    * - ldo_bff
-     - 27546 um2
-     - 597 fF
+     - 58036 um2
+     - 762 fF
      - pass
      - pass
-     - bff_well_forward: 41.35868 mV
+     - bff_well_forward: 46.39885 mV
      - PASS
    * - ldo_pass
      - 2378 um2
      - 749 fF
      - pass
      - pass
-     - pass_drop: 87.96295 mV
+     - pass_drop: 87.96259 mV
      - PASS
    * - total
-     - 35812 um2
+     - 73760 um2
      - 
      - 
      - 
@@ -929,7 +1057,7 @@ is 0.12 dB (VIN into FB at fast).
 
 .. model begin
 
-From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and fast, at each corner's own input with 10 mA and 10 mOhm of ESR, with ldo_ea, ldo_pass and ldo_bff extracted. A path's share is its current into VOUT against the sum of all paths, before the loop.
+Typed out by tools/datasheet.py from the model bench's runs in ``signoff run signoff/ldo.toml``, at each corner's own input with 10 mA and 10 mOhm of ESR. A path's share is its current into VOUT against the sum of all paths, before the loop.
 
 .. list-table::
    :header-rows: 1
@@ -939,49 +1067,49 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
      - slow
      - fast
    * - PSRR at 100 kHz, model (dB)
-     - 65.0
-     - 55.1
-     - 63.0
-   * - PSRR at 100 kHz, transistors (dB)
-     - 65.1
-     - 54.8
+     - 64.7
+     - 55.3
      - 63.2
+   * - PSRR at 100 kHz, transistors (dB)
+     - 64.8
+     - 55.1
+     - 63.6
    * - model against transistors (dB)
-     - 0.11
+     - 0.08
      - 0.24
-     - 0.26
+     - 0.32
    * - share of the body feedforward (dB)
-     - 6.578
-     - 0.017
-     - 5.584
+     - 5.773
+     - 0.020
+     - 5.803
    * - well per volt on VIN at 100 kHz (k)
-     - 1.2807
+     - 1.2810
      - 1.0013
-     - 1.2220
+     - 1.2235
    * - path: VIN into VREF_SS (dB)
-     - -13.5
-     - -21.5
-     - -14.6
+     - -13.8
+     - -21.2
+     - -14.3
    * - path: VIN into FB (dB)
-     - 1.6
-     - -6.9
-     - -1.4
+     - -0.0
+     - -8.1
+     - -1.7
    * - path: gate against VIN through the mirror (dB)
-     - 4.1
-     - -6.0
-     - 4.1
+     - 3.8
+     - -5.7
+     - 4.3
    * - path: amplifier's own supply (dB)
-     - -22.5
-     - -31.1
-     - -21.3
+     - -22.8
+     - -30.8
+     - -21.1
    * - path: gds (dB)
-     - -13.9
-     - -8.5
-     - -14.4
+     - -14.3
+     - -8.2
+     - -14.1
    * - path: gmb with the injection (dB)
-     - 9.5
-     - -48.4
-     - 8.2
+     - 9.2
+     - -48.1
+     - 8.5
    * - output noise, 10 Hz to 100 kHz (uVrms)
      - 31.6
      - 27.2
@@ -1019,7 +1147,7 @@ From ``signoff sim signoff/ldo.toml model --corner tt`` and the same at slow and
      - 0.84
      - 1.79
    * - phase margin, ESR 10 mOhm (deg)
-     - 66.2
+     - 66.3
      - 62.0
      - 72.2
    * - phase margin, ESR 100 mOhm (deg)
@@ -1065,12 +1193,12 @@ transistors' own benches at the same points. The transistor figures come from
      - 84.4, 84.6
 
 The PSRR sweep over line and load (``make psrr-sweep``, recorded in
-``doc/psrr_sweep.rst``) ran at all 27 points. At 100 kHz the model and the
-transistors agree within 1.5 dB everywhere. From 10 Hz to 10 MHz they agree
-within 2.3 dB at 24 points. At the other three (tt at 1.6 V and 0.1 mA, fast at
-2.5 and 3.3 V and 1 mA) they differ by 5.4 to 6.2 dB, but only in the notch
-where the injection cancels the other paths (50 to 80 kHz and 200 kHz), and
-both lie above 73 dB there.
+``doc/psrr_sweep.rst``) ran at all 27 points on the same tree as the
+sign-off above. At 100 kHz the model and the transistors agree within 0.9 dB
+everywhere. From 10 Hz to 10 MHz they agree within 2.5 dB at 18 points; at the
+other nine the worst difference is 2.6 to 6.4 dB (6.4 dB at tt, 1.6 V and
+1 mA). The sweep prints only the worst difference over the band, not where it
+lies.
 
 With the driver's clamp at rest off, the injection moves the well by more than
 VIN. At tt and fast, at their own inputs, k is 1.28 and 1.22 where the other

@@ -294,7 +294,7 @@ unless the entry says otherwise.
        test mode with the sink low and high.
      - loop and loop_testmode at every corner (rows phase_margin_55,
        testmode_pm_sink_low, testmode_pm_sink_high)
-     - {PM}; test mode 57.9 degrees with the sink low and 58.0 with it high, both at slow, 3.3 V, 10 mOhm (own limit 55)
+     - 60.2 degrees at slow, 3.3 V, 10 mA, 10 mOhm (54 runs, 60.2 to 84.7, own limit 55); test mode 57.9 degrees with the sink low and 58.0 with it high, both at slow, 3.3 V, 10 mOhm (own limit 55)
    * - R29
      - The window's taps sit on the feedback divider, so it sees an excursion
        or a loss of regulation, not a static output error.
@@ -390,7 +390,8 @@ unless the entry says otherwise.
        bench; the loop bench starts it with 10 ns and runs an ac run that
        finds no point once more with 5 ns (doc/failures.rst).
      - loop at every corner (rows phase_margin, phase_margin_55)
-     - {PM}
+     - every one of the 54 loop runs gave a value; the least margin is 60.2
+       degrees at slow, 3.3 V, 10 mA, 10 mOhm
    * - R40
      - With the 1.1 MOhm tie the well rested 5 to 8 mV under VIN, within the
        clamp's 10 to 13 mV trip of a mismatched comparator, and 2 of 10

@@ -25,302 +25,302 @@ extracted. The worst difference is taken over 10 Hz to 10 MHz.
    * - tt
      - 1.6
      - 0.1
-     - 73.2
-     - 73.1
-     - 74.7
+     - 75.2
+     - 75.1
+     - 70.5
+     - 70.5
+     - 72.9
      - 74.1
-     - 72.2
-     - 72.4
-     - 5.45
+     - 1.23
      - ok
    * - tt
      - 1.6
      - 1
-     - 69.5
-     - 69.4
-     - 62.4
-     - 62.7
-     - 61.8
-     - 62.0
-     - 1.01
+     - 73.2
+     - 73.2
+     - 65.3
+     - 65.1
+     - 62.5
+     - 63.8
+     - 6.42
      - ok
    * - tt
      - 1.6
      - 10
-     - 65.3
+     - 67.2
+     - 67.1
+     - 65.7
      - 65.1
-     - 59.8
-     - 59.6
-     - 48.8
-     - 49.1
-     - 0.49
+     - 49.6
+     - 50.9
+     - 1.32
      - ok
    * - tt
      - 2.5
      - 0.1
      - 75.6
      - 75.5
-     - 68.4
-     - 67.3
-     - 72.1
-     - 72.2
-     - 1.04
+     - 69.0
+     - 69.1
+     - 72.8
+     - 74.1
+     - 1.33
      - ok
    * - tt
      - 2.5
      - 1
      - 74.5
      - 74.5
-     - 64.0
-     - 64.0
-     - 61.8
-     - 62.0
-     - 1.91
+     - 64.1
+     - 63.8
+     - 62.5
+     - 63.9
+     - 5.09
      - ok
    * - tt
      - 2.5
      - 10
      - 73.4
-     - 73.3
-     - 65.0
-     - 65.1
-     - 47.9
-     - 48.1
-     - 1.16
+     - 73.4
+     - 64.7
+     - 64.8
+     - 49.6
+     - 49.9
+     - 0.36
      - ok
    * - tt
      - 3.3
      - 0.1
      - 75.4
      - 75.3
-     - 67.3
-     - 66.5
-     - 72.1
-     - 72.2
-     - 0.92
+     - 67.8
+     - 68.0
+     - 72.8
+     - 74.1
+     - 1.37
      - ok
    * - tt
      - 3.3
      - 1
      - 74.5
      - 74.5
-     - 64.3
-     - 64.3
-     - 62.0
-     - 62.2
-     - 2.17
+     - 64.1
+     - 64.0
+     - 63.8
+     - 64.1
+     - 1.83
      - ok
    * - tt
      - 3.3
      - 10
      - 74.0
      - 74.0
-     - 64.1
-     - 64.2
-     - 48.3
-     - 48.5
-     - 1.53
+     - 63.8
+     - 63.8
+     - 50.0
+     - 50.3
+     - 0.31
      - ok
    * - slow
      - 1.6
      - 0.1
      - 74.0
      - 73.8
-     - 61.2
-     - 61.1
-     - 66.2
-     - 66.5
-     - 0.39
+     - 62.1
+     - 62.0
+     - 67.9
+     - 68.2
+     - 0.38
      - ok
    * - slow
      - 1.6
      - 1
      - 72.4
      - 72.3
-     - 59.2
-     - 59.1
-     - 56.4
-     - 56.6
-     - 0.38
+     - 59.9
+     - 59.8
+     - 58.1
+     - 58.3
+     - 0.39
      - ok
    * - slow
      - 1.6
      - 10
      - 67.2
      - 67.0
+     - 55.3
      - 55.1
-     - 54.8
-     - 44.5
-     - 44.7
-     - 0.39
+     - 46.2
+     - 46.4
+     - 0.41
      - ok
    * - slow
      - 2.5
      - 0.1
      - 74.4
      - 74.2
-     - 66.5
-     - 65.8
-     - 66.0
-     - 66.2
-     - 0.86
+     - 68.8
+     - 67.9
+     - 67.9
+     - 68.1
+     - 1.11
      - ok
    * - slow
      - 2.5
      - 1
      - 73.3
      - 73.2
-     - 66.2
-     - 66.1
-     - 56.8
-     - 56.9
-     - 0.83
+     - 65.6
+     - 65.6
+     - 58.7
+     - 58.8
+     - 4.16
      - ok
    * - slow
      - 2.5
      - 10
      - 72.3
      - 72.2
-     - 66.4
-     - 66.5
-     - 44.4
-     - 44.5
-     - 0.28
+     - 65.6
+     - 65.6
+     - 46.2
+     - 46.3
+     - 0.84
      - ok
    * - slow
      - 3.3
      - 0.1
      - 74.4
      - 74.2
-     - 65.9
-     - 65.2
-     - 65.9
-     - 66.1
-     - 0.78
+     - 67.8
+     - 67.0
+     - 67.7
+     - 67.9
+     - 0.97
      - ok
    * - slow
      - 3.3
      - 1
      - 73.4
      - 73.3
-     - 66.6
-     - 66.5
-     - 56.8
-     - 57.0
-     - 0.90
+     - 66.0
+     - 65.9
+     - 58.7
+     - 58.9
+     - 3.92
      - ok
    * - slow
      - 3.3
      - 10
      - 72.7
      - 72.6
-     - 65.5
-     - 65.6
-     - 44.7
-     - 44.9
-     - 0.28
+     - 64.7
+     - 64.7
+     - 46.5
+     - 46.7
+     - 0.55
      - ok
    * - fast
      - 1.6
      - 0.1
-     - 75.2
      - 75.1
-     - 72.9
-     - 71.4
-     - 80.2
-     - 80.5
-     - 1.48
+     - 75.0
+     - 71.3
+     - 70.8
+     - 81.0
+     - 82.4
+     - 1.77
      - ok
    * - fast
      - 1.6
      - 1
-     - 72.3
-     - 72.2
-     - 64.7
-     - 64.8
-     - 68.4
-     - 69.0
-     - 1.10
+     - 72.1
+     - 72.1
+     - 66.1
+     - 66.4
+     - 69.2
+     - 71.0
+     - 2.57
      - ok
    * - fast
      - 1.6
      - 10
-     - 60.0
-     - 59.8
-     - 58.3
-     - 57.9
-     - 54.5
-     - 55.1
-     - 0.64
+     - 59.9
+     - 59.7
+     - 57.2
+     - 57.0
+     - 55.3
+     - 56.6
+     - 1.68
      - ok
    * - fast
      - 2.5
      - 0.1
      - 75.5
      - 75.5
+     - 70.9
      - 70.4
-     - 69.2
-     - 80.8
-     - 81.0
-     - 1.37
+     - 81.6
+     - 83.1
+     - 1.93
      - ok
    * - fast
      - 2.5
      - 1
      - 74.1
      - 74.1
-     - 63.6
-     - 63.6
-     - 68.9
-     - 69.5
-     - 6.24
+     - 63.7
+     - 63.9
+     - 69.8
+     - 71.7
+     - 3.30
      - ok
    * - fast
      - 2.5
      - 10
      - 68.8
      - 68.6
-     - 63.8
-     - 64.1
-     - 53.5
-     - 54.0
-     - 2.23
+     - 64.2
+     - 64.7
+     - 54.3
+     - 55.8
+     - 6.25
      - ok
    * - fast
      - 3.3
      - 0.1
      - 75.1
      - 75.0
+     - 69.4
      - 69.0
-     - 68.0
-     - 81.1
-     - 81.3
-     - 1.27
+     - 81.9
+     - 83.5
+     - 2.05
      - ok
    * - fast
      - 3.3
      - 1
      - 74.6
      - 74.6
-     - 63.9
-     - 63.9
-     - 69.2
-     - 69.9
-     - 5.40
+     - 64.1
+     - 64.2
+     - 70.0
+     - 72.1
+     - 3.11
      - ok
    * - fast
      - 3.3
      - 10
      - 70.7
      - 70.6
-     - 63.0
      - 63.2
-     - 53.9
-     - 54.4
-     - 0.86
+     - 63.6
+     - 54.6
+     - 56.2
+     - 3.82
      - ok
 
 Every one of the 27 points ran.
 The regulator's operating point converged by Newton at every point.
 
-The sweep took 3 min 35 s of wall time.
+The sweep took 1 min 23 s of wall time.

@@ -70,86 +70,102 @@ Typed out by tools/datasheet.py from `signoff run signoff/ldo.toml` (verdict OPE
 
 | row | what | limit | worst today | where | source | bench | status |
 |---|---|---|---|---|---|---|---|
-| selftest_typical | self-test pass bit at the typical corner | at least 1 | 1 | tt | transistors | selftest | met |
-| selftest_pass | self-test pass bit, test mode on, 1 MHz clock | at least 1 | 1 | tt | transistors | selftest | met |
-| selftest_cycles | clock cycles from reset release to the pass bit | at most 100 cycles | 73.5 cycles | tt | transistors | selftest | met |
-| vout_low | lowest output over the line and load range, 1.20 V less 2% | at least 1.176 V | 1.193 V | tt sample 25 | transistors | line_load | met |
-| vout_high | highest output over the line and load range, 1.20 V plus 2% | at most 1.224 V | 1.206 V | tt sample 13 | transistors | line_load | met |
-| vout_low_mismatch | lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners | at least 1.176 V | 1.191 V | fast sample 25 | transistors | line_load | met |
-| vout_high_mismatch | highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners | at most 1.224 V | 1.209 V | fast sample 13 | transistors | line_load | met |
-| dropout | dropout at 10 mA, at both ends of the temperature range | at most 300 mV | 127.1 mV | slow temp=125 | transistors | dropout | met |
-| undershoot | output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends | at most 40 mV | 12.17 mV | fast esr=0.01 | transistors | load_step | met |
-| phase_margin | regulation loop phase margin | at least 50 deg | 51.77 deg | slow esr=0.01 iload=0.01 vdd=3.3 | transistors | loop | met |
-| psrr_100k | supply rejection at 100 kHz from a 20 mV tone, 10 mA load | at least 40 dB | 48.23 dB | fast vdd=2.5 | transistors | psrr | met |
-| well_forward_tone | most forward bias of the pass n-well against the higher of VIN and VOUT during the tone | at most 50 mV | 4.37 mV | fast vdd=2.5 | transistors | psrr | met |
-| well_forward_startup | most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down | at most 50 mV | 280.4 mV | slow iload=0.0001 | transistors | startup | open |
-| quiescent | ground current with test mode off, from a transient | at most 60 uA | 55.25 uA | tt iload=0.01 vdd=1.6 | transistors | iq | met |
-| startup_overshoot | output overshoot above 1.20 V during start-up | at most 5 % | 0.6046 % | tt iload=0.0001 | transistors | startup | met |
-| startup_settled_low | output 100 us after the ramp ends, 1.20 V less 2% | at least 1.176 V | 1.195 V | fast iload=0.01 | transistors | startup | met |
-| startup_settled_high | output 100 us after the ramp ends, 1.20 V plus 2% | at most 1.224 V | 1.208 V | fast iload=0.0001 | transistors | startup | met |
-| model_agreement | model PSRR at 100 kHz against the transistor-level figure | at most 3 dB | 0.1107 dB | tt | model | model | met |
+| selftest_typical | self-test pass bit at the typical corner | at least 1 | 1 | tt | extracted core | selftest | met |
+| selftest_pass | self-test pass bit, test mode on, 1 MHz clock | at least 1 | 1 | tt | extracted core | selftest | met |
+| selftest_cycles | clock cycles from reset release to the pass bit | at most 100 cycles | 73.5 cycles | slow | extracted core | selftest | met |
+| vout_low | lowest output over the line and load range, 1.20 V less 2% | at least 1.176 V | 1.196 V | tt sample 20 | extracted core | line_load | met |
+| vout_high | highest output over the line and load range, 1.20 V plus 2% | at most 1.224 V | 1.203 V | tt sample 19 | extracted core | line_load | met |
+| vout_low_mismatch | lowest output over the line and load range, 1.20 V less 2%, mismatch at the slow and fast corners | at least 1.176 V | 1.195 V | fast sample 20 | extracted core | line_load | met |
+| vout_high_mismatch | highest output over the line and load range, 1.20 V plus 2%, mismatch at the slow and fast corners | at most 1.224 V | 1.203 V | slow sample 19 | extracted core | line_load | met |
+| dropout | dropout at 10 mA, at both ends of the temperature range | at most 300 mV | 125.7 mV | slow temp=125 | extracted core | dropout | met |
+| undershoot | output undershoot for a 0.1 to 10 mA step, 1 uF at both ESR ends | at most 40 mV | 7.882 mV | fast esr=0.01 | extracted core | load_step | met |
+| phase_margin | regulation loop phase margin | at least 50 deg | 60.23 deg | slow esr=0.01 iload=0.01 vdd=3.3 | extracted core | loop | met |
+| psrr_100k | supply rejection at 100 kHz from a 20 mV tone, 10 mA load | at least 40 dB | 64.74 dB | fast vdd=2.5 | extracted core | psrr | met |
+| well_forward_tone | most forward bias of the pass n-well against the higher of VIN and VOUT during the tone | at most 50 mV | 7.006 mV | slow vdd=2.5 | extracted core | psrr | met |
+| well_forward_startup | most forward bias of the pass n-well against the higher of VIN and VOUT over the input ramps up and down | at most 50 mV | 348.6 mV | slow iload=0.0001 | extracted core | startup | open |
+| quiescent | ground current with test mode off, from a transient | at most 60 uA | 57.47 uA | tt iload=0.01 vdd=1.6 | extracted core | iq | met |
+| startup_overshoot | output overshoot above 1.20 V during start-up | at most 5 % | 1.49 % | tt iload=0.01 | extracted core | startup | met |
+| startup_settled_low | output 100 us after the ramp ends, 1.20 V less 2% | at least 1.176 V | 1.198 V | fast iload=0.01 | extracted core | startup | met |
+| startup_settled_high | output 100 us after the ramp ends, 1.20 V plus 2% | at most 1.224 V | 1.215 V | tt iload=0.0001 | extracted core | startup | met |
+| model_agreement | model PSRR at 100 kHz against the transistor-level figure | at most 3 dB | 0.08299 dB | tt | model | model | met |
 | logic_bench | self-checking bench failures around the analog model | at most 0 | 0 | tt | RTL | logic | met |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | tt | RTL | reset | met |
 | flow_routed | violations after detailed routing | at most 0 | 0 | tt | flow | flow | met |
 | flow_derate | timing derate applied at both corners | at least 5 % | 5 % | tt | flow | flow | met |
 | flow_slack_slow | worst setup or hold slack at the slow corner | at least 0 ns | 0.3801 ns | tt | flow | flow | met |
 | flow_slack_fast | worst setup or hold slack at the fast corner | at least 0 ns | 0.0995 ns | tt | flow | flow | met |
-| vout_low_corners | lowest output over the line and load range, nominal devices | at least 1.176 V | 1.193 V | fast | transistors | line_load | met |
-| vout_high_corners | highest output over the line and load range, nominal devices | at most 1.224 V | 1.207 V | fast | transistors | line_load | met |
-| load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 6 mV | 11.93 mV | fast | transistors | line_load | open |
-| ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -33.4 dB | fast vdd=2.5 | transistors | psrr | met |
-| ea_margin_light | least saturation margin in the error amplifier at 0.1 mA | at least 50 mV | 100.3 mV | fast | transistors | ea_headroom | met |
-| ea_margin_full | least saturation margin in the error amplifier at 10 mA | at least 50 mV | 112 mV | slow | transistors | ea_headroom | met |
-| dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.02912 V | fast temp=125 | transistors | dropout | met |
-| well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 4.07 mV | fast | transistors | well | met |
-| well_forward_low_rise | forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us | at most 50 mV | 4.271 mV | fast | transistors | well | met |
-| line_step_excursion | output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band | at most 24 mV | 6.693 mV | fast | transistors | line_step | met |
-| line_step_well | forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA | at most 50 mV | 9.608 mV | slow | transistors | line_step | met |
-| nobias_well_forward | forward bias of the pass n-well on the ramp down with IBIAS cut as it begins | at most 50 mV | 29.88 mV | slow iload=0.01 | transistors | startup_nobias | met |
-| inrush_vref_peak | peak input current while VREF steps from 0 to 1.0 V in 1 us | at most 50 mA | 30.68 mA | fast iload=0.01 | transistors | inrush_vref | met |
-| inrush_bias_peak | peak input current when IBIAS arrives 150 us after the input | at most 50 mA | 30.68 mA | fast iload=0.01 | transistors | inrush_bias | met |
-| startup_inrush | peak input current on the 100 us ramp up | at most 50 mA | 28.9 mA | fast iload=0.01 | transistors | startup | met |
-| brownout_inrush | peak input current once the input returns from 1.0 to 3.3 V in 1 us, 10 mA | at most 50 mA | 32.79 mA | fast | transistors | brownout | met |
-| brownout_well | forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA | at most 50 mV | 42.63 mV | slow | transistors | brownout | met |
-| short_held | input current with the output shorted through 1 Ohm, once the limit holds | at most 50 mA | 31.05 mA | fast | transistors | short | met |
-| short_release | peak input current after an output short is released | at most 50 mA | 31.04 mA | fast | transistors | short | met |
-| short_well | forward bias of the pass n-well through an output short and its release | at most 50 mV | 27.74 mV | fast | transistors | short | met |
-| selftest_sink_low_min | sink current in a low phase of the self-test | at least 0.09 mA | 0.09678 mA | slow | transistors | selftest | met |
-| selftest_sink_low_max | sink current in a low phase of the self-test | at most 0.11 mA | 0.1052 mA | fast | transistors | selftest | met |
-| selftest_sink_high_min | sink current in a high phase of the self-test | at least 4.5 mA | 4.866 mA | slow | transistors | selftest | met |
-| selftest_sink_high_max | sink current in a high phase of the self-test | at most 5.5 mA | 5.176 mA | fast | transistors | selftest | met |
-| selftest_detect_high | WIN_HI asserts while 5 mA is pushed into VOUT | at least 1 | 1 | tt | transistors | selftest_detect | met |
-| selftest_detect_low | WIN_LO asserts while the input sags to 1.0 V | at least 1 | 1 | tt | transistors | selftest_detect | met |
-| selftest_detect_done | the sequence still completes after excursions | at least 1 | 1 | tt | transistors | selftest_detect | met |
-| selftest_detect_fails | pass bit after excursions above and below the window | at most 0 | 0 | tt | transistors | selftest_detect | met |
-| sink_edge | 10-90 % edge of the sink current, worst of the 0.1 to 5 mA steps both ways | at most 500 ns | 280.1 ns | fast | transistors | sink | met |
-| sink_settle | time from a SINK_HI edge until the current stays within 10 % of its final value | at most 2 us | 0.3332 us | fast | transistors | sink | met |
-| sink_low_min | sink current with SINK_HI low, 0.1 mA less 10 % | at least 0.09 mA | 0.09678 mA | slow | transistors | sink | met |
-| sink_low_max | sink current with SINK_HI low, 0.1 mA plus 10 % | at most 0.11 mA | 0.1052 mA | fast | transistors | sink | met |
-| sink_high_min | sink current with SINK_HI high, 5 mA less 10 % | at least 4.5 mA | 4.866 mA | slow | transistors | sink | met |
-| sink_high_max | sink current with SINK_HI high, 5 mA plus 10 % | at most 5.5 mA | 5.176 mA | fast | transistors | sink | met |
-| sink_bias_dip | largest dip of NB while the sink steps | at most 5 % | 0.0008658 % | slow | transistors | sink | met |
-| sink_off | sink current with TM_EN low, SINK_HI low and high | at most 1 uA | 0.01581 uA | fast | transistors | sink | met |
-| window_trip_high_low | VOUT at which WIN_HI rises, 1.236 V less 6 mV | at least 1.23 V | 1.232 V | slow sample 4 | transistors | window | met |
-| window_trip_high_high | VOUT at which WIN_HI rises, 1.236 V plus 6 mV | at most 1.242 V | 1.237 V | tt sample 20 | transistors | window | met |
-| window_trip_low_low | VOUT at which WIN_LO falls, 1.164 V less 6 mV | at least 1.158 V | 1.162 V | slow sample 18 | transistors | window | met |
-| window_trip_low_high | VOUT at which WIN_LO falls, 1.164 V plus 6 mV | at most 1.17 V | 1.166 V | fast sample 5 | transistors | window | met |
-| window_hysteresis_min | comparator hysteresis referred to VOUT, smaller of the two | at least 1 mV | 3.157 mV | slow | transistors | window | met |
-| window_hysteresis_max | comparator hysteresis referred to VOUT, larger of the two | at most 5 mV | 4.054 mV | fast | transistors | window | met |
-| window_off | WIN_HI or WIN_LO above DVDD/2 with TM_EN low | at most 0 | 0 | tt | transistors | window | met |
-| window_fail_safe | both outputs read out of window once IBIAS is cut in test mode | at least 1 | 1 | tt | transistors | window | met |
-| model_vout_nominal | nominal output from the model at 10 mA and the corner's input, (VREF + systematic offset) / beta | at least 1.1915 V and at most 1.2005 V | 1.195 V | fast | model | model | met |
-| psrr_100k_model | supply rejection at 100 kHz from the model | at least 50 dB | 47.72 dB | slow | model | model | stretch, not met |
-| noise_model | output noise 10 Hz to 100 kHz from the model, built from .noise | at most 60 uVrms | 37.14 uVrms | fast | model | model | stretch, met |
+| vout_low_corners | lowest output over the line and load range, nominal devices | at least 1.176 V | 1.198 V | fast | extracted core | line_load | met |
+| vout_high_corners | highest output over the line and load range, nominal devices | at most 1.224 V | 1.2 V | fast | extracted core | line_load | met |
+| load_regulation | output change from 0.1 to 10 mA at 2.5 V input | at most 2 mV | 1.81 mV | fast | extracted core | line_load | met |
+| ea_supply_rejection | stage-one output against VIN at 100 kHz | at most -30 dB | -32.94 dB | slow vdd=2.5 | extracted core | psrr | met |
+| ea_margin_light | least saturation margin in the error amplifier at 0.1 mA | at least 50 mV | 102.3 mV | slow | extracted core | ea_headroom | met |
+| ea_margin_full | least saturation margin in the error amplifier at 10 mA | at least 50 mV | 101.2 mV | slow | extracted core | ea_headroom | met |
+| dropout_gate | pass gate at the 24 mV dropout point | at most 0.1 V | 0.02193 V | fast temp=125 | extracted core | dropout | met |
+| well_forward_low_tone | forward bias of the pass n-well with a 20 mV tone on 1.6 V | at most 50 mV | 4.941 mV | tt | extracted core | well | met |
+| well_forward_low_rise | forward bias of the pass n-well while VIN rises from 1.6 to 1.8 V in 10 us | at most 50 mV | 9.965 mV | fast | extracted core | well | met |
+| line_step_excursion | output excursion on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA, inside the 2 % band | at most 24 mV | 2.337 mV | fast | extracted core | line_step | met |
+| line_step_well | forward bias of the pass n-well on input steps between 1.6 and 3.3 V with 1 us edges at 10 mA | at most 50 mV | 28.5 mV | slow | extracted core | line_step | met |
+| nobias_well_forward | forward bias of the pass n-well on the ramp down with IBIAS cut as it begins | at most 50 mV | 40.93 mV | tt iload=0.01 | extracted core | startup_nobias | met |
+| inrush_vref_peak | peak input current while VREF steps from 0 to 1.0 V in 1 us | at most 50 mA | 30.25 mA | fast iload=0.01 | extracted core | inrush_vref | met |
+| inrush_bias_peak | peak input current when IBIAS arrives 150 us after the input | at most 50 mA | 30.24 mA | fast iload=0.01 | extracted core | inrush_bias | met |
+| startup_inrush | peak input current on the 100 us ramp up | at most 50 mA | 28.33 mA | fast iload=0.01 | extracted core | startup | met |
+| brownout_inrush | peak input current once the input returns from 1.0 to 3.3 V in 1 us, 10 mA | at most 50 mA | 30.66 mA | fast | extracted core | brownout | met |
+| brownout_well | forward bias of the pass n-well through a 3.3 to 1.0 to 3.3 V brown-out with 1 us edges, 10 mA | at most 50 mV | 37.88 mV | fast | extracted core | brownout | met |
+| short_held | input current with the output shorted through 1 Ohm, once the limit holds | at most 50 mA | 29.8 mA | fast | extracted core | short | met |
+| short_release | peak input current after an output short is released | at most 50 mA | 30.81 mA | fast | extracted core | short | met |
+| short_well | forward bias of the pass n-well through an output short and its release | at most 50 mV | 40.63 mV | tt | extracted core | short | met |
+| selftest_sink_low_min | sink current in a low phase of the self-test | at least 0.09 mA | 0.09677 mA | slow | extracted core | selftest | met |
+| selftest_sink_low_max | sink current in a low phase of the self-test | at most 0.11 mA | 0.1052 mA | fast | extracted core | selftest | met |
+| selftest_sink_high_min | sink current in a high phase of the self-test | at least 4.5 mA | 4.866 mA | slow | extracted core | selftest | met |
+| selftest_sink_high_max | sink current in a high phase of the self-test | at most 5.5 mA | 5.176 mA | fast | extracted core | selftest | met |
+| selftest_detect_high | WIN_HI asserts while 5 mA is pushed into VOUT | at least 1 | 1 | tt | extracted core | selftest_detect | met |
+| selftest_detect_low | WIN_LO asserts while the input sags to 1.0 V | at least 1 | 1 | tt | extracted core | selftest_detect | met |
+| selftest_detect_done | the sequence still completes after excursions | at least 1 | 1 | tt | extracted core | selftest_detect | met |
+| selftest_detect_fails | pass bit after excursions above and below the window | at most 0 | 0 | tt | extracted core | selftest_detect | met |
+| sink_edge | 10-90 % edge of the sink current, worst of the 0.1 to 5 mA steps both ways | at most 500 ns | 280.1 ns | fast | schematic | sink | met |
+| sink_settle | time from a SINK_HI edge until the current stays within 10 % of its final value | at most 2 us | 0.3332 us | fast | schematic | sink | met |
+| sink_low_min | sink current with SINK_HI low, 0.1 mA less 10 % | at least 0.09 mA | 0.09678 mA | slow | schematic | sink | met |
+| sink_low_max | sink current with SINK_HI low, 0.1 mA plus 10 % | at most 0.11 mA | 0.1052 mA | fast | schematic | sink | met |
+| sink_high_min | sink current with SINK_HI high, 5 mA less 10 % | at least 4.5 mA | 4.866 mA | slow | schematic | sink | met |
+| sink_high_max | sink current with SINK_HI high, 5 mA plus 10 % | at most 5.5 mA | 5.176 mA | fast | schematic | sink | met |
+| sink_bias_dip | largest dip of NB while the sink steps | at most 5 % | 0.0008658 % | slow | schematic | sink | met |
+| sink_off | sink current with TM_EN low, SINK_HI low and high | at most 1 uA | 0.01581 uA | fast | schematic | sink | met |
+| window_trip_high_low | VOUT at which WIN_HI rises, 1.236 V less 6 mV | at least 1.23 V | 1.232 V | fast sample 4 | schematic | window | met |
+| window_trip_high_high | VOUT at which WIN_HI rises, 1.236 V plus 6 mV | at most 1.242 V | 1.237 V | slow sample 20 | schematic | window | met |
+| window_trip_low_low | VOUT at which WIN_LO falls, 1.164 V less 6 mV | at least 1.158 V | 1.161 V | slow sample 18 | schematic | window | met |
+| window_trip_low_high | VOUT at which WIN_LO falls, 1.164 V plus 6 mV | at most 1.17 V | 1.165 V | fast sample 11 | schematic | window | met |
+| window_hysteresis_min | comparator hysteresis referred to VOUT, smaller of the two | at least 1 mV | 2.885 mV | fast | schematic | window | met |
+| window_hysteresis_max | comparator hysteresis referred to VOUT, larger of the two | at most 5 mV | 3.179 mV | slow | schematic | window | met |
+| window_off | WIN_HI or WIN_LO above DVDD/2 with TM_EN low | at most 0 | 0 | tt | schematic | window | met |
+| window_fail_safe | both outputs read out of window once IBIAS is cut in test mode | at least 1 | 1 | tt | schematic | window | met |
+| psrr_100k_own | supply rejection at 100 kHz from a 20 mV tone, 10 mA load, our own target | at least 60 dB | 64.74 dB | fast vdd=2.5 | extracted core | psrr | met |
+| psrr_100k_range | small-signal rejection at 100 kHz, worst of 1.6, 2.5 and 3.3 V by 0.1, 1 and 10 mA | at least 50 dB | 55.09 dB | slow | extracted core | psrr_range | met |
+| feedforward_share_typical | rejection at 100 kHz that the body feedforward adds, from the model | at least 10 dB | 5.773 dB | tt vdd=2.5 | model | model | open |
+| feedforward_share_corners | rejection at 100 kHz that the body feedforward adds, from the model, slow and fast | at least 6 dB | 5.828 dB | slow vdd=2.5 | model | model | open |
+| phase_margin_55 | regulation loop phase margin over the line, load and ESR range | at least 55 deg | 60.23 deg | slow esr=0.01 iload=0.01 vdd=3.3 | extracted core | loop | met |
+| testmode_pm_sink_low | loop phase margin with TM_EN high and SINK_HI low, 0.1 mA sink and 9.9 mA outside | at least 55 deg | 57.88 deg | slow esr=0.01 sink=0 vdd=3.3 | extracted core | loop_testmode | met |
+| testmode_pm_sink_high | loop phase margin with TM_EN high and SINK_HI high, 5 mA sink and 5 mA outside | at least 55 deg | 58 deg | slow esr=0.01 sink=1 vdd=3.3 | extracted core | loop_testmode | met |
+| load_release_settle | time from the 10 to 0.1 mA release until VOUT stays within 0.5 mV of its final value | at most 100 us | 72.56 us | fast esr=0.01 | extracted core | load_step | met |
+| clamp_off_at_rest | source-gate voltage of the well clamp at rest, 10 mA, no ripple | at least -50 mV and at most 1 mV | 0.48 mV | fast vdd=2.5 | extracted core | well_rest | met |
+| well_at_rest | pass n-well below VIN at rest, 10 mA, no ripple | at least -5 mV and at most 8 mV | 0.033 mV | tt vdd=2.5 | extracted core | well_rest | met |
+| feedforward_k | well ripple over input ripple at 100 kHz, 10 mA | at least 1.15 and at most 1.4 | 1.216 | fast vdd=2.5 | extracted core | psrr | met |
+| brownout_well_mismatch | forward bias of the pass n-well through the 3.3 to 1.0 to 3.3 V brown-out, 10 mA, over mismatch | at most 50 mV | 31.15 mV | slow sample 12 | extracted core | brownout | met |
+| model_vout_nominal | nominal output from the model at 10 mA and the corner's input, (VREF + systematic offset) / beta | at least 1.1915 V and at most 1.2005 V | 1.199 V | tt | model | model | met |
+| psrr_100k_model | supply rejection at 100 kHz from the model | at least 50 dB | 55.33 dB | slow | model | model | stretch, met |
+| noise_model | output noise 10 Hz to 100 kHz from the model, built from .noise | at most 60 uVrms | 37.96 uVrms | fast | model | model | stretch, met |
+| startup_time_input | time from the start of the 100 us input ramp until VOUT stays within 2 % of 1.20 V | none | 112.8 us | tt iload=0.0001 | extracted core | startup | printed |
+| startup_time_vref | time from the VREF step until VOUT stays within 2 % of 1.20 V, input and bias present | none | 189.3 us | tt iload=0.0001 | extracted core | inrush_vref | printed |
+| startup_time_bias | time from the IBIAS step until VOUT stays within 2 % of 1.20 V, input and reference present | none | 189.7 us | tt iload=0.0001 | extracted core | inrush_bias | printed |
+| psrr_1meg | small-signal rejection at 1 MHz, 10 mA load | at least 45 dB | 46.32 dB | slow vdd=2.5 | extracted core | psrr | stretch, met |
 
 The drawn cells, each from its own `signoff run signoff/CELL.toml` on the layout (DRC, LVS, extraction and its one row):
 
 | cell | area | wiring | drc | lvs | its row | verdict |
 |---|---|---|---|---|---|---|
-| ldo_ea | 5888 um2 | 400 fF | pass | pass | ea_offset_low: -2.8988 mV; ea_offset_high: 1.289 mV | PASS |
-| ldo_bff | 27546 um2 | 597 fF | pass | pass | bff_well_forward: 41.35868 mV | PASS |
-| ldo_pass | 2378 um2 | 749 fF | pass | pass | pass_drop: 87.96295 mV | PASS |
-| total | 35812 um2 |  |  |  |  |  |
+| ldo_ea | 13346 um2 | 639 fF | pass | pass | ea_offset_low: -2.8076 mV; ea_offset_high: 3.558 mV | PASS |
+| ldo_bff | 58036 um2 | 762 fF | pass | pass | bff_well_forward: 46.39885 mV | PASS |
+| ldo_pass | 2378 um2 | 749 fF | pass | pass | pass_drop: 87.96259 mV | PASS |
+| total | 73760 um2 |  |  |  |  |  |
 <!-- results end -->
 
 The main curves at typical (2.5 V, 27 C) with the three drawn cells extracted, from `make plots`:
