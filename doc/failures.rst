@@ -849,3 +849,33 @@ extracted driver, altered in a scratch copy, at tt and 10 mA:
 
 The last is the design: at rest MXA still sees VIN less one threshold on its
 gate, and near the crossing without bias its gate sits near VOUT's own level.
+
+Feedforward share after the tie change
+--------------------------------------
+
+With the revised tie the share at 2.5 V and 10 mA reads 5.8 dB at tt, 5.8 dB at
+slow and 7.1 dB at fast (``signoff run signoff/ldo.toml`` on commit db2e97f),
+so feedforward_share_corners fails at slow where it had read 7.4 dB. k is
+1.28, 1.31 and 1.22 against cancelling values of 1.18, 1.19 and 1.15, so the
+injection overshoots. Runs of the model bench at 2.5 V
+(``signoff sim signoff/ldo.toml model --corner slow,tt --at vdd=2.5``, fast
+likewise) on scratch copies of the driver's schematic and extraction:
+
+#. five CC units instead of six: 7.3 dB at tt and 7.5 dB at slow, k 1.26 and
+   1.29;
+#. four units: 8.7 dB at tt, 9.3 dB at slow and 6.8 dB at fast, k 1.23, 1.26
+   and 1.18;
+#. three units: 8.3 dB at tt, 9.1 dB at slow and 5.5 dB at fast, past the
+   best;
+#. six units with RW at 64 um instead of 80 um: 6.3 dB at tt and 6.1 dB at
+   slow.
+
+Four units were drawn (commit 95c2f3d, branch rev3) and ``.ci/run`` on a
+clean clone of it met the share at slow and fast (8.6 dB at tt), but failed
+two locked well rows: nobias_well_forward read 53.5 mV at tt and 10 mA (limit
+50; 40.9 mV with six units), and one of the 30 slow brown-out samples stopped
+with a time step too small. A smaller CC lets the well follow VIN less on the
+ramp down without bias, where the tie is weak. The driver keeps six units, and
+both share rows stay open. The share at tt stays under its 10 dB row in every
+attempt: the cancelling k lags by 4 to 7 degrees while the injection lags by a
+few, so no size of CC matches both.
